@@ -1,0 +1,60 @@
+Clock-ready logic
+=================
+
+``flocco_ready`` keeps ``clk`` quiet for the first eight ring cycles after a
+wake-up. It counts the rising edges of ``ck`` once ``rst_n`` is released and
+sets ``rdy`` on the eighth. A clock-gate latch, transparent while ``ck`` is
+low, takes ``rdy`` during the low phase that follows, so ``gck`` carries the
+ninth rising edge of ``ck`` and every one after it, and never a shortened
+pulse. The counter then holds at its terminal count until the next reset.
+
+The logic sits on the gated rail ``vddl`` and is held in reset by ``rst_n``,
+which the output stage makes on the always-on rail (see the note on the
+output stage).
+
+Ports and state
+---------------
+
+========== ======= ===============================================================
+Name       Kind    Function
+========== ======= ===============================================================
+``ck``     input   ring clock, output of the third ring buffer
+``rst_n``  input   asynchronous reset, active low, from the output stage
+``gck``    output  ``ck`` from its ninth rising edge on, to the clk driver
+``rdy``    output  high from the eighth rising edge of ``ck``, to the ready buffer
+``count``  3 flops edges seen, 0 to 7, held at 0 once ``rdy`` is set
+``rdy``    1 flop  terminal count reached (the ``rdy`` output)
+``enable`` latch   ``rdy`` as seen during the last low phase of ``ck``
+========== ======= ===============================================================
+
+Every flop and the latch are cleared by ``rst_n``. After a release only bit 0
+of the counter can change on the first edge, so a release close to an edge
+cannot land the counter anywhere but 0 or 1.
+
+For example, with ``ck`` edges numbered from 1 after the release, the
+counter reads 7 after edge 7 and edge 8 sets ``rdy`` and wraps the counter to
+0. The latch is opaque while ``ck`` is high, so ``gck`` stays low through the
+high phase of edge 8. It opens in the low phase, and edge 9 is the first to
+reach ``gck``. ``ready`` therefore rises one ring period before the first
+``clk`` edge.
+
+Synthesis
+---------
+
+``make netlists`` runs ``scripts/synth_ready.tcl`` in Yosys against the
+``sky130_fd_sc_hd`` typical Liberty and then ``scripts/ready_spice.py``,
+which writes ``build/flocco_ready.spice`` with every cell's ports in the
+order of the kit's SPICE subcircuit, VPWR and VPB on ``vddl`` and VGND and
+VNB on ``vss``. The netlist holds kit cells only (four ``dfrtp_1``, one
+``dlrtn_1`` and eight gates, the gate of ``gck`` an ``and2_0``) and needs no
+tie cell.
+
+The script checks the source with ``read_slang`` and builds the design with
+``read_verilog -sv``. We do that because ``read_slang`` folds the reset of
+the gate latch into its enable (a plain latch opened by ``ck`` NAND
+``rst_n``), which puts a gate in the latch's clock path. ``read_verilog``
+keeps the reset, so the latch becomes one ``dlrtn_1`` with ``ck`` on its
+gate.
+
+Yosys needs ``TMPDIR=/tmp`` for its ``abc`` step, which the Makefile rule
+sets, and ``PDK_ROOT`` for the Liberty and the kit's SPICE file.

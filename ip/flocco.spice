@@ -1,0 +1,10 @@
+* FLOCCO top level
+.include flocco_core.spice
+.include flocco_out.spice
+.include ../build/flocco_ready.spice
+
+.subckt flocco vdd vss ictl pd clk ready
+Xcore vdd vss ictl pd ck flocco_core
+Xready vddl vss ck rst_n gck rdy flocco_ready
+Xout vdd vss pd gck rdy vddl rst_n clk ready flocco_out
+.ends flocco
