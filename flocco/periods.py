@@ -1,0 +1,263 @@
+"""Period extraction from ngspice wrdata records, and the bench figures built on it."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+SETTLED_PERIODS = 8
+AGREEMENT = 0.005
+MIN_PERIODS = 10
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# Records
+
+def read_wrdata(path, names):
+    """Read the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)} in header {' '.join(lines[0])}")
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    columns = {"time": time}
+    for name in names:
+        columns[name] = data[:, header.index(name.lower())]
+    return columns
+
+
+def rail(column):
+    """Supply voltage from a column that must hold one constant value."""
+    value = float(np.median(column))
+    if value <= 0 or np.max(np.abs(column - value)) > 1e-3 * value:
+        raise MeasurementError(f"supply column is not a constant positive rail (median {value:g} V)")
+    return value
+
+
+# Crossings
+
+def crossings(time, voltage, level, rising=True):
+    """Every crossing of level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    before = voltage[:-1]
+    after = voltage[1:]
+    if rising:
+        index = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        index = np.nonzero((before > level) & (after <= level))[0]
+    share = (level - before[index]) / (after[index] - before[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_crossing(time, voltage, level, rising=True, after=None, what="signal"):
+    times = crossings(time, voltage, level, rising)
+    if after is not None:
+        times = times[times > after]
+    if times.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasurementError(f"{what} never crosses {level:.3g} V {direction}")
+    return float(times[0])
+
+
+# Settled period
+
+class Tone:
+    """Rising edges of ck, and the settled period as the median of the last eight periods,
+    which must agree within 0.5%."""
+
+    def __init__(self, edges, stop=None):
+        self.edges = np.asarray(edges, dtype=float)
+        self.periods = np.diff(self.edges)
+        if self.periods.size < MIN_PERIODS:
+            raise MeasurementError(
+                f"only {self.periods.size} periods in the record, at least {MIN_PERIODS} are needed")
+
+        last = self.periods[-SETTLED_PERIODS:]
+        self.period = float(np.median(last))
+        spread = (last.max() - last.min()) / self.period
+        if spread > AGREEMENT:
+            raise MeasurementError(
+                f"the last {SETTLED_PERIODS} periods spread by {100 * spread:.3f}%, "
+                f"more than {100 * AGREEMENT:g}%, so the record has not settled")
+
+        # A ring that stopped still leaves eight good periods behind it.
+        if stop is not None and stop - self.edges[-1] > 2 * self.period:
+            raise MeasurementError(
+                f"no ck edge in the last {1e9 * (stop - self.edges[-1]):.1f} ns of the record, "
+                "so the ring stopped")
+
+    @property
+    def frequency(self):
+        return 1.0 / self.period
+
+    @property
+    def first_edge(self):
+        return float(self.edges[0])
+
+    @property
+    def settled_window(self):
+        return float(self.edges[-SETTLED_PERIODS - 1]), float(self.edges[-1])
+
+
+def tone_from_record(time, ck, vdd, after):
+    """The tone on ck after pd fell at time after, with edges taken at vdd/2."""
+    edges = crossings(time, ck, vdd / 2, rising=True)
+    return Tone(edges[edges > after], stop=float(time[-1]))
+
+
+def pd_fall(columns, vdd, name="v(pd)"):
+    """When pd falls through vdd/2 at the macro's pin."""
+    return first_crossing(columns["time"], columns[name], vdd / 2, rising=False, what="pd")
+
+
+def ring_record(path, extra=()):
+    """A record of one release of pd: its columns, rail, pd fall time and ck tone."""
+    columns = read_wrdata(path, ["v(vdd)", "v(pd)", "v(xdut.ck)", *extra])
+    vdd = rail(columns["v(vdd)"])
+    release = pd_fall(columns, vdd)
+    tone = tone_from_record(columns["time"], columns["v(xdut.ck)"], vdd, release)
+    return columns, vdd, release, tone
+
+
+# Figures
+
+def start_periods(tone, release):
+    delay = tone.first_edge - release
+    if delay <= 0:
+        raise MeasurementError("the first ck edge comes before pd falls")
+    return delay / tone.period
+
+
+def settling_error_pct(tone):
+    """Largest error of any period from the third on against the settled period."""
+    late = tone.periods[2:]
+    return float(100 * np.max(np.abs(late - tone.period)) / tone.period)
+
+
+def _sorted_curve(currents, frequencies):
+    currents = np.asarray(currents, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if currents.shape != frequencies.shape or currents.size < 2:
+        raise MeasurementError("a tuning curve needs two or more currents, each with one frequency")
+    order = np.argsort(currents)
+    currents = currents[order]
+    if np.any(np.diff(currents) <= 0):
+        raise MeasurementError("a current appears twice in the tuning curve")
+    return currents, frequencies[order]
+
+
+def min_step_pct(currents, frequencies):
+    """Smallest step between neighbouring currents, relative to the lower one, signed."""
+    currents, frequencies = _sorted_curve(currents, frequencies)
+    steps = np.diff(frequencies) / frequencies[:-1]
+    return float(100 * steps.min())
+
+
+def linearity_pct(currents, frequencies, low=4.0, high=32.0):
+    """Largest distance from the least-squares line over low to high, of the frequency at high."""
+    currents, frequencies = _sorted_curve(currents, frequencies)
+    inside = (currents >= low) & (currents <= high)
+    if inside.sum() < 3 or currents[inside][0] != low or currents[inside][-1] != high:
+        raise MeasurementError(f"the fit needs {low:g} and {high:g} and a point between them")
+    x = currents[inside]
+    y = frequencies[inside]
+    slope, offset = np.polyfit(x, y, 1)
+    return float(100 * np.max(np.abs(y - (slope * x + offset))) / y[-1])
+
+
+def supply_shift_pct(frequencies):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size < 2 or np.any(frequencies <= 0):
+        raise MeasurementError("a supply shift needs two or more positive frequencies")
+    return float(100 * (frequencies.max() - frequencies.min()) / frequencies.min())
+
+
+def masked_cycles(tone, release, clk_edge):
+    """Ck edges after pd fell and before the edge that launched the first full-swing clk edge.
+
+    The launching edge is the last ck edge before clk crosses, and it must lie within half a
+    settled period of it, so that a late or stray clk edge is never matched to the wrong cycle.
+    """
+    edges = tone.edges[tone.edges > release]
+    before = edges[edges < clk_edge]
+    if before.size == 0:
+        raise MeasurementError("clk rises before the first ck edge")
+    if clk_edge - before[-1] > tone.period / 2:
+        raise MeasurementError(
+            f"clk rises {1e9 * (clk_edge - before[-1]):.2f} ns after the last ck edge, "
+            "more than half a period, so no ck edge launched it")
+    return before.size - 1
+
+
+def average(time, values, start, stop):
+    """Time average of a sampled waveform over start to stop, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(
+            f"window {start:g} to {stop:g} s is not inside the record, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def supply_current(source_current):
+    """Current into the macro's vdd pin from the branch current of its source."""
+    # ngspice reports a source's branch current flowing into its positive terminal.
+    return -np.asarray(source_current, dtype=float)
+
+
+# Post scripts
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(folder):
+        raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def main(measure):
+    """Run a post script, printing its figures only when every one of them could be measured."""
+    try:
+        figures = measure(run_dir())
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    bad = [name for name, value in figures if not math.isfinite(value)]
+    if bad:
+        print(f"error: {', '.join(bad)} not finite", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,235 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_periods import PERIOD, VDD, edges_from_periods, ring_columns, square, write_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def post(module, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, "-m", f"flocco.{module}"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def test_mismatch_prints_the_settled_frequency(tmp_path):
+    lengths = [1.3 * PERIOD, 1.05 * PERIOD] + [PERIOD] * 10
+    write_wrdata(tmp_path / "mismatch.txt", ring_columns(lengths))
+    code, figures, _ = post("mismatch", tmp_path)
+    assert code == 0
+    assert figures == {"f_mhz": pytest.approx(12.5, rel=1e-5)}
+
+
+def test_missing_record_prints_nothing(tmp_path):
+    code, figures, error = post("mismatch", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "no such file" in error
+
+
+def test_truncated_record_prints_nothing(tmp_path):
+    write_wrdata(tmp_path / "mismatch.txt", ring_columns([PERIOD] * 5))
+    code, figures, error = post("mismatch", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "periods" in error
+
+
+def test_unset_run_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "flocco.mismatch"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def write_tune(folder, gain_mhz, fall_at=None, skip=None):
+    for current in [1, 2, 4, 8, 12, 16, 20, 24, 28, 32]:
+        if current == skip:
+            continue
+        frequency = gain_mhz * current * 1e6
+        if current == fall_at:
+            frequency = gain_mhz * (current - 4) * 1e6 * 0.98
+        period = 1 / frequency
+        lengths = [period * 1.1] + [period] * 12
+        columns = ring_columns(lengths, first=100e-9 + 0.75 * period, release=100e-9)
+        columns["v(ictl)"] = np.full_like(columns["time"], 0.6)
+        columns["v(xdut.xcore.n1)"] = np.interp(columns["time"], [0, 100e-9, 140e-9, 1],
+                                                [0, 0, 1.2, 1.2])
+        write_wrdata(folder / f"tune_{current}u.txt", columns)
+
+
+def test_tune_figures(tmp_path):
+    write_tune(tmp_path, 0.75)
+    code, figures, error = post("tune", tmp_path)
+    assert code == 0, error
+    assert figures["f_1u_mhz"] == pytest.approx(0.75, rel=1e-5)
+    assert figures["f_32u_mhz"] == pytest.approx(24.0, rel=1e-5)
+    assert figures["start_1u_periods"] == pytest.approx(0.75, rel=1e-4)
+    assert figures["start_32u_periods"] == pytest.approx(0.75, rel=1e-4)
+    assert figures["min_step_pct"] == pytest.approx(100 * 4 / 28, rel=1e-4)
+    assert figures["lin_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["vpin_32u_v"] == pytest.approx(0.6)
+    # n1 crosses vdd/3 = 0.6 V halfway up its 40 ns ramp.
+    assert figures["n1_start_32u_ns"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_tune_falling_step_is_negative(tmp_path):
+    write_tune(tmp_path, 0.75, fall_at=32)
+    code, figures, error = post("tune", tmp_path)
+    assert code == 0, error
+    assert figures["min_step_pct"] == pytest.approx(100 * (28 * 0.98 - 28) / 28, rel=1e-4)
+    assert figures["min_step_pct"] < 0
+
+
+def test_tune_missing_current_fails(tmp_path):
+    write_tune(tmp_path, 0.75, skip=12)
+    code, figures, error = post("tune", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "tune_12u.txt" in error
+
+
+def wake_columns(clk_after, current_ua=100.0):
+    lengths = [1.2 * PERIOD, 1.5 * PERIOD, 1.01 * PERIOD] + [PERIOD] * 27
+    columns = ring_columns(lengths, first=150e-9, release=100e-9)
+    time = columns["time"]
+    edges = edges_from_periods(150e-9, lengths)
+    clk_edges = edges[clk_after:] + 3e-9
+    _, clk = square(clk_edges, time[-1] + 0.1e-9)
+    columns["v(clk)"] = clk[:time.size]
+    columns["v(ready)"] = np.where(time > edges[clk_after - 1] + 2e-9, VDD, 0.0)
+    columns["v(xdut.rst_n)"] = np.where(time > 120e-9, VDD, 0.0)
+    columns["i(vvdd)"] = np.full_like(time, -current_ua * 1e-6)
+    return columns
+
+
+def test_wake_figures(tmp_path):
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=8))
+    code, figures, error = post("wake", tmp_path)
+    assert code == 0, error
+    assert figures["masked_cycles"] == 8
+    assert figures["settle_err_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(180.0, rel=1e-6)
+    assert figures["reset_margin_ns"] == pytest.approx(30.0, abs=0.1)
+    assert figures["ready_to_clk_ns"] == pytest.approx(1e9 * PERIOD + 1.0, abs=0.1)
+
+
+def test_wake_counts_an_early_clock(tmp_path):
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=6))
+    code, figures, error = post("wake", tmp_path)
+    assert code == 0, error
+    assert figures["masked_cycles"] == 6
+
+
+def test_supply_shift(tmp_path):
+    for name, rail, period in [("lo", 1.71, 1.02 * PERIOD), ("mid", 1.8, PERIOD),
+                               ("hi", 1.89, 0.97 * PERIOD)]:
+        columns = ring_columns([period] * 12, vdd=rail)
+        write_wrdata(tmp_path / f"supply_{name}.txt", columns)
+    code, figures, error = post("supply", tmp_path)
+    assert code == 0, error
+    assert figures["shift_pct"] == pytest.approx(100 * (1 / 0.97 - 1 / 1.02) / (1 / 1.02), rel=1e-4)
+    assert figures["vdd_lo_v"] == pytest.approx(1.71)
+
+
+def leak_columns(current_ua, pd_rise=2e-6, stop=6e-6):
+    columns = ring_columns([PERIOD] * 12, first=150e-9, release=100e-9, tail=stop)
+    time = columns["time"]
+    columns["v(pd)"] = np.where(time > pd_rise, VDD, columns["v(pd)"])
+    columns["i(vvdd)"] = np.where(time > pd_rise + 1e-6, -current_ua * 1e-6, -100e-6)
+    return columns
+
+
+def test_leak_current_is_positive_into_vdd(tmp_path):
+    write_wrdata(tmp_path / "leak.txt", leak_columns(0.2))
+    code, figures, error = post("leak", tmp_path)
+    assert code == 0, error
+    assert figures["idd_ua"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_leak_without_a_burst_fails(tmp_path):
+    columns = leak_columns(0.2)
+    columns["v(xdut.ck)"][:] = 0.0
+    write_wrdata(tmp_path / "leak.txt", columns)
+    code, figures, error = post("leak", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "never ran" in error
+
+
+def rewake_columns(clk_after=(8, 8, 8), reset_delay=(20e-9, 30e-9, 40e-9), vddl=(1.8, 1.7, 1.6)):
+    """Three wakes of 14 settled periods each, with pd high for 50 ns between them."""
+    releases, edges, clk_edges = [], [], []
+    start = 100e-9
+    for count in clk_after:
+        releases.append(start)
+        wake = edges_from_periods(start + 50e-9, [PERIOD] * 14)
+        edges.extend(wake)
+        clk_edges.extend(wake[count:] + 3e-9)
+        start = wake[-1] + 0.6 * PERIOD + 50e-9
+    stop = start
+    step = PERIOD / 800
+    time, ck = square(edges, stop, edge=10 * step, step=step)
+    _, clk = square(clk_edges, stop, edge=10 * step, step=step)
+    ends = [release + 50e-9 + 14.6 * PERIOD for release in releases]
+    awake = np.zeros_like(time, dtype=bool)
+    rst_n = np.zeros_like(time)
+    rail = np.zeros_like(time)
+    for release, end, delay, level in zip(releases, ends, reset_delay, vddl):
+        inside = (time > release) & (time < end)
+        awake |= inside
+        rst_n[inside & (time > release + delay)] = VDD
+        rail[inside] = level
+    return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(pd)": np.where(awake, 0.0, VDD),
+            "v(xdut.ck)": ck, "v(clk)": clk[:time.size], "v(xdut.rst_n)": rst_n, "v(xdut.vddl)": rail}
+
+
+def test_rewake_figures(tmp_path):
+    write_wrdata(tmp_path / "rewake.txt", rewake_columns())
+    code, figures, error = post("rewake", tmp_path)
+    assert code == 0, error
+    assert figures["masked_cold_cycles"] == 8
+    assert figures["masked_short_cycles"] == 8
+    assert figures["masked_long_cycles"] == 8
+    # The first ck edge comes 50 ns after each release, so the latest reset leaves 10 ns.
+    assert figures["reset_margin_ns"] == pytest.approx(10.0, abs=0.1)
+    assert figures["vddl_at_reset_v"] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("delays, levels", [((40e-9, 30e-9, 20e-9), (1.6, 1.7, 1.8)),
+                                            ((20e-9, 30e-9, 40e-9), (1.8, 1.7, 1.6))])
+def test_rewake_takes_the_worst_wake_in_either_order(tmp_path, delays, levels):
+    write_wrdata(tmp_path / "rewake.txt", rewake_columns(reset_delay=delays, vddl=levels))
+    code, figures, error = post("rewake", tmp_path)
+    assert code == 0, error
+    assert figures["reset_margin_ns"] == pytest.approx(10.0, abs=0.1)
+    assert figures["vddl_at_reset_v"] == pytest.approx(1.6)
+
+
+def test_rewake_counts_a_counter_left_running(tmp_path):
+    write_wrdata(tmp_path / "rewake.txt", rewake_columns(clk_after=(8, 1, 8)))
+    code, figures, error = post("rewake", tmp_path)
+    assert code == 0, error
+    assert figures["masked_short_cycles"] == 1
+    assert figures["masked_long_cycles"] == 8
+
+
+def test_rewake_with_a_wake_missing_fails(tmp_path):
+    columns = rewake_columns()
+    last = columns["time"] > 2.5e-6
+    columns["v(pd)"][last] = VDD
+    write_wrdata(tmp_path / "rewake.txt", columns)
+    code, figures, error = post("rewake", tmp_path)
+    assert code != 0
+    assert figures == {}
