@@ -1,26 +1,13 @@
 * FLOCCO leak bench: supply current with pd high after a burst at 32 uA
 
-.include ../ip/flocco.spice
+.param rail = {vdd}
+.param control = 32u
+.include macro.inc
 
-* supplies
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-
-* control current, an ideal sink behind the output impedance of a bias generator
-iictl ictl vss dc 32u
-rsource ictl vss 10meg
-csource ictl vss 1p
-
-* pd from a kit buffer on its own supply, so that its current stays out of vdd
-* The ring runs for 400 ns before pd rises again, because an operating point taken with pd
+* pd falls at 50 ns and rises again 400 ns later
+* The ring runs before pd rises, because an operating point taken with pd
 * high would hide any bias line that stays charged after a burst.
-vpdsup pdsup vss {vdd}
 vpdin pdin vss pulse({vdd} 0 50n 1n 1n 400n 1)
-xpdbuf pdin vss vss pdsup pdsup pd sky130_fd_sc_hd__buf_2
-
-xdut vdd vss ictl pd clk ready flocco
-cclk clk vss 100f
-cready ready vss 10f
 
 .options reltol=1e-4 method=gear
 

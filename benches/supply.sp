@@ -1,28 +1,13 @@
 * FLOCCO supply bench: frequency at both ends and the middle of the rail, 16 uA
 
-.include ../ip/flocco.spice
-
 * The rail is a parameter so that one macro runs at all three supplies. The bench sets
 * no temperature, because the specification row runs it at -40, 27 and 125 C.
 .param rail = {vdd}
+.param control = 16u
+.include macro.inc
 
-* supplies
-vvdd vdd 0 {rail}
-vvss vss 0 0
-
-* control current, an ideal sink behind the output impedance of a bias generator
-iictl ictl vss dc 16u
-rsource ictl vss 10meg
-csource ictl vss 1p
-
-* pd from a kit buffer on its own supply, so that its current stays out of vdd
-vpdsup pdsup vss {rail}
+* pd falls at 50 ns
 vpdin pdin vss pulse({rail} 0 50n 1n 1n 1 2)
-xpdbuf pdin vss vss pdsup pdsup pd sky130_fd_sc_hd__buf_2
-
-xdut vdd vss ictl pd clk ready flocco
-cclk clk vss 100f
-cready ready vss 10f
 
 .options reltol=1e-4
 

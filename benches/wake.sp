@@ -1,24 +1,11 @@
 * FLOCCO wake bench: restart at 16 uA, masked cycles, settling and power
 
-.include ../ip/flocco.spice
+.param rail = {vdd}
+.param control = 16u
+.include macro.inc
 
-* supplies
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-
-* control current, an ideal sink behind the output impedance of a bias generator
-iictl ictl vss dc 16u
-rsource ictl vss 10meg
-csource ictl vss 1p
-
-* pd from a kit buffer on its own supply, so that its current stays out of vdd
-vpdsup pdsup vss {vdd}
+* pd falls at 50 ns
 vpdin pdin vss pulse({vdd} 0 50n 1n 1n 1 2)
-xpdbuf pdin vss vss pdsup pdsup pd sky130_fd_sc_hd__buf_2
-
-xdut vdd vss ictl pd clk ready flocco
-cclk clk vss 100f
-cready ready vss 10f
 
 .options reltol=1e-4
 
