@@ -164,9 +164,11 @@ ring is fastest.
 
 The core delivers its first ``ck`` edge earlier after the shorter sleeps
 (the cause was not examined here), while the release stays near 1.7 ns after
-pd falls. The wake bench at 16 uA printed a reset margin of 21.7 ns at
-``typical``, 41.8 ns at ``slow_cold`` and 8.9 ns at ``fast_hot`` (``signoff
-sim`` of the wake bench, schematic), with 8 masked cycles at each corner.
+pd falls. The wake bench at 16 uA printed a reset margin of 22.0 ns at
+``typical``, 41.7 ns at ``slow_cold`` and 9.2 ns at ``fast_hot``, with 8
+masked cycles at each corner, and the rewake bench at 32 uA printed 8.6, 16.6
+and 5.1 ns as the worst of its three wakes (``signoff run
+signoff/flocco.toml``, schematic).
 
 The whole-macro figures depend on the core netlist as it stood for these
 runs and will move with it. The block decks do not.
@@ -196,5 +198,5 @@ logic's rail current measured apart.
 
 The whole output stage takes about 0.5 nA, so its split between header,
 clamp and reset generator is not worth measuring. The budgets are those of
-the architecture, section Budgets. The leak bench printed 0.0153 uA for the
-whole macro (``signoff sim`` of the leak bench, ``fast_hot``, schematic).
+the architecture, section Budgets. The leak bench printed 0.0156 uA for the
+whole macro (``signoff run signoff/flocco.toml``, ``fast_hot``, schematic).
