@@ -218,6 +218,14 @@ def masked_cycles(tone, release, clk_edge):
     return before.size - 1
 
 
+def wake_sequence(time, clk, rst_n, vdd, release, tone, wake="the"):
+    """Masked ring cycles before the first full-swing clk edge, and when rst_n is released."""
+    clk_full = first_crossing(time, clk, 0.9 * vdd, after=release,
+                              what=f"clk at 90% of vdd in {wake} wake")
+    reset = first_crossing(time, rst_n, vdd / 2, after=release, what=f"rst_n in {wake} wake")
+    return masked_cycles(tone, release, clk_full), reset
+
+
 def average(time, values, start, stop):
     """Time average of a sampled waveform over start to stop, by the trapezoid rule."""
     time = np.asarray(time, dtype=float)

@@ -38,11 +38,9 @@ def measure(folder):
         inside = (time >= release) & (time <= end)
         part = {key: values[inside] for key, values in columns.items()}
         tone = periods.tone_from_record(part["time"], part["v(xdut.ck)"], vdd, release)
-        clk_full = periods.first_crossing(part["time"], part["v(clk)"], 0.9 * vdd, after=release,
-                                          what=f"clk at 90% of vdd in the {name} wake")
-        reset = periods.first_crossing(part["time"], part["v(xdut.rst_n)"], vdd / 2, after=release,
-                                       what=f"rst_n in the {name} wake")
-        figures.append((f"masked_{name}_cycles", periods.masked_cycles(tone, release, clk_full)))
+        masked, reset = periods.wake_sequence(part["time"], part["v(clk)"], part["v(xdut.rst_n)"],
+                                              vdd, release, tone, wake=f"the {name}")
+        figures.append((f"masked_{name}_cycles", masked))
         margins.append(tone.first_edge - reset)
         levels.append(float(np.interp(reset, part["time"], part["v(xdut.vddl)"])))
 

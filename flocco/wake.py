@@ -11,13 +11,11 @@ def measure(folder):
     columns, vdd, release, tone = periods.ring_record(path, extra)
     time = columns["time"]
 
-    clk_full = periods.first_crossing(time, columns["v(clk)"], 0.9 * vdd, after=release,
-                                      what="clk at 90% of vdd")
+    masked, reset_release = periods.wake_sequence(time, columns["v(clk)"], columns["v(xdut.rst_n)"],
+                                                  vdd, release, tone)
     clk_edge = periods.first_crossing(time, columns["v(clk)"], vdd / 2, after=release, what="clk")
     ready_edge = periods.first_crossing(time, columns["v(ready)"], vdd / 2, after=release,
                                         what="ready")
-    reset_release = periods.first_crossing(time, columns["v(xdut.rst_n)"], vdd / 2,
-                                           after=release, what="rst_n")
 
     start, stop = tone.settled_window
     current = periods.supply_current(columns["i(vvdd)"])
@@ -26,7 +24,7 @@ def measure(folder):
     return [
         ("f_16u_mhz", tone.frequency / 1e6),
         ("settle_err_pct", periods.settling_error_pct(tone)),
-        ("masked_cycles", periods.masked_cycles(tone, release, clk_full)),
+        ("masked_cycles", masked),
         ("power_uw", 1e6 * power),
         ("reset_margin_ns", 1e9 * (tone.first_edge - reset_release)),
         ("ready_to_clk_ns", 1e9 * (clk_edge - ready_edge)),
