@@ -7,9 +7,10 @@ vvdd vdd 0 {rail}
 vvss vss 0 0
 
 * control current, an ideal sink behind the output impedance of a bias generator
+.param csource = 1p
 iictl ictl vss dc {control}
 rsource ictl vss 10meg
-csource ictl vss 1p
+csource ictl vss {csource}
 
 * pd from a kit buffer on its own supply, so that its current stays out of vdd
 * Each deck drives the buffer input pdin.

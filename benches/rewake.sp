@@ -4,12 +4,31 @@
 .param control = 32u
 .include macro.inc
 
-* three releases of pd
+* Pin rule: pd rises only while clk is low. The sleep request is sampled by a kit flop on
+* the falling edge of clk, and a wake request resets that flop, so pd falls at once.
+* With sleep_on_rise = 1 the flop samples on the rising edge instead and raises pd in the
+* high phase of clk, which breaks the rule.
+.param sleep_on_rise = 0
+
+* sleep requests
 * Wake 1 starts from the operating point with vddl collapsed. Each burst runs long enough
-* for the counter to reach its terminal count. The 10 ns sleep leaves vddl up, so only the
-* reset can clear the count, and the 1 us sleep lets vddl collapse again.
-vpdin pdin vss pwl(0 {vdd} 50n {vdd} 51n 0 850n 0 851n {vdd} 860n {vdd} 861n 0
-+ 1660n 0 1661n {vdd} 2660n {vdd} 2661n 0)
+* for the counter to reach its terminal count. The short sleep leaves vddl up, so only the
+* reset can clear the count, and the long sleep lets vddl collapse again.
+vhold hold vss pwl(0 {vdd} 50n {vdd} 51n 0)
+vshort short vss pwl(0 0 850n 0 851n {vdd} 950n {vdd} 951n 0)
+vlong long vss pwl(0 0 1660n 0 1661n {vdd} 2660n {vdd} 2661n 0)
+
+* The short sleep must last 10 ns from the rise of pd, which waits for a clk edge, so its
+* wake request comes from pd itself through an ideal 10 ns line.
+esend pdsend vss pd vss 2
+rsend pdsend pdline 50
+tlate pdline vss pdlate vss z0=50 td=10n
+rlate pdlate vss 50
+
+brequest request vss v = v(short) * (1 - v(pdlate) / {rail}) + v(long)
+bflopclk flopclk vss v = {sleep_on_rise} * ({rail} - v(clk)) + (1 - {sleep_on_rise}) * v(clk)
+xsleep flopclk request request vss vss pdsup pdsup sleep sky130_fd_sc_hd__dfrtn_1
+bpdin pdin vss v = max(v(sleep), v(hold))
 
 .options reltol=1e-4
 

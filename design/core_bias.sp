@@ -1,5 +1,5 @@
 * FLOCCO bias headroom against control current, pd low
-.include corners/slow_cold.spice
+.include ../build/design/corners/slow_cold.spice
 .include ../ip/flocco_bias.spice
 
 * supplies, pd held low

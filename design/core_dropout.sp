@@ -1,7 +1,7 @@
 * FLOCCO core through a 50 us loss of control current with pd low
-.include corners/fast_hot.spice
+.include ../build/design/corners/fast_hot.spice
 .include ../ip/flocco_core.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/design/cells.spice
 
 .param tpd=100n
 

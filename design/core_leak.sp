@@ -1,7 +1,7 @@
 * FLOCCO core supply current in pd after a run at 32 uA
-.include corners/fast_hot.spice
+.include ../build/design/corners/fast_hot.spice
 .include ../ip/flocco_core.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/design/cells.spice
 
 .param ictl=32u
 .param tpd=100n

@@ -1,7 +1,7 @@
 * FLOCCO core while vdd ramps with pd low, against the pin rule
-.include corners/typical.spice
+.include ../build/design/corners/typical.spice
 .include ../ip/flocco_core.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/design/cells.spice
 
 .param tramp=10u
 

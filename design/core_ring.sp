@@ -1,7 +1,7 @@
 * FLOCCO core ring from pd, one control current at one corner
-.include corners/typical.spice
+.include ../build/design/corners/typical.spice
 .include ../ip/flocco_core.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/design/cells.spice
 
 .param ictl=16u
 .param tpd=100n

@@ -1,5 +1,5 @@
 * FLOCCO trip point of the ring buffer's first inverter at both rail ends
-.include corners/typical.spice
+.include ../build/design/corners/typical.spice
 .include ../ip/flocco_stage.spice
 
 vsup vdd 0 {vdd}

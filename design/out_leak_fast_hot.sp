@@ -1,8 +1,8 @@
 * Output stage and ready logic in pd, supply current at fast_hot
-.include corners/fast_hot.spice
+.include ../build/design/corners/fast_hot.spice
 .include ../ip/flocco_out.spice
 .include ../build/flocco_ready.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/design/cells.spice
 
 * supplies, stimulus cells on their own source
 Vdd vdd 0 {vdd}
@@ -14,9 +14,9 @@ Xpdbuf aux vss vss aux aux pd sky130_fd_sc_hd__buf_2
 Xckbuf vss vss vss aux aux ck sky130_fd_sc_hd__buf_2
 
 * device under test, with the logic's rail current measured apart
-Xout vdd vss pd gck rdy vddl rst_n clk ready flocco_out
+Xout vdd vss pd ck gck rdy vddl rst_n ckbuf clk ready flocco_out
 Vlogic vddl vddl_logic 0
-Xready vddl_logic vss ck rst_n gck rdy flocco_ready
+Xready vddl_logic vss ckbuf rst_n gck rdy flocco_ready
 
 Cclk clk vss 100f
 Cready ready vss 20f

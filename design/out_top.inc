@@ -1,6 +1,6 @@
 * Whole macro at 32 uA through three wakes: after a long sleep, after a burst, after a short sleep
 .include ../ip/flocco.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/design/cells.spice
 
 .param tfall1=50n
 .param trise1=650n

@@ -1,7 +1,7 @@
 * Output stage and ready logic through three wakes, ck from a gated pulse through a kit and2
 .include ../ip/flocco_out.spice
 .include ../build/flocco_ready.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/design/cells.spice
 
 * ring period at 32 uA, fast end. The first ck edge comes two ramps (2/3 of a period) after
 * pd falls. The bias slew that delays it further in the real core is left out.
@@ -44,8 +44,8 @@ Vckgate ckgate 0 PWL(0 {vdd} {trise1} {vdd} {trise1+0.3n} 0 {tfall2+period/3} 0
 Xckbuf ckfree ckgate vss vss aux aux ck sky130_fd_sc_hd__and2_1
 
 * device under test
-Xout vdd vss pd gck rdy vddl rst_n clk ready flocco_out
-Xready vddl vss ck rst_n gck rdy flocco_ready
+Xout vdd vss pd ck gck rdy vddl rst_n ckbuf clk ready flocco_out
+Xready vddl vss ckbuf rst_n gck rdy flocco_ready
 
 * loads: 100 fF on clk, an estimated 20 fF of wire and input on ready
 Cclk clk vss 100f

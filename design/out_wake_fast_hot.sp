@@ -1,4 +1,4 @@
 * Output stage waking, fast_hot corner
-.include corners/fast_hot.spice
+.include ../build/design/corners/fast_hot.spice
 .include out_wake.inc
 .end

@@ -1,4 +1,4 @@
 * Output stage waking, typical corner
-.include corners/typical.spice
+.include ../build/design/corners/typical.spice
 .include out_wake.inc
 .end

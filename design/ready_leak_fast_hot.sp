@@ -1,7 +1,7 @@
 * Ready logic held in reset on an ungated 1.89 V rail, supply current at fast_hot
-.include corners/fast_hot.spice
+.include ../build/design/corners/fast_hot.spice
 .include ../build/flocco_ready.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/design/cells.spice
 
 Vrail vddl 0 {vdd}
 Vaux aux 0 {vdd}

@@ -5,6 +5,6 @@
 
 .subckt flocco vdd vss ictl pd clk ready
 Xcore vdd vss ictl pd ck flocco_core
-Xready vddl vss ck rst_n gck rdy flocco_ready
-Xout vdd vss pd gck rdy vddl rst_n clk ready flocco_out
+Xready vddl vss ckbuf rst_n gck rdy flocco_ready
+Xout vdd vss pd ck gck rdy vddl rst_n ckbuf clk ready flocco_out
 .ends flocco

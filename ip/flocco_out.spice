@@ -1,6 +1,6 @@
-* FLOCCO output stage: vddl header, reset generator, pd pull-downs and output drivers
+* FLOCCO output stage: vddl header, reset generator, logic clock buffer, pd pull-downs and output drivers
 
-.subckt flocco_out vdd vss pd gck rdy vddl rst_n clk ready
+.subckt flocco_out vdd vss pd ck gck rdy vddl rst_n ckbuf clk ready
 
 * vddl header
 * L=0.5 keeps its channel leakage in pd at pA, W=40 gives about 300 ohm at slow_cold
@@ -49,6 +49,20 @@ xrstbp rst_b rst_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1
 xrstbn rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* logic clock buffer on vddl
+* At 1 uA the core's ck rises in up to 4.5 ns, too slow for the kit's flops, so two
+* inverters square it up before the logic. Minimum length, because vddl is clamped in pd.
+* minimum first stage, about 2 fF on the core's ck
+xckbuf1p ckbuf_b ck vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xckbuf1n ckbuf_b ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second stage for the seven clock pins of the logic, about 15 fF
+xckbuf2p ckbuf ckbuf_b vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xckbuf2n ckbuf ckbuf_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * clk driver on vddl
 * Minimum length throughout, because vddl is clamped in pd and these devices leak nothing.
 * first stage, about four and2_0 input loads
@@ -86,5 +100,7 @@ xrdyoff ready rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 cvddl vddl vss 50f
 crst rst_n vss 5f
 cclkb clkb vss 2f
+cckbufb ckbuf_b vss 2f
+cckbuf ckbuf vss 5f
 
 .ends flocco_out

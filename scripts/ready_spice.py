@@ -14,11 +14,11 @@ SUPPLY = {"VPWR": "vddl", "VPB": "vddl", "VGND": "vss", "VNB": "vss"}
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
 
-def kit_spice_path():
+def kit_path(relative):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        sys.exit("ready_spice: PDK_ROOT is not set")
-    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        sys.exit("ready_spice: PDK_ROOT is not set, and no kit file was given")
+    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd" / relative
 
 
 def kit_port_orders(path):
@@ -35,6 +35,34 @@ def kit_port_orders(path):
             orders[words[1]] = [word for word in words[2:] if "=" not in word]
         index += 1
     return orders
+
+
+LIBERTY_TOKEN = re.compile(r'(\w+)\s*\(([^)]*)\)\s*\{|\}|\bdirection\s*:\s*"?(\w+)"?\s*;')
+
+
+def pin_directions(path):
+    """Direction of every pin of every cell in a Liberty file, pg_pins left out."""
+    if not path.is_file():
+        sys.exit(f"ready_spice: no Liberty file {path}")
+    text = re.sub(r"/\*.*?\*/", " ", path.read_text(), flags=re.DOTALL)
+    directions = {}
+    groups = []
+    for match in LIBERTY_TOKEN.finditer(text):
+        group, name, direction = match.groups()
+        if group:
+            groups.append((group, name.strip().strip('"')))
+        elif direction:
+            # only a cell's own pins, not those of its test_cell
+            kinds = [kind for kind, _ in groups]
+            if kinds == ["library", "cell", "pin"]:
+                directions.setdefault(groups[1][1], {})[groups[2][1]] = direction
+        elif not groups:
+            sys.exit(f"ready_spice: {path} closes a group that was never opened")
+        else:
+            groups.pop()
+    if groups or not directions:
+        sys.exit(f"ready_spice: {path} is not a whole Liberty library")
+    return directions
 
 
 def spice_name(name):
@@ -69,7 +97,7 @@ def net_names(module):
     return names
 
 
-def build(json_path, orders):
+def build(json_path, orders, directions):
     design = json.loads(Path(json_path).read_text())
     if TOP not in design["modules"]:
         sys.exit(f"ready_spice: module {TOP} is missing from {json_path}")
@@ -91,6 +119,8 @@ def build(json_path, orders):
         kind = cell["type"]
         if not kind.startswith(KIT_PREFIX) or kind not in orders:
             sys.exit(f"ready_spice: cell {cell_name} of type {kind} is no kit cell")
+        if kind not in directions:
+            sys.exit(f"ready_spice: cell type {kind} is missing from the Liberty file")
         connections = cell["connections"]
         unknown = set(connections) - set(orders[kind])
         if unknown:
@@ -104,10 +134,14 @@ def build(json_path, orders):
                 if len(bits) != 1:
                     sys.exit(f"ready_spice: pin {pin} of {cell_name} is {len(bits)} bits wide")
                 nodes.append(net(bits[0]))
-            else:
-                # an output left open by synthesis, such as Q_N
+            elif directions[kind].get(pin) == "output":
                 spare += 1
                 nodes.append(f"open_{spare}")
+            elif pin in directions[kind]:
+                sys.exit(f"ready_spice: {directions[kind][pin]} pin {pin} of {cell_name} ({kind}) "
+                         "is unconnected, so it would float in the netlist")
+            else:
+                sys.exit(f"ready_spice: pin {pin} of {kind} has no direction in the Liberty file")
         instances.append(f"X{index} {' '.join(nodes)} {kind}")
     return instances
 
@@ -116,10 +150,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("json", help="Yosys JSON netlist")
     parser.add_argument("spice", help="SPICE netlist to write")
+    parser.add_argument("--liberty", type=Path, help="Liberty of the cells, default the kit's typical one")
+    parser.add_argument("--kit-spice", type=Path, help="SPICE of the cells, default the kit's")
     args = parser.parse_args()
 
-    orders = kit_port_orders(kit_spice_path())
-    instances = build(args.json, orders)
+    liberty = args.liberty or kit_path("lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    kit_spice = args.kit_spice or kit_path("spice/sky130_fd_sc_hd.spice")
+    if not kit_spice.is_file():
+        sys.exit(f"ready_spice: no kit SPICE file {kit_spice}")
+    orders = kit_port_orders(kit_spice)
+    instances = build(args.json, orders, pin_directions(liberty))
 
     text = [
         f"* {TOP}, synthesised by Yosys to sky130_fd_sc_hd cells. Generated, do not edit.",

@@ -1,0 +1,75 @@
+"""Figures of the wake bench at 1 uA: masked cycles and the edges of the logic clock."""
+
+import os
+
+import numpy as np
+
+from flocco import periods
+
+LOW = 0.1
+HIGH = 0.9
+
+
+def transition_times(time, voltage, swing, rising=True):
+    """10 to 90% time of every full edge in one direction, on a signal swinging 0 to swing.
+
+    Each edge runs from the last crossing of its starting level to the next crossing of its
+    final level, so a dip that never reaches the starting level is no edge.
+    """
+    first, last = (LOW, HIGH) if rising else (HIGH, LOW)
+    starts = periods.crossings(time, voltage, first * swing, rising)
+    ends = periods.crossings(time, voltage, last * swing, rising)
+    times = []
+    previous = -np.inf
+    for end in ends:
+        before = starts[(starts < end) & (starts > previous)]
+        if before.size:
+            times.append(end - before[-1])
+        previous = end
+    return np.array(times)
+
+
+def worst_transition(time, voltage, swing, rising, what):
+    times = transition_times(time, voltage, swing, rising)
+    if times.size == 0:
+        direction = "rising" if rising else "falling"
+        raise periods.MeasurementError(f"no full {direction} edge on {what}")
+    return float(times.max())
+
+
+def measure(folder):
+    path = os.path.join(folder, "wake_1u.txt")
+    extra = ["v(xdut.ckbuf)", "v(xdut.vddl)", "v(clk)", "v(xdut.rst_n)"]
+    columns, vdd, release, tone = periods.ring_record(path, extra)
+    time = columns["time"]
+
+    masked, reset = periods.wake_sequence(time, columns["v(clk)"], columns["v(xdut.rst_n)"],
+                                          vdd, release, tone)
+
+    # edges that the logic sees, from the reset's release on
+    running = time > reset
+    if np.count_nonzero(running) < 2:
+        raise periods.MeasurementError("the record ends at the reset's release")
+    swing = float(np.median(columns["v(xdut.vddl)"][running]))
+    if swing < 0.5 * vdd:
+        raise periods.MeasurementError(f"vddl stays at {swing:.3g} V after the reset's release")
+    clock = columns["v(xdut.ckbuf)"][running]
+    core = columns["v(xdut.ck)"][running]
+
+    asleep = time < release
+    if not np.any(asleep):
+        raise periods.MeasurementError("the record starts after pd falls")
+
+    return [
+        ("masked_cycles", masked),
+        ("ck_rise_ns", 1e9 * worst_transition(time[running], clock, swing, True, "ckbuf")),
+        ("ck_fall_ns", 1e9 * worst_transition(time[running], clock, swing, False, "ckbuf")),
+        ("core_rise_ns", 1e9 * worst_transition(time[running], core, vdd, True, "ck")),
+        ("core_fall_ns", 1e9 * worst_transition(time[running], core, vdd, False, "ck")),
+        ("ckbuf_pd_mv", 1e3 * float(np.max(columns["v(xdut.ckbuf)"][asleep]))),
+        ("f_1u_mhz", tone.frequency / 1e6),
+    ]
+
+
+if __name__ == "__main__":
+    periods.main(measure)
