@@ -1,14 +1,17 @@
 # FLOCCO build, tests and sign-off
 
 PYTHON ?= python3
-export PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists test wake signoff check clean
+.PHONY: all venv netlists layout test wake design-decks csource-sweep crossings mismatch-long signoff check clean
 
-all: netlists
+all: netlists layout
 
 # Python environment for the extractor, its tests and the plots
 venv: $(VENV)/.done
@@ -25,12 +28,47 @@ build/flocco_ready.spice: rtl/flocco_ready.sv scripts/synth_ready.tcl scripts/re
 	TMPDIR=/tmp yosys -q -l build/ready/synth.log -c scripts/synth_ready.tcl
 	$(PY) scripts/ready_spice.py build/ready/flocco_ready.json $@
 
+# Drawn core
+layout: build/layout/flocco_core.gds
+
+build/layout/flocco_core.gds: layout/flocco_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/flocco_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+
+doc/layout.png: build/layout/flocco_core.gds scripts/layout_plot.py | venv
+	$(PY) scripts/layout_plot.py $< $@
+
 test: venv
 	$(PY) -m pytest -q tests
 
 # Main job: the whole macro waking at 16 uA, typical corner
 wake: all venv
 	signoff sim signoff/flocco.toml wake --corner typical
+
+# Kit includes of the design decks, from $PDK_ROOT. The decks under design/ run from
+# build/design, for example: cd build/design && ngspice -b ../../design/core_trip.sp
+design-decks: netlists
+	$(PYTHON) design/kit_decks.py build/design
+
+# Wake bench against the bench source's capacitance, at every corner. Failing rows are
+# part of the record, so the target fails only when signoff cannot run.
+csource-sweep: all venv
+	mkdir -p build
+	signoff sim signoff/flocco.toml wake -j 2 --out build/signoff/csource-sweep \
+	  --corner typical,slow_cold,fast_hot --at csource=1p,2p,5p,10p \
+	  > build/csource-sweep.txt 2>&1; status=$$?; cat build/csource-sweep.txt; exit $$status
+
+# Each block's shortest benches at the crossings of the specification's ranges, outside CI.
+# The figures are recorded in doc/notes/crossings.rst, failures too.
+crossings: all venv
+	signoff run design/crossings.toml --only spec -j 4
+
+# Mismatch at typical with 200 samples, outside CI, on the schematic like the row itself
+mismatch-long: all venv
+	signoff sim signoff/flocco.toml mismatch -j 3 --schematic --corner typical --samples 200 \
+	  --out build/signoff/mismatch-long
 
 signoff: all venv
 	@status=0; for config in signoff/*.toml; do \

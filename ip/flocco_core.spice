@@ -13,10 +13,6 @@ xpdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 
 xbias vdd vss ictl pd pd_b vbp vbc flocco_bias
 
-* estimated wire loads
-cvbp vbp vss 20f
-cvbc vbc vss 10f
-
 * ring, crossing order n1 n3 n2
 xstage1 vdd vss vbp vbc ck n1 b1 flocco_stage
 xstage2 vdd vss vbp vbc b1 n2 b2 flocco_stage

@@ -21,9 +21,6 @@ xcap2 n vss sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
 xcap3 n vss sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
 xcap4 n vss sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
 
-* estimated wire load
-cwire n vss 10f
-
 * trip inverter
 * strong, sets V_T near threshold
 xtripn sense n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1
