@@ -65,9 +65,9 @@ csource-sweep: all venv
 crossings: all venv
 	signoff run design/crossings.toml --only spec -j 4
 
-# Mismatch at typical with 200 samples, outside CI, on the schematic like the row itself
+# Mismatch at typical with 200 samples, outside CI, on the extracted core like the row itself
 mismatch-long: all venv
-	signoff sim signoff/flocco.toml mismatch -j 3 --schematic --corner typical --samples 200 \
+	signoff sim signoff/flocco.toml mismatch -j 6 --corner typical --samples 200 \
 	  --out build/signoff/mismatch-long
 
 signoff: all venv

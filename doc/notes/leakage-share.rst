@@ -24,7 +24,7 @@ operating point, pd high                        14.8 nA
 =============================================== ===========
 
 The core therefore takes about 16 nA of the 500 nA allowed for the macro by
-the specification, well inside its 200 nA budget (the architecture, section
+the specification, well inside its 200 nA budget (the design description, section
 Budgets). The leak bench on the whole macro read 0.0156 uA at ``fast_hot``
 on the schematic, so the core is nearly all of it. Most of the core's share
 is the ``pfet_01v8_lvt`` pull-up of stage 2, which is off with its gate at

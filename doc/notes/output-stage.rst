@@ -198,5 +198,5 @@ logic's rail current measured apart.
 
 The whole output stage takes about 0.5 nA, so its split between header,
 clamp and reset generator is not worth measuring. The budgets are those of
-the architecture, section Budgets. The leak bench printed 0.0156 uA for the
+the design description, section Budgets. The leak bench printed 0.0156 uA for the
 whole macro (``signoff run signoff/flocco.toml``, ``fast_hot``, schematic).

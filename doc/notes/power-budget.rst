@@ -1,8 +1,8 @@
-Power over the plan's budget
-============================
+Power over its budget
+=====================
 
 The macro draws 175.8 uW at 16 uA, 1.8 V and typical, against the 160 uW
-that the architecture, section Budgets, set aside for it. The
+that the design description, section Budgets, sets aside for it. The
 specification's limit of 400 uW is met with a wide margin (the wake bench in
 ``signoff run signoff/flocco.toml``, ``typical``, schematic).
 
@@ -16,6 +16,6 @@ the buffers, the logic and the 100 fF on ``clk``. The core alone draws about
 
 We made no change for it. Taking the budget back would mean a smaller
 replica sink, which costs headroom of the mirror at ``slow_cold`` (see the
-note on the replica sink), or stage currents below Ictl, which is an
-architecture change. The figure is recorded here so that a later change to
+note on the replica sink), or stage currents below Ictl, which would change
+the ring itself. The figure is recorded here so that a later change to
 the bias can be weighed against it.

@@ -10,7 +10,9 @@ pulse. The counter then holds at its terminal count until the next reset.
 
 The logic sits on the gated rail ``vddl`` and is held in reset by ``rst_n``,
 which the output stage makes on the always-on rail (see the note on the
-output stage).
+output stage). Its clock is the core's ``ck`` squared up by two inverters on
+``vddl`` in the output stage, because at 1 uA the core's own edge takes up to
+4.5 ns (see the note on the clock buffer).
 
 Ports and state
 ---------------
@@ -18,7 +20,7 @@ Ports and state
 ========== ======= ===============================================================
 Name       Kind    Function
 ========== ======= ===============================================================
-``ck``     input   ring clock, output of the third ring buffer
+``ck``     input   ring clock, the core's ``ck`` through the clock buffer
 ``rst_n``  input   asynchronous reset, active low, from the output stage
 ``gck``    output  ``ck`` from its ninth rising edge on, to the clk driver
 ``rdy``    output  high from the eighth rising edge of ``ck``, to the ready buffer
@@ -45,7 +47,10 @@ Synthesis
 ``sky130_fd_sc_hd`` typical Liberty and then ``scripts/ready_spice.py``,
 which writes ``build/flocco_ready.spice`` with every cell's ports in the
 order of the kit's SPICE subcircuit, VPWR and VPB on ``vddl`` and VGND and
-VNB on ``vss``. The netlist holds kit cells only (four ``dfrtp_1``, one
+VNB on ``vss``. The script reads every cell pin's direction from the same
+Liberty and stops on an input that synthesis left unconnected, which would
+otherwise float in the transistor netlist. An unconnected output, such as a
+flop's ``Q_N``, gets a net of its own. The netlist holds kit cells only (four ``dfrtp_1``, one
 ``dlrtn_1`` and eight gates, the gate of ``gck`` an ``and2_0``) and needs no
 tie cell.
 

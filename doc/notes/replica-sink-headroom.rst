@@ -15,8 +15,8 @@ budget (``design/core_bias.sp``, ``slow_cold``, schematic).
 
 The same fault came back once in a smaller form. With the feed cut to a
 quarter of Ictl into a 2/1 diode through a 2/0.5 switch, the replica carried
-only 26.9 uA at 32 uA at ``slow_cold``, under the Ictl that the architecture
-asks for (the architecture, section Input mirror and power-down clamp).
+only 26.9 uA at 32 uA at ``slow_cold``, under the Ictl that the replica must carry
+(the design description, section Input mirror and bias).
 
 The cure in both cases was a lower current density in the feed switch and
 the NMOS diode. The final feed is a 10/1 copy at a quarter of Ictl into a 4/1
@@ -25,7 +25,7 @@ replica diode is 7/1. At 32 uA and ``slow_cold`` the replica carries
 36.9 uA, ``vbc`` sits at 0.238 V, the main devices keep 193 mV against
 130 mV, and the pin sits at 0.437 V (same deck and corner). The replica
 carries 1.14 to 1.3 times Ictl at every corner from 1 to 32 uA. ``vbc``
-stays above the 0.15 V at which the architecture moves the cascodes to the
+stays above the 0.15 V below which we would move the cascodes to the
 lvt flavour, so the cascodes remain ``pfet_01v8``. In the ring at 32 uA
 ``vbc`` averages 0.238 V and dips to 0.211 V on the ring edges
 (``design/core_ring.sp``, ``slow_cold``, schematic).

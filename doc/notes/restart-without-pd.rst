@@ -3,8 +3,8 @@ Start without pd
 
 The pin rule asks for pd high while vdd ramps and whenever Ictl is below
 1 uA, because a ring whose three nodes start from ground together can run
-in its in-phase mode at about three times the frequency (the architecture,
-section Verification and CI). We ran both cases against the rule on the
+in its in-phase mode at about three times the frequency (the design
+description, section Pins). We ran both cases against the rule on the
 schematic, outside CI, with the usual bench source (10 Mohm and 1 pF across
 an ideal current) and ``ck`` loaded by two kit inverters.
 

@@ -2,7 +2,7 @@ Trip point of the ring buffer
 =============================
 
 The ring period is set by the trip point V_T of the first inverter in each
-stage buffer, so we swept it at DC before sizing the ring (the architecture,
+stage buffer, so we swept it at DC before sizing the ring (the design description,
 section Ring). The inverter is a strong ``nfet_01v8`` (W/L 8/0.15) against a
 weak ``pfet_01v8_lvt`` pull-up (W/L 0.42/1). At the trip point the NMOS is in
 weak inversion, where its gate voltage follows the log of the pull-up current
@@ -27,8 +27,8 @@ but the buffer and reset delays shrink as the supply rises and cancel most of
 it. The ring at 16 uA moves by 0.2 to 1.2% across 1.71 to 1.89 V at every
 process corner at -40, 27 and 125 C (``design/core_ring.sp`` with the supply
 and temperature set per run, schematic), and the supply bench read at most
-1.16% at ``fast_hot`` on the schematic. The cascode pull-up held in reserve
-by the architecture is therefore not needed.
+1.16% at ``fast_hot`` on the schematic. The cascode pull-up that we held in
+reserve is therefore not needed.
 
 Before settling on these sizes we also swept weaker pull-ups (W/L 0.42/2 to
 0.42/8). They change the supply dependence of V_T very little, because it is

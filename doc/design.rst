@@ -1,0 +1,229 @@
+FLOCCO design description
+=========================
+
+FLOCCO is a current-controlled ring oscillator that clocks a duty-cycled buck
+converter. Its frequency is linear in a control current of 1 to 32 uA drawn
+out of the ``ictl`` pin, from about 1 MHz at 1 uA to 20 MHz or more at
+32 uA. The converter sleeps between bursts, so ``pd`` stops the ring to
+leakage, and when ``pd`` falls the ring restarts in the same phase every
+time. The output ``clk`` is held low for the first eight ring cycles after a
+wake-up, so the converter never sees the settling cycles.
+
+The macro has four leaf cells. The top level ``flocco`` only connects them.
+
+================ ========================================== ===============================================
+Cell             Source                                     Contents
+================ ========================================== ===============================================
+``flocco_core``  ``ip/flocco_core.spice``, drawn by         pd switch, input mirror and replica bias,
+                 ``layout/flocco_core.tcl``                 three ring stages, pd clamp
+``flocco_out``   ``ip/flocco_out.spice``                    ``vddl`` header, reset generator, clock buffer,
+                                                            pull-downs, ``clk`` and ``ready`` drivers
+``flocco_ready`` ``rtl/flocco_ready.sv``                    clock-ready counter and clock gate on ``vddl``
+================ ========================================== ===============================================
+
+Ring
+----
+
+The ring is a buffered current-load ring of three stages. Each stage has a
+node n_k, loaded by a cascode copy of the control current and four
+``cap_mim_m3_1`` units of 7.35 um square (about 450 fF with their bottom
+plates on vss), and an ``nfet_01v8`` reset device of W/L 4/0.15 that holds
+the node at ground. While its reset device is off, the node ramps up at I/C.
+A two-inverter buffer follows the node, and when the node crosses the trip
+point V_T of the first inverter, the buffer turns on the next stage's reset
+device. The period is therefore three ramps from ground to V_T plus three
+buffer and reset delays,
+
+    f = I / (3 C V_T) with the delays as a correction,
+
+and the frequency is linear in I as long as the delays stay small against
+the ramps. The crossing order is n1, n3, n2, and ``ck`` is the output of the
+third buffer, which also drives the first reset device.
+
+The first inverter of each buffer is a strong ``nfet_01v8`` (8/0.15) against
+a weak ``pfet_01v8_lvt`` pull-up (0.42/1). At the trip point the NMOS sits in
+weak inversion, so V_T follows the log of the pull-up current rather than the
+supply and moves about 3% across 1.71 to 1.89 V. A plain ``pfet_01v8`` pull-up
+would have almost no overdrive there and would let V_T follow the supply.
+The NMOS is wide to keep the output fall short and the pull-up short to
+release the next stage soon, because every nanosecond of stage delay costs
+about 1.6 MHz at 32 uA and bends the tuning curve. V_T is 0.59 V at typical,
+0.65 V at ``slow_cold`` and 0.51 V at ``fast_hot``.
+
+The capacitance was chosen for the slow corner. At ``slow_cold`` the MIM is
+14% larger and V_T is highest, and f(32 uA) must still reach 20 MHz with the
+layout's own capacitance on each node. The reset device holds its node
+within 10 mV of ground at 32 uA (about 200 ohm at ``slow_cold``).
+
+Input mirror and bias
+---------------------
+
+Ictl is drawn out of ``ictl`` through an ``nfet_01v8`` series switch (10/0.5)
+that pd opens. The node behind it sits only 0.4 to 0.9 V above ground, so a
+PMOS switch could not conduct there. Behind the switch, a low-voltage cascode
+mirror of ``pfet_01v8`` devices sets ``vbp`` and ``vbc``. The input device
+and the three stage sources are 40/1, and the input cascode and the three
+stage cascodes are 20/0.5. The stage currents equal Ictl.
+
+The cascode gate ``vbc`` comes from a replica branch: a 7/1 diode-connected
+``pfet_01v8`` pulled down by an NMOS mirror (4/1 diode, 16/1 sink) that
+returns Ictl. The mirror is fed by an uncascoded 10/1 copy on ``vbp`` at a
+quarter of Ictl. The feed must not pass through the input cascode, because
+with ``vbc`` parked at vdd that cascode is off, no current reaches the
+replica, and the bias could rest at zero current. The uncascoded copy
+conducts hardest in exactly that state, so the bias always starts. The
+replica carries 1.14 to 1.3 times Ictl at every corner, which leaves the main
+devices about 190 mV across them at 32 uA and ``slow_cold`` and the pin at
+0.44 V.
+
+Power-down clamp
+----------------
+
+While pd is high the clamp
+
+- holds the ``ictl`` pin at vss through a 4/0.5 NMOS, so an applied Ictl
+  flows to ground,
+- pulls ``vbc`` to vdd, which turns the cascodes off, and cuts the replica
+  feed,
+- pulls ``vbp`` up to its zero-current value through a switched small diode
+  (2/1), so that no copy conducts and little charge is parked on it,
+- pulls n1 to ground and n2 to vdd.
+
+With n2 high, buffer 2 holds the third reset device on, so n3 rests low
+through its own NMOS and nothing contends. Devices that are off in pd use a
+channel length of 0.5 um or more where speed allows, for leakage.
+
+Output stage and ready logic
+----------------------------
+
+The logic and the drivers run from ``vddl``, which a ``pfet_01v8_hvt`` header
+(40/0.5) makes from vdd while pd is low, and a weak NMOS clamps ``vddl`` to
+vss in pd. The kit's standard cells leak too much at ``fast_hot`` to stay
+powered in pd.
+
+``flocco_ready`` counts the rising edges of its clock after the reset is
+released and raises ``rdy`` on the eighth. An integrated clock-gate latch,
+transparent while the clock is low, passes the clock to ``gck`` from the
+ninth edge on, so no shortened pulse leaves the macro at a wake-up. The
+counter then holds at its terminal count.
+
+The logic's clock ``ckbuf`` is ``ck`` through two inverters on ``vddl`` (a
+minimum first stage that loads ``ck`` with about 2 fF, and a 2/1 stage for
+the logic's seven clock pins). At 1 uA the third stage buffer's output rises
+in 3.4 to 5.4 ns, too slow for the kit's flops, which are characterised up to
+1.5 ns. The buffer gives edges under 0.3 ns there at every corner.
+
+The counter's reset ``rst_n`` is made on the always-on rail from pd and a
+sense of ``vddl``. It is asserted as soon as pd rises and released only once
+``vddl`` is near its working level, and before the first ring edge. NMOS
+pull-downs on ``clk`` and ``ready`` are held on until the reset is released,
+because while ``vddl`` charges, the drivers' last stages run ahead of their
+first stages and would pass a pulse.
+
+Pins
+----
+
+======= ========= ============================================================
+Pin     Direction Function
+======= ========= ============================================================
+vdd     supply    regulated rail, 1.71 to 1.89 V
+vss     supply    ground
+ictl    sink      control current, 1 to 32 uA drawn out of the pin
+pd      input     high stops the oscillator to leakage
+clk     output    gated clock for 100 fF
+ready   output    high from the eighth ring edge after a wake-up
+======= ========= ============================================================
+
+The pins come with these rules.
+
+- pd must be high while vdd ramps and whenever the control current is below
+  1 uA. A ring started with all three nodes at ground, as at power-up with pd
+  low, can run in its in-phase mode for a few cycles.
+- pd rises only while ``clk`` is low, for example from a flop on the falling
+  edge of ``clk``. A pd edge in the high phase cuts the ``clk`` pulse short.
+- The current source on ``ictl`` may have at most 2 pF. The pin is held at
+  vss in pd, and at a wake-up that capacitance is charged through the input
+  device, which runs every copy fast until it is charged. With 5 pF the first
+  periods are several percent short at typical and ``fast_hot``.
+- The source needs compliance down to the pin voltage, 0.44 V at 32 uA at
+  ``slow_cold``.
+
+Start-up and stop
+-----------------
+
+When pd falls, the clamp releases, the source's charge and the parked charge
+on the bias lines are taken up, and n1 starts to ramp, because n2 had been
+held high and n1 low. n1 crosses V_T and resets n2, which releases n3, and
+``ck`` rises when n3 crosses V_T. The first ``ck`` edge therefore comes about
+two ramps after pd falls, plus the bias slew, at every restart. This fixed
+sequence is the known phase, and it is why no bench needs an initial
+condition. The first periods are within 2% of the settled period from the
+third on at 16 uA.
+
+At the same time the header raises ``vddl``, and the reset generator
+releases ``rst_n`` once ``vddl`` is up, several nanoseconds before the first
+ring edge. ``ready`` rises on the eighth ``ck`` edge and ``clk`` carries the
+ninth and every later edge, so ``ready`` leads the first ``clk`` edge by one
+ring period.
+
+When pd rises, ``rst_n`` is asserted at once, the clock gate closes, the
+pull-downs take ``clk`` and ``ready`` low, and the clamp stops the ring in its
+restart state. ``vddl`` collapses within about a microsecond.
+
+Budgets
+-------
+
+================================= ======================= ==================
+Quantity                          Budget                  Specification
+================================= ======================= ==================
+f(32 uA) at ``slow_cold``         23 MHz or more          20 MHz or more
+Linearity, 4 to 32 uA             3% of f(32 uA)          5% (2% stretch)
+Supply shift at 16 uA             5%                      10%
+Frequency sigma at 16 uA          1.5%                    2%
+Power at 16 uA, typical           160 uW                  400 uW
+Leakage at ``fast_hot``           300 nA                  500 nA
+``ictl`` pin at 32 uA, slow_cold  0.4 V or more           none
+Start-up                          1.5 periods             2 periods
+================================= ======================= ==================
+
+On the extracted core f(32 uA) at ``slow_cold`` is 20.99 MHz, short of its
+budget because the layout adds about 40 fF to each ring node
+(``signoff run signoff/flocco.toml``). The leakage budget splits into 200 nA
+for the core, 50 nA for the header and
+clamps and 50 nA for the gated logic and drivers. The power at 16 uA is mostly
+bias current (six branches from vdd, about 84 uA), and the design sits above
+its own budget there, within the specification's limit.
+
+Layout of the core
+------------------
+
+The core is drawn by one Magic script from the kit's device generators. Each
+device is a generator cell placed by its centre, and the wires are painted at
+written coordinates. The core measures 88 um by 77 um (6809 um2). The
+devices sit in rows. Every row has metal2 buses below it for its sources and drains and, where the gates differ, above it for
+its gates. Every net that leaves its row has a metal3 spine on the left side
+of the core, and each bus runs from its spine to the end of its row.
+
+============================== ==================================================================
+Group                          Matching
+============================== ==================================================================
+mirror row                     input device, three stage sources and replica feed as 10/1 pairs
+                               of 5 um fingers, interdigitated I 1 2 3 3 2 1 I R I 1 2 3 3 2 1 I
+                               about the replica feed, with a dummy at each end
+cascode row                    input cascode and three stage cascodes as 10/0.5 pairs,
+                               interdigitated I 1 2 3 3 2 1 I, with a dummy at each end
+MIM array                      twelve units in four rows of three, n2 in the middle column and
+                               n1 and n3 in pairs in the outer columns (A A C C and C C A A),
+                               each stage's four units point-symmetric about the array's centre,
+                               bottom plates on vss
+stage cells                    one identical cell a stage (reset device, trip inverter, output
+                               inverter), placed side by side
+bias rows                      replica, switches and clamps, one row of pfets and one of nfets
+============================== ==================================================================
+
+The wells are tied by tap strips along each row, and every diffusion lies
+within 15 um of a tap. The three ring nodes have no spines. Their buses run
+to metal3 risers 3 um apart at the right of the bias rows, next to the MIM
+array, because closer routes coupled the nodes enough to make ``ck`` bounce
+at 1 uA. The ports ``vdd vss ictl pd ck`` are labelled on the
+spines at the top edge of the core.
