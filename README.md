@@ -57,7 +57,7 @@ Every row of `signoff/flocco.toml` runs on the extracted core, with the output s
 | Frequency sigma over mean, 40 samples (`mismatch`) | at most 0.02 | 0.0149 (0.0122) |  |  |
 | Supply current in pd after a burst at 32 uA (`leakage`) | at most 0.5 uA |  |  | 0.0215 (0.0151) |
 
-The specification asks for leakage and mismatch on the schematic. Both run on the extracted core here, which is stricter. The mismatch sigma rises from 0.0122 to 0.0149 there, and a 200-sample run on the schematic (`make mismatch-long`) gave 0.0136.
+The specification asks for leakage and mismatch on the schematic. Both run on the extracted core here, which is stricter. The mismatch sigma reads 0.0149 there against 0.0122 on the schematic, but a 200-sample run gives 0.0136 on both (`make mismatch-long`), so the difference is sampling spread.
 
 The project's own rows keep the counter's reset right after any sleep, the logic's clock sharp at 1 uA, the settling with the largest allowed source capacitance, and every `clk` pulse whole at sleep entry. The settling row at 2 pF holds on the extracted core but misses on the bare schematic at `fast_hot` (2.14%), so the source limit has little margin.
 
