@@ -6,8 +6,7 @@ from flocco import periods
 
 
 def measure(folder):
-    _, _, _, tone = periods.ring_record(os.path.join(folder, "core.txt"))
-    return [("f_32u_mhz", tone.frequency / 1e6)]
+    return [("f_32u_mhz", periods.settled_mhz(os.path.join(folder, "core.txt")))]
 
 
 if __name__ == "__main__":

@@ -6,8 +6,7 @@ from flocco import periods
 
 
 def measure(folder):
-    _, _, _, tone = periods.ring_record(os.path.join(folder, "mismatch.txt"))
-    return [("f_mhz", tone.frequency / 1e6)]
+    return [("f_mhz", periods.settled_mhz(os.path.join(folder, "mismatch.txt")))]
 
 
 if __name__ == "__main__":

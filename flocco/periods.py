@@ -150,6 +150,12 @@ def ring_record(path, extra=()):
 
 # Figures
 
+def settled_mhz(path):
+    """Settled frequency of a record of one release of pd, in MHz."""
+    _, _, _, tone = ring_record(path)
+    return tone.frequency / 1e6
+
+
 def start_periods(tone, release):
     delay = tone.first_edge - release
     if delay <= 0:

@@ -30,6 +30,21 @@ def test_mismatch_prints_the_settled_frequency(tmp_path):
     assert figures == {"f_mhz": pytest.approx(12.5, rel=1e-5)}
 
 
+def test_core_prints_the_settled_frequency(tmp_path):
+    lengths = [1.3 * PERIOD, 1.05 * PERIOD] + [PERIOD] * 10
+    write_wrdata(tmp_path / "core.txt", ring_columns(lengths))
+    code, figures, _ = post("core", tmp_path)
+    assert code == 0
+    assert figures == {"f_32u_mhz": pytest.approx(12.5, rel=1e-5)}
+
+
+def test_core_with_a_missing_record_prints_nothing(tmp_path):
+    code, figures, error = post("core", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "no such file" in error
+
+
 def test_missing_record_prints_nothing(tmp_path):
     code, figures, error = post("mismatch", tmp_path)
     assert code != 0
