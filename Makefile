@@ -9,9 +9,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists layout test wake design-decks csource-sweep crossings mismatch-long signoff check clean
+.PHONY: all venv netlists model layout test wake design-decks csource-sweep crossings mismatch-long signoff check clean
 
-all: netlists layout
+all: netlists model layout
 
 # Python environment for the extractor, its tests and the plots
 venv: $(VENV)/.done
@@ -28,6 +28,13 @@ build/flocco_ready.spice: rtl/flocco_ready.sv scripts/synth_ready.tcl scripts/re
 	TMPDIR=/tmp yosys -q -l build/ready/synth.log -c scripts/synth_ready.tcl
 	$(PY) scripts/ready_spice.py build/ready/flocco_ready.json $@
 
+# Verilog-A model of the ring
+model: build/model/flocco.osdi
+
+build/model/flocco.osdi: model/flocco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # Drawn core
 layout: build/layout/flocco_core.gds
 
@@ -40,12 +47,29 @@ build/layout/flocco_core.gds: layout/flocco_core.tcl
 doc/layout.png: build/layout/flocco_core.gds scripts/layout_plot.py | venv
 	$(PY) scripts/layout_plot.py $< $@
 
+# Datasheet curves and results from a sign-off run. MODEL_RUN can name another run of the
+# model bench, for example: make datasheet MODEL_RUN=build/signoff/dev-model/spec/model
+DATASHEET_RUN ?= build/signoff/flocco
+MODEL_RUN ?= $(DATASHEET_RUN)/spec/model
+.PHONY: datasheet
+datasheet: model venv
+	mkdir -p build/datasheet
+	$(PY) -m flocco.model_curve $(MODEL_RUN) build/datasheet/model_curve.csv.new
+	mv build/datasheet/model_curve.csv.new build/datasheet/model_curve.csv
+	$(PY) scripts/datasheet.py --run $(DATASHEET_RUN) --model-run $(MODEL_RUN) \
+	  --model-curve build/datasheet/model_curve.csv
+
 test: venv
 	$(PY) -m pytest -q tests
 
 # Main job: the whole macro waking at 16 uA, typical corner
 wake: all venv
 	signoff sim signoff/flocco.toml wake --corner typical
+
+# Stock OpenROAD flow of the ready logic, then its timing at the slow and fast corners
+.PHONY: flow
+flow:
+	sh flow/run.sh build/flow
 
 # Kit includes of the design decks, from $PDK_ROOT. The decks under design/ run from
 # build/design, for example: cd build/design && ngspice -b ../../design/core_trip.sp

@@ -170,6 +170,57 @@ When pd rises, ``rst_n`` is asserted at once, the clock gate closes, the
 pull-downs take ``clk`` and ``ready`` low, and the clamp stops the ring in its
 restart state. ``vddl`` collapses within about a microsecond.
 
+Model
+-----
+
+``model/flocco.va`` stands in for the core in behavioural runs, such as the
+logic bench. It carries the ring's phase, in cycles, as the voltage of an
+internal capacitor node charged at the ring frequency, and ``ck`` is a
+smooth function of that phase, so the model has no events. A period is
+three ramps and three fixed delays, which gives
+
+    f = I / (Q + D I),
+
+with I the current into the pin, Q the charge of three ramps and D the
+three buffer and reset delays. The pin is the mirror's input diode,
+I = beta (vdd - vdrop - V(ictl))^2, so the model charges the bench
+source's capacitance at a wake like the circuit does. While ``pd`` is high
+the phase is held at a start value that sets the first ``ck`` edge a fitted
+number of periods after ``pd`` falls, and ``ck`` is held low.
+
+The ``model`` bench fits Q, D, beta, vdrop and the start delay to the macro
+with its extracted core at 2, 8 and 24 uA at each corner, and compares the
+frequency at 4, 16 and 32 uA. The current in the fit is the current that
+reaches the pin, the set current plus the pin voltage over the source's
+10 Mohm. A gain with a quadratic bend, g I (1 - k I), also meets the 3%
+limit but errs twice as much (doc/notes/model-fit.rst). The model's
+defaults are the fit at typical. ``make datasheet`` draws its tuning curve
+at 0.5 uA steps at each corner from the parameters of the last run.
+
+Verification of the logic
+-------------------------
+
+The ``logic`` bench runs ``rtl/flocco_ready.sv`` in Icarus under ngspice's
+``d_cosim``, clocked by the ring model through a threshold at half the rail,
+with ``rst_n`` following ``pd``. A seeded sequence of 16 wakes at 1 and
+32 uA covers every pairing of the current, a sleep entered in the high or
+the low phase of ``ck``, and a sleep shorter than a period, of 0.2 to 2 us,
+or of 8 to 15 us. The checker counts every wake in which ``rdy`` does not
+rise between the eighth and the ninth ``ck`` edge, ``gck`` misses or adds a
+pulse against ``ck`` from the ninth edge on, or a ``gck`` pulse is more than
+0.5 ns shorter than its ``ck`` pulse. A second part, an Icarus testbench,
+starts from power-up with every state unknown, asserts ``rst_n`` with ``ck``
+low, high and unknown, and counts every X or Z on ``gck`` and ``rdy``. The
+bench prints the sum as ``failures``.
+
+The ready logic also goes through the stock OpenROAD flow for sky130hd
+(``flow/``), with a 20 ns clock, 30% shorter than the fastest ``ck`` period
+at 32 uA (28.65 ns at ``fast_hot``), the slow Liberty at -40 C and 1.60 V
+and the fast one at -40 C and 1.95 V, and a 5% derate. The ``flow`` bench
+judges the routed block alone. The transistor benches keep simulating the
+Yosys netlist, and the routed block is not placed in the macro
+(doc/notes/flow.rst).
+
 Budgets
 -------
 

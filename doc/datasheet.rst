@@ -1,0 +1,183 @@
+FLOCCO datasheet
+================
+
+FLOCCO is a current-controlled ring oscillator hard macro on SKY130 that
+clocks a duty-cycled buck converter. A control current of 1 to 32 uA drawn
+out of ``ictl`` sets the frequency, which is linear in the current and spans
+about 1 MHz at 1 uA to 20 MHz or more at 32 uA. The ring has three
+current-load stages, each charging a MIM capacitor with a copy of the
+control current until a buffer trips and resets the next stage, so the
+frequency is about I/(3 C V_T). While ``pd`` is high the macro draws only
+leakage. When ``pd`` falls the ring restarts in the same phase every time,
+``clk`` stays low for the first eight ring cycles, and ``ready`` rises one
+ring period before the first ``clk`` edge. The FLOCCO design description
+explains the circuit and the reasons for its sizes.
+
+Pins
+----
+
+======= ============ ========================================= ===============================================
+Pin     Direction    Description                               Rules
+======= ============ ========================================= ===============================================
+vdd     supply       regulated rail                            1.71 to 1.89 V
+vss     supply       ground
+ictl    current sink control current, drawn out of the pin     1 to 32 uA, from a source of at most 2 pF with
+                                                               compliance down to the pin voltage at 32 uA
+pd      input        high stops the oscillator to leakage      high while vdd ramps and while the control
+                                                               current is below 1 uA, rises only while
+                                                               ``clk`` is low, high for 10 ns or more
+clk     output       gated clock                               100 fF load, low in pd and for eight ring
+                                                               cycles after pd falls
+ready   output       high from the eighth ring edge after a    low in pd
+                     wake-up
+======= ============ ========================================= ===============================================
+
+Pin rules
+---------
+
+``pd`` must be high while vdd ramps and whenever the control current is
+below 1 uA. A ring that starts with all three nodes at ground, as at
+power-up with ``pd`` low, runs in its in-phase mode for one or two cycles
+before it falls into the normal order, and a counter on ``clk`` could see a
+spurious edge.
+
+``pd`` may rise only while ``clk`` is low, for example from a flop on the
+falling edge of ``clk``. A rise in the high phase ends the ``clk`` pulse
+about 1 ns later. At typical, ``pd`` rising 0.74 ns after ``clk`` crosses
+vdd/2 leaves a 1.69 ns pulse against a settled high phase of 11.6 ns, and
+``pd`` rising 0.5 ns before that crossing leaves a 0.94 V runt (a design
+deck on the schematic). With a flop on the rising edge of ``clk``, every
+sleep leaves a 2.07 ns pulse at typical and a 1.85 ns pulse at
+``fast_hot``, against high phases of 13.7 and 10.4 ns (the rewake bench
+with ``sleep_on_rise=1``, extracted core).
+
+The shortest sleep is 10 ns of ``pd`` high. The rewake bench wakes the macro
+at 32 uA after a burst and a 10 ns sleep, with ``vddl`` still up, and after
+a 1 us sleep in which ``vddl`` collapses, and the counter must be reset in
+both cases, so that exactly eight ring cycles are masked again (rows
+``rewake_short`` and ``rewake_long`` under Results). Shorter sleeps were not
+run.
+
+The source on ``ictl`` may have at most 2 pF. The pin is held at vss in pd,
+and at every wake that capacitance is charged through the input mirror,
+which runs the first ring periods fast. The row ``settle_csource`` judges
+the settling with 2 pF. With 5 pF the error after the second period reaches
+9.2% at typical and 54.9% at ``fast_hot`` (``make csource-sweep``, extracted
+core). On the bare schematic of the core the 2 pF case misses the 2% limit
+at ``fast_hot`` (2.14%), so the limit has little margin.
+
+The source must keep its current down to the ``ictl`` pin voltage at
+32 uA, which the tune bench prints as ``vpin_32u_v`` and which is lowest at
+``slow_cold``. The table of bench figures under Results gives it at each
+corner.
+
+Operating conditions
+--------------------
+
+The macro works from a regulated rail of 1.71 to 1.89 V at -40 to 125 C.
+Every row holds at the three sign-off corners below. The supply bench
+also runs each corner at -40, 27 and 125 C across the whole rail.
+
+============= ======= ====== ====== ===========
+Corner        Process Supply Temp.  R and C
+============= ======= ====== ====== ===========
+``typical``   tt      1.8 V  27 C   typical
+``slow_cold`` ss      1.71 V -40 C  high
+``fast_hot``  ff      1.89 V 125 C  low
+============= ======= ====== ====== ===========
+
+Every bench surrounds the macro in the same way. The control current is an
+ideal sink behind 10 Mohm and 1 pF, ``pd`` comes from a kit buffer, ``clk``
+drives 100 fF and ``ready`` 10 fF.
+
+Curves
+------
+
+.. figure:: tuning.png
+
+   Frequency against the control current set at the bench source, at the
+   three corners. The markers are the tune bench's runs on the extracted
+   core, with the output stage and the logic on their schematics, and the
+   lines are the model's curve at 0.5 uA steps with the parameters that the
+   model bench fitted. The plot names both run folders.
+
+.. figure:: wakeup.png
+
+   One wake-up at 16 uA and typical, from the wake bench on the extracted
+   core with the output stage and the logic on their schematics. ``ck`` is
+   the core's own output. ``ready`` rises on the eighth ``ck`` edge and
+   ``clk`` carries the ninth and every later edge.
+
+.. figure:: supply.png
+
+   Frequency at 16 uA against the rail, one panel a process corner and one
+   line a temperature, from the supply bench on the extracted core with the
+   output stage and the logic on their schematics.
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+   :end-before: .. model-parameters
+
+Note that signoff labels every figure of these benches "schematic",
+because the output stage and the logic have no layout. The core inside them
+is the extracted netlist of the drawn core, and the tables read each run's
+netlists and say so. The routing and timing rows of the ready logic come from its routed
+block, and the ``logic`` row from RTL simulation.
+
+Model
+-----
+
+The Verilog-A model (``model/flocco.va``) stands in for the core in
+behavioural simulations. It holds the ring's phase on a capacitor node and
+runs at f = I / (Q + D I), a period of three ramps of charge Q plus a fixed
+delay D, with I the current into the pin. The first rising ``ck`` edge
+comes a fitted number of periods after ``pd`` falls. The pin follows the
+mirror's input diode, I = beta (vdd - vdrop - V(ictl))\ :sup:`2`. The model
+bench fits the parameters to the macro with its extracted core at 2, 8 and
+24 uA at each corner and compares the frequency at 4, 16 and 32 uA, where
+the row ``model`` allows 3%. The model's defaults are the fit at typical.
+
+.. include:: datasheet_results.rst
+   :start-after: .. model-parameters
+
+Layout
+------
+
+.. figure:: layout.png
+
+   The drawn core, 88 by 77 um (6809 um2).
+
+From the top, the core holds the mirror row, the cascode row, the bias
+pfets and nfets and the three identical stage cells, with the
+common-centroid array of twelve MIM units at the right. ``signoff run
+signoff/flocco_core.toml`` passes DRC (the kit's KLayout deck and Magic's
+full rules), LVS and extraction on it, and the extracted core alone holds
+``range_high`` (21.0 MHz at ``slow_cold``). The output stage has no layout,
+and the ready logic's routed block from the OpenROAD flow is not placed in
+the macro.
+
+What was not run
+----------------
+
+- The output stage and the ready logic have no layout, so every figure
+  above has them on their schematics, and the logic as the Yosys netlist.
+  The routed block of the ready logic is timed by the OpenROAD flow but not
+  simulated.
+- The specification asks for leakage and mismatch on the schematic. Both
+  run on the extracted core, which is stricter. Mismatch runs at typical
+  only, with 40 samples in the row. A 200-sample run (``make
+  mismatch-long``) gives a sigma over mean of 0.0136 on both the schematic
+  and the extracted core.
+- Power runs at typical only, and leakage at ``fast_hot`` only, as the
+  specification gives them.
+- The benches at the crossings of the specification's ranges (fast and hot
+  at low supply, slow transistors with fast passives, fast transistors with
+  slow passives) ran the tune, wake, leak, rewake and 1 uA wake benches,
+  but not the supply and mismatch benches.
+- A control current source with no resistive path, which could drain the
+  ring nodes during a loss of current and restart the ring from ground,
+  was not run.
+- A row marked "no figure" in the tables was not judged by the run that
+  made them.

@@ -1,0 +1,54 @@
+OpenROAD flow of the ready logic
+================================
+
+``flocco_ready`` is also taken through the stock OpenROAD flow for
+sky130hd, so that its routing and timing are judged on a layout. The
+transistor benches still simulate the Yosys netlist from ``make netlists``,
+and the routed block is not simulated. ``make flow`` runs ``flow/run.sh``
+into ``build/flow``, and the ``flow`` bench runs the same script in its own
+run folder. The script runs the flow up to ``finish`` with
+``flow/config.mk`` and ``flow/flocco_ready.sdc``, then times the final
+database with the flow's extracted parasitics (OpenRCX) in one openroad
+session per corner, with the 5% derate in force. ``flocco/flow.py`` reads
+the reports and prints the three figures.
+
+The flow's own synthesis keeps the structure of the RTL: four ``dfrtp_1``,
+one ``dlrtn_1`` with ``ck`` on its gate, and the clock gate as an
+``and2_1``. The flow adds a clock tree (two ``clkbuf_8`` ahead of the AND
+gate, four behind it to the registers), a ``buf_1`` at each port and one
+delay cell on ``rst_n`` for removal.
+
+Results of ``signoff sim signoff/flocco.toml flow --corner typical``, routed
+layout with OpenRCX parasitics:
+
+================================== ========= ========= ========
+Figure                             slow      fast      Limit
+================================== ========= ========= ========
+Worst setup slack                  3.49 ns   5.11 ns   >= 0
+Worst hold slack                   0.73 ns   0.23 ns   >= 0
+Violations after detailed routing  0                   0
+================================== ========= ========= ========
+
+Setup is set by the path from the gate latch through the AND gate to
+``gck`` against its output budget, and hold by the counter's bit 0 at the
+fast corner. OpenSTA infers no clock-gating check on the AND gate, because
+``gck`` drives only a port, so the latch's path to ``gck`` is timed as an
+output path instead.
+
+Power grid on a small core
+--------------------------
+
+The first run stopped in the floorplan with PDN-0185 (insufficient width to
+add straps on met5). The platform's grid puts a power and a ground strap
+on met4 and met5 at an offset of 13.6 um, which needs 28.8 um of core, and
+a 30 by 30 um core (25% utilisation) was too small. The core is now
+40 by 40 um on a 50 by 50 um die.
+
+Delay buffers at the ports
+--------------------------
+
+With the stock cell list, port buffering placed ``clkdlybuf4s15_1`` at every
+port, including ``gck``, which adds about 0.6 ns and a slow edge to the
+gated clock. ``flow/config.mk`` now keeps ``clkdlybuf4s*`` out of the flow,
+as the project's own synthesis does, and the ports get ``buf_1``. The
+worst setup slack moved from 3.30 to 3.49 ns.

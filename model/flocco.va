@@ -1,0 +1,61 @@
+// FLOCCO behavioural model: ring phase on a capacitor node, period Q / I + D
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module flocco_model(vdd, vss, ictl, pd, ck);
+    inout vdd, vss, ictl, pd, ck;
+    electrical vdd, vss, ictl, pd, ck, phase;
+
+    // tuning curve: a period is three ramps of charge Q from the pin current, plus a fixed delay D
+    // The defaults are the fit to the extracted core at the typical corner.
+    parameter real cycle_charge = 1.012e-12 from (0:inf);
+    parameter real cycle_delay = 6.24e-9 from [0:inf);
+
+    // first rising ck edge after pd falls, in settled periods
+    parameter real start_periods = 0.71 from [0:1.5];
+
+    // ictl pin: the mirror's input diode, I = beta (vdd - vdrop - v(ictl))^2
+    parameter real beta = 416e-6 from (0:inf);
+    parameter real vdrop = 0.896 from [0:2];
+
+    // pd threshold and output sharpness
+    parameter real pd_slope = 40.0 from (0:inf);
+    parameter real sharpness = 20.0 from (0:inf);
+
+    // phase node, 1 V a cycle, parked in 100 ps
+    localparam real cphase = 1e-12;
+    localparam real gpark = 1e-2;
+
+    // pin clamp in pd, and a leak that keeps the pin defined
+    localparam real rclamp = 1e3;
+    localparam real gleak = 1e-12;
+
+    real rail, asleep, blank, headroom, current, frequency;
+    real wave, started;
+
+    analog begin
+        rail = V(vdd, vss);
+        asleep = 0.5 * (1.0 + tanh(pd_slope * (V(pd, vss) - 0.5 * rail)));
+
+        // input mirror, cut and clamped in pd
+        headroom = max(rail - vdrop - V(ictl, vss), 0.0);
+        current = beta * headroom * headroom;
+        I(vdd, ictl) <+ (1.0 - asleep) * current;
+        I(ictl, vss) <+ asleep * V(ictl, vss) / rclamp + gleak * V(ictl, vss);
+        frequency = current / (cycle_charge + cycle_delay * current);
+
+        // d(phase)/dt = f, held at -start_periods in pd
+        I(phase) <+ cphase * ddt(V(phase));
+        I(phase) <+ -cphase * (1.0 - asleep) * frequency;
+        I(phase) <+ asleep * gpark * (V(phase) + start_periods);
+
+        // rising edges at whole cycles, low before the first
+        // The output is blanked at a lower pd level than the phase is parked at, so that
+        // ck stays low while the phase runs back through its cycles at sleep entry.
+        blank = 0.5 * (1.0 + tanh(pd_slope * (V(pd, vss) - 0.3 * rail)));
+        wave = 0.5 * (1.0 + tanh(sharpness * sin(`M_TWO_PI * V(phase))));
+        started = 0.5 * (1.0 + tanh(sharpness * (V(phase) + 0.25)));
+        V(ck, vss) <+ rail * wave * started * (1.0 - blank);
+    end
+endmodule

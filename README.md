@@ -75,11 +75,21 @@ The project's own rows keep the counter's reset right after any sleep, the logic
 
 The tune bench also prints the `ictl` pin voltage at 32 uA (0.64, 0.45 and 0.87 V, against a budget of 0.4 V at `slow_cold`), the wake bench prints the delay from `ready` to the first `clk` edge (one ring period at every corner), and the 1 uA wake bench prints the rise of the core's own `ck` (3.4, 4.1 and 5.4 ns), all extracted.
 
-The Verilog-A model and its agreement row (`model`), the logic bench (`logic`) and the OpenROAD flow of the ready logic (`route`, `setup_slack`, `hold_slack`) are not built yet, so those rows stand open in `signoff/pending` with the model and logic faults and the datasheet. `signoff run signoff/flocco.toml` therefore ends `SIGNOFF OPEN`, and `signoff run signoff/flocco_core.toml` ends `SIGNOFF PASS`.
+The Verilog-A model, the logic and its routed block have rows of their own. The model row compares the model, fitted to the extracted core at 2, 8 and 24 uA at each corner, with the transistors at 4, 16 and 32 uA. The logic row counts the failures of the RTL around the model and of the Icarus reset test. The routing and slack rows come from the stock OpenROAD flow of `flocco_ready`, timed at the slow and fast Liberty corners with a 5% derate, so they have one figure each.
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Worst model error at 4, 16 and 32 uA (`model`) | at most 3% | 0.51 | 0.77 | 0.31 |
+| Failures of the logic bench and reset test, RTL (`logic`) | at most 0 | 0 |  |  |
+| Routing and DRC violations, routed block (`route`) | at most 0 | 0 |  |  |
+| Worst setup slack, slow and fast, routed block (`setup_slack`) | at least 0 ns | 3.49 |  |  |
+| Worst hold slack, slow and fast, routed block (`hold_slack`) | at least 0 ns | 0.23 |  |  |
+
+The model's fitted parameters at each corner, the tuning curves and a wake-up are in the datasheet, `doc/datasheet.rst`. `signoff run` ends `SIGNOFF PASS` on both `signoff/flocco.toml` and `signoff/flocco_core.toml`, and `signoff/pending` is empty but for its header.
 
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off tool), ngspice, Yosys, Magic and the SKY130 PDK under `$PDK_ROOT`, as this kind of machine carries them. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
+The project needs the `signoff` command (the project's sign-off tool), ngspice with its Icarus plug-in, Yosys, Magic, KLayout, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`, as this kind of machine carries them. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
 
 On a fresh machine, this command does all the set-up (a Python environment with numpy, scipy, pytest, matplotlib and klayout, the synthesised logic netlist and the core's layout) and runs the main job, the wake bench of the whole macro at the typical corner, which prints the clock figures:
 
@@ -89,10 +99,11 @@ This command does the same set-up and passes the tests: the extractor's tests, t
 
     make check
 
-While designing, one bench runs at one corner with `signoff sim signoff/flocco.toml BENCH --corner typical` (the corners are `typical`, `slow_cold` and `fast_hot`), and `signoff extract signoff/flocco_core.toml flocco_core` checks the layout against the schematic in seconds. Longer runs outside CI are make targets: `crossings` (the benches at the crossings of the specification's ranges), `mismatch-long` (200 samples), `csource-sweep` (the source capacitance) and `design-decks` (the kit includes of the decks under `design/`, which run by hand from `build/design`).
+While designing, one bench runs at one corner with `signoff sim signoff/flocco.toml BENCH --corner typical` (the corners are `typical`, `slow_cold` and `fast_hot`), and `signoff extract signoff/flocco_core.toml flocco_core` checks the layout against the schematic in seconds. `make flow` runs the OpenROAD flow of the ready logic into `build/flow`, and `make datasheet` redraws the datasheet's curves and tables from the last `signoff run`. Longer runs outside CI are make targets: `crossings` (the benches at the crossings of the specification's ranges), `mismatch-long` (200 samples), `csource-sweep` (the source capacitance) and `design-decks` (the kit includes of the decks under `design/`, which run by hand from `build/design`).
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet: pins and their rules, operating conditions, the main curves, every row at every corner, the model's parameters and the layout.
 - `doc/design.rst` describes the design: blocks, sizes and their reasons, pin rules, start-up and stop, budgets and the layout.
 - `doc/design_review.rst` holds the review of the plan and of the first circuit, with the run that covers each case and its result.
 - `doc/notes/` holds the design notes, one for each failure met on the way, with its cause and fix.
