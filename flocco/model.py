@@ -1,11 +1,9 @@
 """Model bench: fit the ring model to the macro at 2, 8 and 24 uA, then compare at 4, 16 and 32 uA."""
 
 import json
-import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 from scipy import optimize
@@ -230,24 +228,16 @@ def environment(name):
     return value
 
 
-def main():
+def measure(folder):
     try:
-        folder = periods.run_dir()
         vdd = float(environment("SIGNOFF_VDD"))
         parameters, core, model, errors = fit_and_compare(
             folder, os.getcwd(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
             environment("PDK_ROOT"), vdd)
-        figures = report(folder, vdd, parameters, core, model, errors)
-    except (periods.MeasurementError, OSError, RuntimeError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
-    bad = [name for name, value in figures if not math.isfinite(value)]
-    if bad:
-        print(f"error: {', '.join(bad)} not finite", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    except (OSError, RuntimeError, ValueError) as error:
+        raise ModelError(str(error)) from None
+    return report(folder, vdd, parameters, core, model, errors)
 
 
 if __name__ == "__main__":
-    main()
+    periods.main(measure)
