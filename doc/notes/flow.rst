@@ -52,3 +52,21 @@ port, including ``gck``, which adds about 0.6 ns and a slow edge to the
 gated clock. ``flow/config.mk`` now keeps ``clkdlybuf4s*`` out of the flow,
 as the project's own synthesis does, and the ports get ``buf_1``. The
 worst setup slack moved from 3.30 to 3.49 ns.
+
+Settings from the tool traps
+----------------------------
+
+Of the settings that the sign-off tool's notes on stock flows list for
+every kit and for sky130hd, two were needed here. ``CORNERS = slow fast``
+with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES`` makes the flow repair both
+corners, and the SDC is passed to the post-CTS hook under a name of its own
+(``FLOCCO_SDC``), because the flow unsets ``SDC_FILE`` by then.
+``HOLD_SLACK_MARGIN``, ``SKIP_CTS_REPAIR_TIMING`` and the hook that reads
+the SDC again and repairs timing on the built tree made no difference on
+this block: a run without all three gave the same final slacks (3.298 and
+0.2516 ns on the layout of that time). They are kept, because the only
+hold repair (on ``rst_n``) started from -0.06 ns after the tree, within
+reach of the margin. The port budgets count from the ``ck`` port, so the
+SDC read again only turns the clock propagated. The items on SRAMs,
+antennas of macros, tie cells, generated clocks, scan and VHDL do not
+apply.
