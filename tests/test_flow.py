@@ -32,6 +32,12 @@ def test_clean_route_and_worst_slacks_over_both_corners(capsys, clean_route):
     assert figures == {"violations": 0, "setup_slack_ns": -0.125, "hold_slack_ns": 0.2516}
 
 
+def test_worst_slacks_in_either_order(capsys, clean_route):
+    code, figures, error = run(capsys, *clean_route, CASES / "flow_sta_fast.txt", CASES / "flow_sta_slow.txt")
+    assert code == 0, error
+    assert figures == {"violations": 0, "setup_slack_ns": -0.125, "hold_slack_ns": 0.2516}
+
+
 def test_violations_count_drc_markers_and_antenna_nets(capsys):
     code, figures, error = run(capsys, CASES / "flow_drc_two.rpt", CASES / "flow_route.json",
                                CASES / "flow_sta_fast.txt")
