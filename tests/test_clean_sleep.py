@@ -56,13 +56,6 @@ def test_clean_sleep_passes_a_pulse_just_over_half_a_high_phase(tmp_path):
     assert figures["bad_clk_pulses"] == 0
 
 
-def test_clean_sleep_with_a_missing_record_fails(tmp_path):
-    code, figures, error = post("rewake", tmp_path)
-    assert code != 0
-    assert figures == {}
-    assert "no such file" in error
-
-
 def test_clean_sleep_with_a_garbled_record_fails(tmp_path):
     write_wrdata(tmp_path / "rewake.txt", rewake_columns())
     text = (tmp_path / "rewake.txt").read_text().splitlines()

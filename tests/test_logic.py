@@ -172,30 +172,17 @@ def test_missing_record_fails(tmp_path):
         logic.read_vcd(tmp_path / "logic.vcd", list(NAMES))
 
 
-def test_garbled_record_fails(tmp_path):
-    events, _ = record()
-    write_vcd(tmp_path / "logic.vcd", events)
-    text = (tmp_path / "logic.vcd").read_text().replace("#120", "#1#20", 1)
-    (tmp_path / "logic.vcd").write_text(text)
-    with pytest.raises(logic.RecordError, match="bad time"):
-        logic.read_vcd(tmp_path / "logic.vcd", list(NAMES))
-
-
-def test_record_with_a_stray_value_fails(tmp_path):
-    events, _ = record()
-    write_vcd(tmp_path / "logic.vcd", events)
-    text = (tmp_path / "logic.vcd").read_text().replace("\n1!\n", "\n2!\n", 1)
-    (tmp_path / "logic.vcd").write_text(text)
-    with pytest.raises(logic.RecordError, match="not understood"):
-        logic.read_vcd(tmp_path / "logic.vcd", list(NAMES))
-
-
-def test_record_cut_in_its_header_fails(tmp_path):
+@pytest.mark.parametrize("spoil, message", [
+    (lambda text: text.replace("#120", "#1#20", 1), "bad time"),
+    (lambda text: text.replace("\n1!\n", "\n2!\n", 1), "not understood"),
+    (lambda text: text[:text.index("$enddefinitions")], "enddefinitions"),
+], ids=["garbled", "stray_value", "cut_in_header"])
+def test_spoilt_record_fails(tmp_path, spoil, message):
     events, _ = record()
     write_vcd(tmp_path / "logic.vcd", events)
     text = (tmp_path / "logic.vcd").read_text()
-    (tmp_path / "logic.vcd").write_text(text[:text.index("$enddefinitions")])
-    with pytest.raises(logic.RecordError, match="enddefinitions"):
+    (tmp_path / "logic.vcd").write_text(spoil(text))
+    with pytest.raises(logic.RecordError, match=message):
         logic.read_vcd(tmp_path / "logic.vcd", list(NAMES))
 
 

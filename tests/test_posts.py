@@ -38,15 +38,9 @@ def test_core_prints_the_settled_frequency(tmp_path):
     assert figures == {"f_32u_mhz": pytest.approx(12.5, rel=1e-5)}
 
 
-def test_core_with_a_missing_record_prints_nothing(tmp_path):
-    code, figures, error = post("core", tmp_path)
-    assert code != 0
-    assert figures == {}
-    assert "no such file" in error
-
-
-def test_missing_record_prints_nothing(tmp_path):
-    code, figures, error = post("mismatch", tmp_path)
+@pytest.mark.parametrize("module", ["mismatch", "core", "wake_1u", "rewake"])
+def test_missing_record_prints_nothing(tmp_path, module):
+    code, figures, error = post(module, tmp_path)
     assert code != 0
     assert figures == {}
     assert "no such file" in error

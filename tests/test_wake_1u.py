@@ -93,13 +93,6 @@ def test_wake_1u_garbled_record_fails(tmp_path):
     assert "not a number" in error
 
 
-def test_wake_1u_missing_record_fails(tmp_path):
-    code, figures, error = post("wake_1u", tmp_path)
-    assert code != 0
-    assert figures == {}
-    assert "no such file" in error
-
-
 def test_a_dip_is_no_edge():
     time = np.linspace(0, 10e-9, 1001)
     voltage = np.interp(time, [0, 1e-9, 2e-9, 4e-9, 5e-9, 6e-9, 7e-9, 10e-9],
