@@ -2,10 +2,12 @@
 current_design flocco_ready
 
 # Clock
-# The ring runs at 34.9 MHz at most (fast_hot, 32 uA, extracted core), and 20 ns is
-# 30% shorter than that period.
-set period 20.0
-create_clock -name ck -period $period [get_ports ck]
+# ck is timed at its shortest period and high phase in any wake-up run, with about a
+# third in hand: 24.1 ns and 8.7 ns at fast_hot, 32 uA, on the core's schematic, which
+# runs faster than the drawn core. The low phase bounds the clock gate's path.
+set period 16.0
+set high 5.6
+create_clock -name ck -period $period -waveform [list 0 $high] [get_ports ck]
 set_clock_uncertainty -setup 0.2 [get_clocks ck]
 set_clock_uncertainty -hold 0.05 [get_clocks ck]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

@@ -18,16 +18,27 @@ one ``dlrtn_1`` with ``ck`` on its gate, and the clock gate as an
 gate, four behind it to the registers), a ``buf_1`` at each port and one
 delay cell on ``rst_n`` for removal.
 
-Results of ``signoff sim signoff/flocco.toml flow --corner typical``, routed
-layout with OpenRCX parasitics:
+The clock ``ck`` is constrained to a 16 ns period with a 5.6 ns high phase.
+The shortest period and high phase that any wake-up run shows are 24.1 and
+8.7 ns (``wake`` bench at ``fast_hot``, 32 uA, 2 pF, on the core's
+schematic, which runs faster than the drawn core), so about a third is in
+hand. An earlier constraint of 20 ns with an even duty cycle did not cover
+the first periods after a wake, which then ran up to three times faster than
+the settled ring because the source's charge went through the input
+device. A trial at 6 ns with a 2.4 ns high phase failed setup by 0.09 ns,
+on the path that starts when the latch opens at the falling edge of ``ck``,
+so it is the low phase that bounds the logic.
 
-================================== ========= ========= ========
-Figure                             slow      fast      Limit
-================================== ========= ========= ========
-Worst setup slack                  3.49 ns   5.11 ns   >= 0
-Worst hold slack                   0.73 ns   0.23 ns   >= 0
-Violations after detailed routing  0                   0
-================================== ========= ========= ========
+Results of ``signoff sim signoff/flocco.toml flow --corner typical``, routed
+layout with OpenRCX parasitics, worst of the slow and fast corners:
+
+================================== ========= ========
+Figure                             Value     Limit
+================================== ========= ========
+Worst setup slack                  4.61 ns   >= 0
+Worst hold slack                   0.24 ns   >= 0
+Violations after detailed routing  0         0
+================================== ========= ========
 
 Setup is set by the path from the gate latch through the AND gate to
 ``gck`` against its output budget, and hold by the counter's bit 0 at the
