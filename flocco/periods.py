@@ -232,6 +232,42 @@ def wake_sequence(time, clk, rst_n, vdd, release, tone, wake="the"):
     return masked_cycles(tone, release, clk_full), reset
 
 
+def first_clk_error_pct(time, clk, vdd, after, period, count=2):
+    """Largest error of the first count clk periods against the settled ring period."""
+    edges = crossings(time, clk, vdd / 2, rising=True)
+    edges = edges[edges > after]
+    if edges.size < count + 1:
+        raise MeasurementError(f"only {edges.size} clk edges after pd falls, {count + 1} are needed")
+    first = np.diff(edges[:count + 1])
+    return float(100 * np.max(np.abs(first - period)) / period)
+
+
+def high_phases(time, voltage, vdd, after):
+    """Width at vdd/2 of every whole high pulse that rises after the given time."""
+    rises = crossings(time, voltage, vdd / 2, rising=True)
+    falls = crossings(time, voltage, vdd / 2, rising=False)
+    widths = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasurementError("no whole high pulse after pd falls")
+    return np.array(widths)
+
+
+def recovery_time(time, values, release, start, stop, band=0.02):
+    """Time from release until values stay within band of their mean over start to stop."""
+    settled = average(time, values, start, stop)
+    if settled == 0:
+        raise MeasurementError("the settled value is zero, so no band can be set about it")
+    outside = np.nonzero((time > release) & (time < stop)
+                         & (np.abs(values - settled) > band * abs(settled)))[0]
+    if outside.size == 0:
+        return 0.0
+    return float(time[outside[-1]] - release)
+
+
 def average(time, values, start, stop):
     """Time average of a sampled waveform over start to stop, by the trapezoid rule."""
     time = np.asarray(time, dtype=float)

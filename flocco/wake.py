@@ -1,13 +1,15 @@
-"""Figures of the wake bench: settling, masked cycles, power and the ready sequence."""
+"""Figures of the wake bench: settling, first clk periods, masked cycles, power and the ready sequence."""
 
 import os
+
+import numpy as np
 
 from flocco import periods
 
 
 def measure(folder):
     path = os.path.join(folder, "wake.txt")
-    extra = ["v(clk)", "v(ready)", "v(xdut.rst_n)", "i(vvdd)"]
+    extra = ["v(clk)", "v(ready)", "v(xdut.rst_n)", "i(vvdd)", "i(vsource)"]
     columns, vdd, release, tone = periods.ring_record(path, extra)
     time = columns["time"]
 
@@ -16,18 +18,30 @@ def measure(folder):
     clk_edge = periods.first_crossing(time, columns["v(clk)"], vdd / 2, after=release, what="clk")
     ready_edge = periods.first_crossing(time, columns["v(ready)"], vdd / 2, after=release,
                                         what="ready")
+    first_clk = periods.first_clk_error_pct(time, columns["v(clk)"], vdd, release, tone.period)
+    highs = periods.high_phases(time, columns["v(xdut.ck)"], vdd, release)
 
     start, stop = tone.settled_window
     current = periods.supply_current(columns["i(vvdd)"])
     power = periods.average(time, columns["v(vdd)"] * current, start, stop)
 
+    # current drawn out of the pin by the control source, through its meter
+    source = columns["i(vsource)"]
+    recovery = periods.recovery_time(time, source, release, start, stop)
+
     return [
         ("f_16u_mhz", tone.frequency / 1e6),
         ("settle_err_pct", periods.settling_error_pct(tone)),
+        ("first_clk_err_pct", first_clk),
         ("masked_cycles", masked),
         ("power_uw", 1e6 * power),
         ("reset_margin_ns", 1e9 * (tone.first_edge - reset_release)),
         ("ready_to_clk_ns", 1e9 * (clk_edge - ready_edge)),
+        ("pd_to_ready_ns", 1e9 * (ready_edge - release)),
+        ("pd_to_clk_ns", 1e9 * (clk_edge - release)),
+        ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
+        ("min_ck_high_ns", 1e9 * float(np.min(highs))),
+        ("source_recovery_ns", 1e9 * recovery),
     ]
 
 

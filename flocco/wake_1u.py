@@ -1,4 +1,4 @@
-"""Figures of the wake bench at 1 uA: masked cycles and the edges of the logic clock."""
+"""Figures of the wake bench at 1 uA: masked cycles, first clk periods and the edges of the logic clock."""
 
 import os
 
@@ -39,7 +39,8 @@ def worst_transition(time, voltage, swing, rising, what):
 
 def measure(folder):
     path = os.path.join(folder, "wake_1u.txt")
-    extra = ["v(xdut.ckbuf)", "v(xdut.vddl)", "v(clk)", "v(xdut.rst_n)"]
+    extra = ["v(xdut.ckbuf)", "v(xdut.vddl)", "v(clk)", "v(ready)", "v(xdut.rst_n)",
+             "i(vsource)"]
     columns, vdd, release, tone = periods.ring_record(path, extra)
     time = columns["time"]
 
@@ -56,6 +57,15 @@ def measure(folder):
     clock = columns["v(xdut.ckbuf)"][running]
     core = columns["v(xdut.ck)"][running]
 
+    clk_edge = periods.first_crossing(time, columns["v(clk)"], vdd / 2, after=release, what="clk")
+    ready_edge = periods.first_crossing(time, columns["v(ready)"], vdd / 2, after=release,
+                                        what="ready")
+    first_clk = periods.first_clk_error_pct(time, columns["v(clk)"], vdd, release, tone.period)
+    highs = periods.high_phases(time, columns["v(xdut.ck)"], vdd, release)
+
+    start, stop = tone.settled_window
+    recovery = periods.recovery_time(time, columns["i(vsource)"], release, start, stop)
+
     asleep = time < release
     if not np.any(asleep):
         raise periods.MeasurementError("the record starts after pd falls")
@@ -68,6 +78,12 @@ def measure(folder):
         ("core_fall_ns", 1e9 * worst_transition(time[running], core, vdd, False, "ck")),
         ("ckbuf_pd_mv", 1e3 * float(np.max(columns["v(xdut.ckbuf)"][asleep]))),
         ("f_1u_mhz", tone.frequency / 1e6),
+        ("first_clk_err_pct", first_clk),
+        ("pd_to_ready_ns", 1e9 * (ready_edge - release)),
+        ("pd_to_clk_ns", 1e9 * (clk_edge - release)),
+        ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
+        ("min_ck_high_ns", 1e9 * float(np.min(highs))),
+        ("source_recovery_ns", 1e9 * recovery),
     ]
 
 

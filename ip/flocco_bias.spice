@@ -1,10 +1,10 @@
 * FLOCCO input mirror, cascode bias and power-down clamps
 
-.subckt flocco_bias vdd vss ictl pd pd_b vbp vbc
+.subckt flocco_bias vdd vss ictl pd pd_b join vbp vbc
 
-* pd series switch
+* series switch, closed by join at the end of the wake-up hold
 * drops under 40 mV at 32 uA, long for leakage
-xswitch vbp pd_b ictl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1
+xswitch vbp join ictl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input mirror, low-voltage cascode
@@ -20,8 +20,8 @@ xincasc vbp vbc inmid vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1
 * bias cannot rest at zero current.
 xrepmain repfeed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-* opens the feed in pd, wide for a small drop
-xrepcut repfeed pd_b repdiode vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
+* opens the feed in pd and through the hold, wide for a small drop
+xrepcut repfeed join repdiode vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * keeps the feed in saturation at 32 uA
 xrepdiode repdiode repdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1

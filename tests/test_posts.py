@@ -38,7 +38,7 @@ def test_core_prints_the_settled_frequency(tmp_path):
     assert figures == {"f_32u_mhz": pytest.approx(12.5, rel=1e-5)}
 
 
-@pytest.mark.parametrize("module", ["mismatch", "core", "wake_1u", "rewake"])
+@pytest.mark.parametrize("module", ["mismatch", "core", "wake", "wake_1u", "rewake"])
 def test_missing_record_prints_nothing(tmp_path, module):
     code, figures, error = post(module, tmp_path)
     assert code != 0
@@ -109,17 +109,23 @@ def test_tune_missing_current_fails(tmp_path):
     assert "tune_12u.txt" in error
 
 
-def wake_columns(clk_after, current_ua=100.0):
-    lengths = [1.2 * PERIOD, 1.5 * PERIOD, 1.01 * PERIOD] + [PERIOD] * 27
+def wake_columns(clk_after, current_ua=100.0, lengths=None, source_settles=None):
+    if lengths is None:
+        lengths = [1.2 * PERIOD, 1.5 * PERIOD, 1.01 * PERIOD] + [PERIOD] * 27
     columns = ring_columns(lengths, first=150e-9, release=100e-9)
     time = columns["time"]
     edges = edges_from_periods(150e-9, lengths)
     clk_edges = edges[clk_after:] + 3e-9
-    _, clk = square(clk_edges, time[-1] + 0.1e-9)
+    _, clk = square(clk_edges, time[-1] + 0.1e-9, step=time[1] - time[0])
     columns["v(clk)"] = clk[:time.size]
     columns["v(ready)"] = np.where(time > edges[clk_after - 1] + 2e-9, VDD, 0.0)
     columns["v(xdut.rst_n)"] = np.where(time > 120e-9, VDD, 0.0)
     columns["i(vvdd)"] = np.full_like(time, -current_ua * 1e-6)
+    # the source draws nothing in pd and 16 uA once it has settled
+    source = np.where(time > 100e-9, 16e-6, 0.0)
+    if source_settles is not None:
+        source = np.where((time > 100e-9) & (time < source_settles), 8e-6, source)
+    columns["i(vsource)"] = source
     return columns
 
 
@@ -132,6 +138,51 @@ def test_wake_figures(tmp_path):
     assert figures["power_uw"] == pytest.approx(180.0, rel=1e-6)
     assert figures["reset_margin_ns"] == pytest.approx(30.0, abs=0.1)
     assert figures["ready_to_clk_ns"] == pytest.approx(1e9 * PERIOD + 1.0, abs=0.1)
+    # ring periods 9 and 10 are settled, and the first pulse of the square wave is the shortest
+    assert figures["first_clk_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["pd_to_clk_ns"] == pytest.approx(50 + 1e9 * 8.71 * PERIOD + 3, abs=0.1)
+    assert figures["pd_to_ready_ns"] == pytest.approx(50 + 1e9 * 7.71 * PERIOD + 2, abs=0.1)
+    assert figures["min_ck_period_ns"] == pytest.approx(1e9 * PERIOD, rel=1e-4)
+    assert figures["min_ck_high_ns"] == pytest.approx(1e9 * PERIOD / 2, rel=1e-3)
+    assert figures["source_recovery_ns"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("short, other", [(8, 9), (9, 8)])
+def test_wake_takes_the_worse_of_the_first_two_clk_periods(tmp_path, short, other):
+    lengths = [1.2 * PERIOD, 1.5 * PERIOD, 1.01 * PERIOD] + [PERIOD] * 27
+    lengths[short] = 0.95 * PERIOD
+    lengths[other] = 1.02 * PERIOD
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=8, lengths=lengths))
+    code, figures, error = post("wake", tmp_path)
+    assert code == 0, error
+    assert figures["first_clk_err_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["min_ck_period_ns"] == pytest.approx(0.95e9 * PERIOD, rel=1e-4)
+
+
+def test_wake_ignores_short_periods_under_the_mask(tmp_path):
+    lengths = [0.3 * PERIOD, 0.6 * PERIOD, 0.99 * PERIOD] + [PERIOD] * 27
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=8, lengths=lengths))
+    code, figures, error = post("wake", tmp_path)
+    assert code == 0, error
+    assert figures["first_clk_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settle_err_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["min_ck_period_ns"] == pytest.approx(0.3e9 * PERIOD, rel=1e-4)
+    assert figures["min_ck_high_ns"] == pytest.approx(0.15e9 * PERIOD, rel=1e-3)
+
+
+def test_wake_source_recovery(tmp_path):
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=8, source_settles=400e-9))
+    code, figures, error = post("wake", tmp_path)
+    assert code == 0, error
+    assert figures["source_recovery_ns"] == pytest.approx(300.0, abs=1.0)
+
+
+def test_wake_with_too_few_clk_edges_fails(tmp_path):
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=29))
+    code, figures, error = post("wake", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "clk edges" in error
 
 
 def test_wake_counts_an_early_clock(tmp_path):

@@ -34,6 +34,8 @@ def wake_1u_columns(rises=None, falls=None, clk_after=8):
     columns["v(xdut.vddl)"] = np.where(time > 100e-9, VDD, 0.0)
     _, clk = square(edges[clk_after:] + 3e-9, time[-1] + 0.1e-9, step=time[1] - time[0])
     columns["v(clk)"] = clk[:time.size]
+    columns["v(ready)"] = np.where(time > edges[clk_after - 1] + 2e-9, VDD, 0.0)
+    columns["i(vsource)"] = np.where(time > 100e-9, 1e-6, 0.0)
     columns["v(xdut.rst_n)"] = np.where(time > 120e-9, VDD, 0.0)
     return columns
 
@@ -49,6 +51,10 @@ def test_wake_1u_figures(tmp_path):
     assert figures["core_fall_ns"] == pytest.approx(0.8, abs=0.01)
     assert figures["ckbuf_pd_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["f_1u_mhz"] == pytest.approx(12.5, rel=1e-5)
+    assert figures["first_clk_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["pd_to_clk_ns"] == pytest.approx(50 + 1e9 * 8.21 * PERIOD + 3, abs=0.1)
+    assert figures["pd_to_ready_ns"] == pytest.approx(50 + 1e9 * 7.21 * PERIOD + 2, abs=0.1)
+    assert figures["min_ck_period_ns"] == pytest.approx(1e9 * PERIOD, rel=1e-4)
 
 
 @pytest.mark.parametrize("slow", [1, 11])
