@@ -9,7 +9,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists model layout test wake design-decks csource-sweep crossings mismatch-long signoff check clean
+.PHONY: all venv netlists model layout test wake design-decks csource-sweep wake-1u-csource source-recovery crossings mismatch-long signoff check clean
 
 all: netlists model layout
 
@@ -83,6 +83,25 @@ csource-sweep: all venv
 	signoff sim signoff/flocco.toml wake -j 2 --out build/signoff/csource-sweep \
 	  --corner typical,slow_cold,fast_hot --at csource=1p,2p,5p,10p \
 	  > build/csource-sweep.txt 2>&1; status=$$?; cat build/csource-sweep.txt; exit $$status
+
+# First clk periods at 1 uA with a large source, with the ideal and the transistor source, on
+# the core's schematic, which holds the wake-up charge path. Figures are recorded in
+# doc/notes/wake-charge-path.rst, failures too.
+wake-1u-csource: all venv
+	mkdir -p build
+	signoff sim signoff/flocco.toml wake_1u --schematic -j 2 --out build/signoff/wake-1u-csource \
+	  --corner typical,slow_cold,fast_hot --at csource=5p,10p --at tsource=0,1 \
+	  > build/wake-1u-csource.txt 2>&1; status=$$?; cat build/wake-1u-csource.txt; exit $$status
+
+# Recovery of the transistor control source after a wake at 1, 16 and 32 uA, on the core's
+# schematic. Figures are recorded in doc/notes/transistor-source.rst.
+source-recovery: all venv
+	mkdir -p build
+	{ signoff sim signoff/flocco.toml wake --schematic -j 2 --out build/signoff/source-recovery \
+	    --corner typical,slow_cold,fast_hot --at control=16u,32u --at tsource=1 && \
+	  signoff sim signoff/flocco.toml wake_1u --schematic -j 2 --out build/signoff/source-recovery-1u \
+	    --corner typical,slow_cold,fast_hot --at tsource=1; } \
+	  > build/source-recovery.txt 2>&1; status=$$?; cat build/source-recovery.txt; exit $$status
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI.
 # The figures are recorded in doc/notes/crossings.rst, failures too.

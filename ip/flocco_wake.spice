@@ -1,6 +1,6 @@
 * FLOCCO wake-up charge path of the ictl pin
 
-.subckt flocco_wake vdd vss ictl pd pd_b join vbp
+.subckt flocco_wake vdd vss ictl pd join vbp
 
 * hold timer
 * The timer is held at vss in pd. After pd falls a weak pfet ramps it, and join closes the
@@ -24,27 +24,47 @@ xjoinn join hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 xjoinp join hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* helper diode
-* Same type and W/L as the input device, so that it comes to rest near the pin's running
-* voltage and cannot overcharge a small source. Its gate, and not a series enable, is
-* switched, so nothing short or wide sits across the supply in pd.
-xhelper ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-* gate to the pin during the hold, only for the gate charge
-xhelpon helpmid hold helpgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* off in pd with the pin at vss, long for leakage
-xhelpwake ictl pd_b helpmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhelpoffpd helpgate pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
+* charge window, charge = !(pd | timer)
+* High only from pd falling to the timer's trip, so the helper is off in pd and in running.
+xchargetimer charge timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchargepd charge pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchargepdp chargemid pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhelpoff helpgate hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
+xchargetimerp charge timer chargemid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchargebn charge_b charge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchargebp charge_b charge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbp with the helper gate during the hold
+* helper diode
+* Three units of the input device's type and W/L beside it, so that the pin charges within
+* the hold even with 10 pF, and the pair comes to rest only a little below the pin's running
+* voltage, too little to overcharge a small source. Its gate, and not a series enable, is
+* switched, so nothing short or wide sits across the supply in pd.
+xhelper1 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+xhelper2 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+xhelper3 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gate to the pin in the window
+xhelpn ictl charge helpgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhelpp ictl charge_b helpgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* helper off outside the window
+xhelpoff helpgate charge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbp with the helper gate in the window
 * The copies' gates give their parked charge to the pin and come to about their running
 * value while the cascodes are still off, so nothing is left to discharge after the join.
-xmirrorset vbp hold helpmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+xmirrorsetn vbp charge helpgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirrorsetp vbp charge_b helpgate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends flocco_wake
