@@ -20,6 +20,8 @@ def measure(folder):
                                         what="ready")
     first_clk = periods.first_clk_error_pct(time, columns["v(clk)"], vdd, release, tone.period)
     highs = periods.high_phases(time, columns["v(xdut.ck)"], vdd, release)
+    clk_highs = periods.high_phases(time, columns["v(clk)"], vdd, release)
+    duty = float(np.median(clk_highs[-periods.SETTLED_PERIODS:])) / tone.period
 
     start, stop = tone.settled_window
     current = periods.supply_current(columns["i(vvdd)"])
@@ -41,6 +43,7 @@ def measure(folder):
         ("pd_to_clk_ns", 1e9 * (clk_edge - release)),
         ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
         ("min_ck_high_ns", 1e9 * float(np.min(highs))),
+        ("clk_duty_pct", 100 * duty),
         ("source_recovery_ns", 1e9 * recovery),
     ]
 

@@ -144,6 +144,7 @@ def test_wake_figures(tmp_path):
     assert figures["pd_to_ready_ns"] == pytest.approx(50 + 1e9 * 7.71 * PERIOD + 2, abs=0.1)
     assert figures["min_ck_period_ns"] == pytest.approx(1e9 * PERIOD, rel=1e-4)
     assert figures["min_ck_high_ns"] == pytest.approx(1e9 * PERIOD / 2, rel=1e-3)
+    assert figures["clk_duty_pct"] == pytest.approx(50.0, abs=0.5)
     assert figures["source_recovery_ns"] == pytest.approx(0.0, abs=0.1)
 
 
