@@ -1,4 +1,4 @@
-* FLOCCO rewake bench: three wakes at 32 uA, from a long sleep and after bursts
+* FLOCCO rewake bench: four wakes at 32 uA, from a long sleep and after bursts
 
 .param rail = {vdd}
 .param control = 32u
@@ -13,19 +13,26 @@
 * sleep requests
 * Wake 1 starts from the operating point with vddl collapsed. Each burst runs long enough
 * for the counter to reach its terminal count. The short sleep leaves vddl up, so only the
-* reset can clear the count, and the long sleep lets vddl collapse again.
+* reset can clear the count, and the long sleep lets vddl collapse again. The 100 ns sleep
+* leaves vddl partly discharged by its clamp when pd falls.
 vhold hold vss pwl(0 {vdd} 50n {vdd} 51n 0)
 vshort short vss pwl(0 0 850n 0 851n {vdd} 950n {vdd} 951n 0)
 vlong long vss pwl(0 0 1660n 0 1661n {vdd} 2660n {vdd} 2661n 0)
+vmid mid vss pwl(0 0 3460n 0 3461n {vdd} 3640n {vdd} 3641n 0)
 
-* The short sleep must last 10 ns from the rise of pd, which waits for a clk edge, so its
-* wake request comes from pd itself through an ideal 10 ns line.
+* The short sleeps must last 10 and 100 ns from the rise of pd, which waits for a clk edge,
+* so their wake requests come from pd itself through ideal lines.
 esend pdsend vss pd vss 2
 rsend pdsend pdline 50
 tlate pdline vss pdlate vss z0=50 td=10n
 rlate pdlate vss 50
+esendmid pdsendmid vss pd vss 2
+rsendmid pdsendmid pdlinemid 50
+tlatemid pdlinemid vss pdlatemid vss z0=50 td=100n
+rlatemid pdlatemid vss 50
 
 brequest request vss v = v(short) * (1 - v(pdlate) / {rail}) + v(long)
++ + v(mid) * (1 - v(pdlatemid) / {rail})
 bflopclk flopclk vss v = {sleep_on_rise} * ({rail} - v(clk)) + (1 - {sleep_on_rise}) * v(clk)
 xsleep flopclk request request vss vss pdsup pdsup sleep sky130_fd_sc_hd__dfrtn_1
 bpdin pdin vss v = max(v(sleep), v(hold))
@@ -36,7 +43,7 @@ bpdin pdin vss v = max(v(sleep), v(hold))
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pd) v(xdut.ck) v(clk) v(xdut.rst_n) v(xdut.vddl)
-tran 0.25n 3.46u 0 0.25n
+tran 0.25n 4.36u 0 0.25n
 wrdata rewake.txt v(vdd) v(pd) v(xdut.ck) v(clk) v(xdut.rst_n) v(xdut.vddl)
 .endc
 

@@ -232,6 +232,27 @@ def wake_sequence(time, clk, rst_n, vdd, release, tone, wake="the"):
     return masked_cycles(tone, release, clk_full), reset
 
 
+def rail_droop(time, rail, clk, vdd, start, stop, period):
+    """Deepest dip of a gated rail at the clk edges between start and stop, in volts.
+
+    Each edge's dip is taken from the rail's median over the quarter period before the
+    edge, less its last eighth, down to its lowest point up to a quarter period after it.
+    """
+    edges = np.concatenate((crossings(time, clk, vdd / 2, rising=True),
+                            crossings(time, clk, vdd / 2, rising=False)))
+    edges = np.sort(edges[(edges - period / 4 >= start) & (edges < stop)])
+    if edges.size == 0:
+        raise MeasurementError("no clk edge while the rail is up")
+    droop = 0.0
+    for edge in edges:
+        before = (time >= edge - period / 4) & (time <= edge - period / 8)
+        after = (time > edge - period / 8) & (time <= min(edge + period / 4, stop))
+        if not np.any(before) or not np.any(after):
+            raise MeasurementError(f"too few samples of the rail around the clk edge at {1e9 * edge:.1f} ns")
+        droop = max(droop, float(np.median(rail[before]) - np.min(rail[after])))
+    return droop
+
+
 def average(time, values, start, stop):
     """Time average of a sampled waveform over start to stop, by the trapezoid rule."""
     time = np.asarray(time, dtype=float)

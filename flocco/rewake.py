@@ -1,4 +1,4 @@
-"""Figures of the rewake bench: masked cycles, reset release and clean clk pulses through three wakes."""
+"""Figures of the rewake bench: masked cycles, reset release, rail droop and clean clk pulses through four wakes."""
 
 import os
 
@@ -6,7 +6,7 @@ import numpy as np
 
 from flocco import periods
 
-WAKES = ("cold", "short", "long")
+WAKES = ("cold", "short", "long", "mid")
 LOW = 0.1
 HIGH = 0.9
 HIGH_AGREEMENT = 0.02
@@ -86,6 +86,7 @@ def measure(folder):
     margins = []
     levels = []
     settled = []
+    droops = []
     for name, (release, end) in zip(WAKES, windows):
         inside = (time >= release) & (time <= end)
         part = {key: values[inside] for key, values in columns.items()}
@@ -97,8 +98,15 @@ def measure(folder):
         margins.append(tone.first_edge - reset)
         levels.append(float(np.interp(reset, part["time"], part["v(xdut.vddl)"])))
 
+        # The dip window ends as pd starts to rise, before the header turns off.
+        rises = periods.crossings(part["time"], part["v(pd)"], LOW * vdd, rising=True)
+        stop = float(rises[0]) if rises.size else end
+        droops.append(periods.rail_droop(part["time"], part["v(xdut.vddl)"], part["v(clk)"], vdd,
+                                         reset, stop, tone.period))
+
     figures.append(("reset_margin_ns", 1e9 * min(margins)))
     figures.append(("vddl_at_reset_v", min(levels)))
+    figures.append(("vddl_droop_mv", 1e3 * max(droops)))
 
     pulses = clk_pulses(time, columns["v(clk)"], vdd)
     high = settled_high(pulses, settled)

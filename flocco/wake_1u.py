@@ -68,6 +68,8 @@ def measure(folder):
         ("core_fall_ns", 1e9 * worst_transition(time[running], core, vdd, False, "ck")),
         ("ckbuf_pd_mv", 1e3 * float(np.max(columns["v(xdut.ckbuf)"][asleep]))),
         ("f_1u_mhz", tone.frequency / 1e6),
+        ("vddl_droop_mv", 1e3 * periods.rail_droop(time, columns["v(xdut.vddl)"], columns["v(clk)"], vdd,
+                                                    reset, float(time[-1]), tone.period)),
     ]
 
 

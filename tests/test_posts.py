@@ -177,29 +177,40 @@ def test_leak_without_a_burst_fails(tmp_path):
     assert "never ran" in error
 
 
-def rewake_columns(clk_after=(8, 8, 8), reset_delay=(20e-9, 30e-9, 40e-9), vddl=(1.8, 1.7, 1.6)):
-    """Three wakes of 14 settled periods each, with pd high for 50 ns between them."""
+def rail_dips(time, edges, depth, width=2e-9):
+    """Triangular dips of the given depth centred on each edge."""
+    dips = np.zeros_like(time)
+    for edge in edges:
+        dips = np.maximum(dips, depth * np.clip(1 - np.abs(time - edge) / width, 0, None))
+    return dips
+
+
+def rewake_columns(clk_after=(8, 8, 8, 8), reset_delay=(20e-9, 30e-9, 40e-9, 25e-9),
+                   vddl=(1.8, 1.7, 1.6, 1.75), droop=(0.02, 0.03, 0.04, 0.01)):
+    """Four wakes of 14 settled periods each, with pd high for 50 ns between them, and vddl
+    dipping by droop at every clk edge."""
     releases, edges, clk_edges = [], [], []
     start = 100e-9
     for count in clk_after:
         releases.append(start)
         wake = edges_from_periods(start + 50e-9, [PERIOD] * 14)
         edges.extend(wake)
-        clk_edges.extend(wake[count:] + 3e-9)
+        clk_edges.append(wake[count:] + 3e-9)
         start = wake[-1] + 0.6 * PERIOD + 50e-9
     stop = start
     step = PERIOD / 800
     time, ck = square(edges, stop, edge=10 * step, step=step)
-    _, clk = square(clk_edges, stop, edge=10 * step, step=step)
+    _, clk = square(np.concatenate(clk_edges), stop, edge=10 * step, step=step)
     ends = [release + 50e-9 + 14.6 * PERIOD for release in releases]
     awake = np.zeros_like(time, dtype=bool)
     rst_n = np.zeros_like(time)
     rail = np.zeros_like(time)
-    for release, end, delay, level in zip(releases, ends, reset_delay, vddl):
+    for release, end, delay, level, rises, depth in zip(releases, ends, reset_delay, vddl, clk_edges, droop):
         inside = (time > release) & (time < end)
         awake |= inside
         rst_n[inside & (time > release + delay)] = VDD
-        rail[inside] = level
+        falls = rises[:-1] + PERIOD / 2
+        rail[inside] = level - rail_dips(time[inside], np.concatenate((rises, falls)), depth)
     return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(pd)": np.where(awake, 0.0, VDD),
             "v(xdut.ck)": ck, "v(clk)": clk[:time.size], "v(xdut.rst_n)": rst_n, "v(xdut.vddl)": rail}
 
@@ -211,32 +222,52 @@ def test_rewake_figures(tmp_path):
     assert figures["masked_cold_cycles"] == 8
     assert figures["masked_short_cycles"] == 8
     assert figures["masked_long_cycles"] == 8
+    assert figures["masked_mid_cycles"] == 8
     # The first ck edge comes 50 ns after each release, so the latest reset leaves 10 ns.
     assert figures["reset_margin_ns"] == pytest.approx(10.0, abs=0.1)
     assert figures["vddl_at_reset_v"] == pytest.approx(1.6)
+    assert figures["vddl_droop_mv"] == pytest.approx(40.0, abs=0.5)
 
 
-@pytest.mark.parametrize("delays, levels", [((40e-9, 30e-9, 20e-9), (1.6, 1.7, 1.8)),
-                                            ((20e-9, 30e-9, 40e-9), (1.8, 1.7, 1.6))])
-def test_rewake_takes_the_worst_wake_in_either_order(tmp_path, delays, levels):
-    write_wrdata(tmp_path / "rewake.txt", rewake_columns(reset_delay=delays, vddl=levels))
+@pytest.mark.parametrize("delays, levels, droop", [
+    ((25e-9, 30e-9, 20e-9, 40e-9), (1.7, 1.75, 1.8, 1.6), (0.01, 0.03, 0.02, 0.04)),
+    ((40e-9, 30e-9, 20e-9, 25e-9), (1.6, 1.7, 1.8, 1.75), (0.04, 0.02, 0.03, 0.01))])
+def test_rewake_takes_the_worst_wake_in_either_order(tmp_path, delays, levels, droop):
+    write_wrdata(tmp_path / "rewake.txt", rewake_columns(reset_delay=delays, vddl=levels, droop=droop))
     code, figures, error = post("rewake", tmp_path)
     assert code == 0, error
     assert figures["reset_margin_ns"] == pytest.approx(10.0, abs=0.1)
     assert figures["vddl_at_reset_v"] == pytest.approx(1.6)
+    assert figures["vddl_droop_mv"] == pytest.approx(40.0, abs=0.5)
 
 
 def test_rewake_counts_a_counter_left_running(tmp_path):
-    write_wrdata(tmp_path / "rewake.txt", rewake_columns(clk_after=(8, 1, 8)))
+    write_wrdata(tmp_path / "rewake.txt", rewake_columns(clk_after=(8, 1, 8, 8)))
     code, figures, error = post("rewake", tmp_path)
     assert code == 0, error
     assert figures["masked_short_cycles"] == 1
     assert figures["masked_long_cycles"] == 8
+    assert figures["masked_mid_cycles"] == 8
+
+
+def test_rewake_counts_a_counter_left_running_after_the_100ns_sleep(tmp_path):
+    write_wrdata(tmp_path / "rewake.txt", rewake_columns(clk_after=(8, 8, 8, 3)))
+    code, figures, error = post("rewake", tmp_path)
+    assert code == 0, error
+    assert figures["masked_short_cycles"] == 8
+    assert figures["masked_mid_cycles"] == 3
+
+
+def test_rewake_reads_a_rail_without_dips_as_flat(tmp_path):
+    write_wrdata(tmp_path / "rewake.txt", rewake_columns(droop=(0, 0, 0, 0)))
+    code, figures, error = post("rewake", tmp_path)
+    assert code == 0, error
+    assert figures["vddl_droop_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_rewake_with_a_wake_missing_fails(tmp_path):
     columns = rewake_columns()
-    last = columns["time"] > 2.5e-6
+    last = columns["time"] > 3.8e-6
     columns["v(pd)"][last] = VDD
     write_wrdata(tmp_path / "rewake.txt", columns)
     code, figures, error = post("rewake", tmp_path)

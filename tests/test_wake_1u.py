@@ -3,7 +3,7 @@ import pytest
 
 from flocco import wake_1u
 from test_periods import PERIOD, VDD, edges_from_periods, ring_columns, square, write_wrdata
-from test_posts import post
+from test_posts import post, rail_dips
 
 LENGTHS = [1.2 * PERIOD, 1.01 * PERIOD] + [PERIOD] * 11
 FIRST = 150e-9
@@ -101,3 +101,34 @@ def test_a_dip_is_no_edge():
     falls = wake_1u.transition_times(time, voltage, VDD, rising=False)
     assert rises == pytest.approx([0.8e-9], abs=1e-12)
     assert falls.size == 0
+
+
+@pytest.mark.parametrize("rise_dip, fall_dip", [(0.025, 0.035), (0.035, 0.025)])
+def test_wake_1u_droop_takes_the_deeper_dip_in_either_direction(tmp_path, rise_dip, fall_dip):
+    columns = wake_1u_columns()
+    time = columns["time"]
+    rises = edges_from_periods(FIRST, LENGTHS)[8:] + 3e-9
+    falls = rises[:-1] + PERIOD / 2
+    columns["v(xdut.vddl)"] = columns["v(xdut.vddl)"] - np.maximum(rail_dips(time, rises, rise_dip),
+                                                                   rail_dips(time, falls, fall_dip))
+    write_wrdata(tmp_path / "wake_1u.txt", columns)
+    code, figures, error = post("wake_1u", tmp_path)
+    assert code == 0, error
+    assert figures["vddl_droop_mv"] == pytest.approx(35.0, abs=0.5)
+
+
+def test_wake_1u_flat_rail_has_no_droop(tmp_path):
+    write_wrdata(tmp_path / "wake_1u.txt", wake_1u_columns())
+    code, figures, error = post("wake_1u", tmp_path)
+    assert code == 0, error
+    assert figures["vddl_droop_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wake_1u_droop_without_clk_edges_fails(tmp_path):
+    columns = wake_1u_columns()
+    columns["v(xdut.vddl)"][columns["time"] > 100e-9] = VDD
+    columns["v(clk)"] = np.zeros_like(columns["time"])
+    write_wrdata(tmp_path / "wake_1u.txt", columns)
+    code, figures, error = post("wake_1u", tmp_path)
+    assert code != 0
+    assert figures == {}
