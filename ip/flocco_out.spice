@@ -3,9 +3,9 @@
 .subckt flocco_out vdd vss pd ck gck rdy vddl rst_n ckbuf clk ready
 
 * vddl header
-* L=0.5 keeps its channel leakage in pd at pA, W=40 gives about 300 ohm at slow_cold
-xhead vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 nf=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L=0.5 keeps its channel leakage in pd at pA, W=60 charges the decoupled rail in about 1.3 ns
+xhead vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=60 l=0.5 nf=1
++ ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * vddl clamp
 * The header's off current (mostly its drain junction) would float vddl to an undefined
@@ -14,32 +14,57 @@ xhead vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 nf=1
 xrail vddl pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reset generator on vdd, rst_n = !(pd | vddl low)
-* The sense inverter trips high, so reset stays asserted until vddl is near its working
-* level. Every device that is off in pd is at L=0.5 or more.
-* strong pull-up against a weak long nfet puts the trip well above mid-rail
-xsensep sense vddl vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsensen sense vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+* vddl decoupling
+* The flops' clock tree and the clk driver draw their edge current from here instead of
+* through the header. Gate on vddl, so it holds no charge in pd and leaks nothing there.
+* L=4 keeps the channel's own RC near 0.1 ns.
+xdecap vss vddl vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=1
++ ad=52.2 as=52.2 pd=360.58 ps=360.58
+
+* reset generator on vdd, rst_n = !(pd | (far & rst_b))
+* A comparator finds vddl within about 0.1 V of vdd, so the release waits for the rail
+* however much decoupling it carries and whatever charge a short sleep left on it.
+* Its sinks are gated by vddl and by rst_b, so it draws current only between pd falling
+* and the release.
+* diode reference: bias = vdd less one hvt pfet drop at the sink's current
+xrefp bias bias vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrefn bias vddl refon vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two minimum delay stages let vddl settle before the release
-xdelay1p delay1 sense vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 nf=1
+xrefon refon rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* four times the reference from vddl against an equal sink, so near rises only once vddl
+* is within about half the reference's overdrive of vdd
+xsensep near bias vddl vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsensen near vddl senseon vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsenseon senseon rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* near held low in pd and after the release, when the comparator is off
+xnearpd near pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnearrun near rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* far = !near
+xfarp far near vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdelay1n delay1 sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
+xfarn far near vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 nf=1
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdelay2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* AOI: rst_b holds the release against later dips of vddl, until pd rises
 * series pull-ups at w=1.68 charge the five reset pins in about 1 ns
-xnorp1 norp pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.5 nf=1
+xaoip1 aoip pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.5 nf=1
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnorp2 rst_n delay2 norp vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.5 nf=1
+xaoip2 rst_n far aoip vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.5 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xaoip3 rst_n rst_b aoip vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.5 nf=1
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * minimum pull-downs, enough to assert the reset well inside a ns of pd rising
-xnorn1 rst_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
+xaoin1 rst_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnorn2 rst_n delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
+xaoin2 rst_n far aoin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaoin3 aoin rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset state for the output pull-downs
