@@ -35,17 +35,28 @@ build/model/flocco.osdi: model/flocco.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Drawn core
-layout: build/layout/flocco_core.gds
+# Drawn core and output stage, each from its own folder so that their device cells stay apart
+layout: build/layout/flocco_core.gds build/layout/flocco_out.gds
 
 build/layout/flocco_core.gds: layout/flocco_core.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/flocco_core.tcl > magic.log 2>&1 < /dev/null
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+	rm -rf build/layout/core build/layout/flocco_core.gds
+	mkdir -p build/layout/core
+	cd build/layout/core && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/flocco_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/core/flocco_core.gds || { tail -20 build/layout/core/magic.log; echo "layout: Magic wrote no GDS of flocco_core"; exit 1; }
+	cp build/layout/core/flocco_core.gds $@
+
+build/layout/flocco_out.gds: layout/flocco_out.tcl
+	rm -rf build/layout/out build/layout/flocco_out.gds
+	mkdir -p build/layout/out
+	cd build/layout/out && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/flocco_out.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/out/flocco_out.gds || { tail -20 build/layout/out/magic.log; echo "layout: Magic wrote no GDS of flocco_out"; exit 1; }
+	cp build/layout/out/flocco_out.gds $@
 
 doc/layout.png: build/layout/flocco_core.gds scripts/layout_plot.py | venv
 	$(PY) scripts/layout_plot.py $< $@
+
+doc/layout_out.png: build/layout/flocco_out.gds scripts/layout_plot.py | venv
+	$(PY) scripts/layout_plot.py --cell flocco_out $< $@
 
 # Datasheet curves and results from a sign-off run. MODEL_RUN can name another run of the
 # model bench, for example: make datasheet MODEL_RUN=build/signoff/dev-model/spec/model

@@ -121,11 +121,4 @@ xclkoff clk rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 xrdyoff ready rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cvddl vddl vss 50f
-crst rst_n vss 5f
-cclkb clkb vss 2f
-cckbufb ckbuf_b vss 2f
-cckbuf ckbuf vss 5f
-
 .ends flocco_out

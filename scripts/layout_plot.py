@@ -25,11 +25,17 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--cell", help="cell to draw, by default the only top cell")
     args = parser.parse_args()
 
     layout = db.Layout()
     layout.read(args.gds)
-    top = layout.top_cell()
+    if args.cell:
+        top = layout.cell(args.cell)
+        if top is None:
+            parser.error(f"{args.gds} has no cell {args.cell}")
+    else:
+        top = layout.top_cell()
     box = top.dbbox()
     height = int(args.width * box.height() / box.width())
 
@@ -37,7 +43,8 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.load_layout(args.gds, True)
+    index = view.load_layout(args.gds, True)
+    view.select_cell(top.cell_index(), index)
     view.clear_layers()
     for number, datatype, colour, hollow, name in LAYERS:
         props = lay.LayerPropertiesNode()
