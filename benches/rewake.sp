@@ -21,21 +21,22 @@ vlong long vss pwl(0 0 1660n 0 1661n {vdd} 2660n {vdd} 2661n 0)
 vmid mid vss pwl(0 0 3460n 0 3461n {vdd} 3640n {vdd} 3641n 0)
 
 * The short sleeps must last 10 and 100 ns from the rise of pd, which waits for a clk edge,
-* so their wake requests come from pd itself through ideal lines.
-esend pdsend vss pd vss 2
-rsend pdsend pdline 50
-tlate pdline vss pdlate vss z0=50 td=10n
-rlate pdlate vss 50
-esendmid pdsendmid vss pd vss 2
-rsendmid pdsendmid pdlinemid 50
-tlatemid pdlinemid vss pdlatemid vss z0=50 td=100n
-rlatemid pdlatemid vss 50
+* so their wake requests come from pd itself through RC delays of RC ln 2 to mid-rail.
+* Ideal transmission lines did the same but set a breakpoint at every ripple on pd, and
+* ngspice stopped with a time step too small.
+epdcopy pdcopy vss pd vss 1
+rlate pdcopy pdrc 10k
+clate pdrc vss 1.4427p
+rlatemid pdcopy pdrcmid 10k
+clatemid pdrcmid vss 14.427p
+blate pdlate vss v = {rail} / 2 * (1 + tanh((v(pdrc) - {rail} / 2) / 0.02))
+blatemid pdlatemid vss v = {rail} / 2 * (1 + tanh((v(pdrcmid) - {rail} / 2) / 0.02))
 
 brequest request vss v = v(short) * (1 - v(pdlate) / {rail}) + v(long)
 + + v(mid) * (1 - v(pdlatemid) / {rail})
 bflopclk flopclk vss v = {sleep_on_rise} * ({rail} - v(clk)) + (1 - {sleep_on_rise}) * v(clk)
 xsleep flopclk request request vss vss pdsup pdsup sleep sky130_fd_sc_hd__dfrtn_1
-bpdin pdin vss v = max(v(sleep), v(hold))
+bpdin pdin vss v = v(sleep) + v(hold)
 
 .options reltol=1e-4
 
