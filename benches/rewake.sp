@@ -22,8 +22,8 @@ vmid mid vss pwl(0 0 3460n 0 3461n {vdd} 3640n {vdd} 3641n 0)
 
 * The short sleeps must last 10 and 100 ns from the rise of pd, which waits for a clk edge,
 * so their wake requests come from pd itself through RC delays of RC ln 2 to mid-rail.
-* Ideal transmission lines did the same but set a breakpoint at every ripple on pd, and
-* ngspice stopped with a time step too small.
+* Ideal transmission lines with a max() on the pd input did the same, but ngspice stopped
+* there with a time step too small during the long sleep.
 epdcopy pdcopy vss pd vss 1
 rlate pdcopy pdrc 10k
 clate pdrc vss 1.4427p
