@@ -84,6 +84,8 @@ def measure(folder):
         ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
         ("min_ck_high_ns", 1e9 * float(np.min(highs))),
         ("source_recovery_ns", 1e9 * recovery),
+        ("vddl_droop_mv", 1e3 * periods.rail_droop(time, columns["v(xdut.vddl)"], columns["v(clk)"], vdd,
+                                                    reset, float(time[-1]), tone.period)),
     ]
 
 
