@@ -58,3 +58,32 @@ little to spare. The pin table states 2 pF as the limit, and the row
 ``settle_csource`` runs the wake bench at 2 pF at every corner. Allowing
 10 pF or more needs a charge path for the pin at wake-up that bypasses the
 mirror.
+
+With the wake-up charge path
+----------------------------
+
+The figures above predate the wake-up charge path, which now charges the pin
+through three helper diodes while the series switch is held open (the note
+on the fixed hold with a large source). The same wake bench on the core's
+schematic (``signoff sim signoff/flocco.toml wake --schematic --corner
+typical,slow_cold,fast_hot -j 2 --at csource=5p``, and the runs in that
+note at 2 and 10 pF) now gives:
+
+========= ========= ============== ==================
+csource   Corner    settle_err_pct first_clk_err_pct
+========= ========= ============== ==================
+2 pF      fast_hot  0.010          0.010
+5 pF      typical   0.018          0.014
+5 pF      slow_cold 0.024          0.012
+5 pF      fast_hot  0.12           0.010
+10 pF     typical   1.09           0.0074
+10 pF     slow_cold 0.071          0.0066
+10 pF     fast_hot  7.60 (miss)    0.128
+========= ========= ============== ==================
+
+Every figure is at 16 uA. With 10 pF at ``fast_hot`` the masked
+periods 3 to 8 still run short, but the first ``clk`` periods are within
+0.13% of settled. The pin table therefore allows 10 pF, the row
+``first_clk`` judges the first ``clk`` periods at 2 and 10 pF, and
+``settle_csource`` judges every period from the third on at 5 pF, the most
+at which the masked periods settle as well.
