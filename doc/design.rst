@@ -93,6 +93,37 @@ With n2 high, buffer 2 holds the third reset device on, so n3 rests low
 through its own NMOS and nothing contends. Devices that are off in pd use a
 channel length of 0.5 um or more where speed allows, for leakage.
 
+Wake-up charge path
+-------------------
+
+In pd the clamp holds the pin at vss, and with it whatever capacitance the
+control source has. If that charge had to come through the input device at
+a wake, ``vbp`` would be pulled far down and every stage source would run at
+many times Ictl until the pin reached its running voltage, so the first
+periods would be short. With 2 pF at 16 uA and ``fast_hot`` periods 1 and 2
+were 60% and 12% short before this path was added.
+
+``flocco_wake`` charges the pin from vdd instead, beside the input device
+rather than through it. A small timer holds the series switch open for 9 to
+16 ns after pd falls (a weak 0.42/6 pfet ramps a 2/2 gate capacitor until an
+inverter trips). During that window three helper pfets of the input device's
+size (40/1 each) are diode-connected onto the pin through full transmission
+gates, and ``vbp`` is tied to their gate, so the charge parked on the copies'
+gates goes into the pin as well. The helpers come to rest only a little
+below the pin's running voltage, which leaves too little to overcharge a
+small source. When the timer trips, the helpers' gate is pulled to vdd, the
+series switch closes and the replica feed is reconnected. In pd the window
+is closed and nothing conducts.
+
+The ring is not held. It starts at once in its known state, and the charge
+path only shortens the surge. The first two ``clk`` periods, which the
+converter sees, come within 0.2% of settled with up to 10 pF on the source at
+16 and 32 uA and every corner, and within 0.7% at 1 uA (schematic, wake
+benches). With 10 pF the masked periods can still run short (34.5 ns
+against 45.2 ns settled at 16 uA and ``fast_hot``). The shortest ``ck``
+period of any wake-up run, 24.1 ns with an 8.7 ns high phase at 32 uA and
+``fast_hot``, sets the constraint of the ready logic.
+
 Output stage and ready logic
 ----------------------------
 
@@ -141,18 +172,26 @@ The pins come with these rules.
   low, can run in its in-phase mode for a few cycles.
 - pd rises only while ``clk`` is low, for example from a flop on the falling
   edge of ``clk``. A pd edge in the high phase cuts the ``clk`` pulse short.
-- The current source on ``ictl`` may have at most 2 pF. The pin is held at
-  vss in pd, and at a wake-up that capacitance is charged through the input
-  device, which runs every copy fast until it is charged. With 5 pF the first
-  periods are several percent short at typical and ``fast_hot``.
+- The current source on ``ictl`` may have at most 10 pF. The pin is held at
+  vss in pd, and at a wake-up the charge path fills that capacitance. With
+  more than 5 pF the masked periods 3 to 8 can run short at ``fast_hot``,
+  which the mask hides.
+- The source must settle to within 2% of its current within the eight masked
+  periods. The bench's sink of kit transistors, which loses its bias in a
+  sleep, takes under 70 ns at 16 and 32 uA and up to 2 us at 1 uA.
 - The source needs compliance down to the pin voltage, 0.44 V at 32 uA at
   ``slow_cold``.
+- The first ``clk`` edge comes several hundred nanoseconds after pd falls at
+  16 and 32 uA and several microseconds at 1 uA, and ``ready`` one ring
+  period earlier. The datasheet gives the delays at each corner.
+- ``clk`` is high for about 36% of its period, the high phase of the ring's
+  third buffer.
 
 Start-up and stop
 -----------------
 
-When pd falls, the clamp releases, the source's charge and the parked charge
-on the bias lines are taken up, and n1 starts to ramp, because n2 had been
+When pd falls, the clamp releases, the wake-up charge path fills the source's
+capacitance and takes up the charge parked on ``vbp``, and n1 starts to ramp, because n2 had been
 held high and n1 low. n1 crosses V_T and resets n2, which releases n3, and
 ``ck`` rises when n3 crosses V_T. The first ``ck`` edge therefore comes about
 two ramps after pd falls, plus the bias slew, at every restart. This fixed
