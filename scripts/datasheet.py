@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from flocco import model, periods, supply, tune, wake  # noqa: E402
+from flocco import model, periods, supply, tune, wake, wake_1u  # noqa: E402
 
 CONFIG = "signoff/flocco.toml"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -251,7 +251,8 @@ def results_tables(run, config, values):
 
 def bench_figures(run):
     """Figures that the tune and wake benches print beside their rows."""
-    rows = {"vpin": [], "ready": [], "period": []}
+    rows = {name: [] for name in ("vpin", "ready", "period", "duty", "ready_1u", "clk_1u",
+                                   "ready_16u", "clk_16u", "ready_32u", "clk_32u")}
     labels = set()
     for corner in CORNERS:
         folder = corner_folder(run, "tune", corner)
@@ -262,7 +263,20 @@ def bench_figures(run):
         figures = wake.measure(folder)
         rows["ready"].append(f"{printed(figures, 'ready_to_clk_ns', folder):.1f}")
         rows["period"].append(f"{1e3 / printed(figures, 'f_16u_mhz', folder):.1f}")
+        rows["duty"].append(f"{printed(figures, 'clk_duty_pct', folder):.1f}")
         labels.add(bench_label([folder]))
+
+        folder = corner_folder(run, "wake_1u", corner)
+        figures = wake_1u.measure(folder)
+        rows["ready_1u"].append(f"{printed(figures, 'pd_to_ready_ns', folder) / 1e3:.2f}")
+        rows["clk_1u"].append(f"{printed(figures, 'pd_to_clk_ns', folder) / 1e3:.2f}")
+        labels.add(bench_label([folder]))
+
+        for current in ("16u", "32u"):
+            folder = corner_folder(run, "wake", f"{corner}_control_{current}_csource_2p")
+            figures = wake.measure(folder)
+            rows[f"ready_{current}"].append(f"{printed(figures, 'pd_to_ready_ns', folder):.0f}")
+            rows[f"clk_{current}"].append(f"{printed(figures, 'pd_to_clk_ns', folder):.0f}")
 
     header = ["Figure", *CORNERS, "Netlist"]
     label = "; ".join(sorted(labels))
@@ -270,6 +284,16 @@ def bench_figures(run):
         ["``ictl`` pin voltage at 32 uA, V (tune bench, ``vpin_32u_v``)", *rows["vpin"], label],
         ["Delay from ``ready`` to the first ``clk`` edge at 16 uA, ns (wake bench)", *rows["ready"], label],
         ["Settled ring period at 16 uA, ns (wake bench)", *rows["period"], label],
+        ["Settled ``clk`` duty cycle at 16 uA, % (wake bench)", *rows["duty"], label],
+        ["Delay from pd falling to ``ready`` at 1 uA, us (1 uA wake bench)", *rows["ready_1u"], label],
+        ["Delay from pd falling to the first ``clk`` edge at 1 uA, us (1 uA wake bench)",
+         *rows["clk_1u"], label],
+        ["Delay from pd falling to ``ready`` at 16 uA with 2 pF, ns (wake bench)", *rows["ready_16u"], label],
+        ["Delay from pd falling to the first ``clk`` edge at 16 uA with 2 pF, ns (wake bench)",
+         *rows["clk_16u"], label],
+        ["Delay from pd falling to ``ready`` at 32 uA with 2 pF, ns (wake bench)", *rows["ready_32u"], label],
+        ["Delay from pd falling to the first ``clk`` edge at 32 uA with 2 pF, ns (wake bench)",
+         *rows["clk_32u"], label],
     ]
     return list_table("Bench figures outside the rows", header, table, [46, 10, 10, 10, 24])
 
