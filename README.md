@@ -20,16 +20,16 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 | Cell | Source | Contents |
 |---|---|---|
 | `flocco` | `ip/flocco.spice` | top level, instances only |
-| `flocco_core` | `ip/flocco_core.spice`, `ip/flocco_bias.spice`, `ip/flocco_stage.spice`, drawn by `layout/flocco_core.tcl` | pd switch, input mirror and replica bias, three ring stages, pd clamp |
+| `flocco_core` | `ip/flocco_core.spice`, `ip/flocco_bias.spice`, `ip/flocco_stage.spice`, `ip/flocco_wake.spice`, drawn by `layout/flocco_core.tcl` | pd switch, input mirror and replica bias, wake-up charge path of the pin, three ring stages, pd clamp |
 | `flocco_ready` | `rtl/flocco_ready.sv`, synthesised by `make` to `build/flocco_ready.spice` | clock-ready counter and clock gate on `vddl` |
-| `flocco_out` | `ip/flocco_out.spice` | `vddl` header, reset generator, clock buffer for the logic, pd pull-downs, `clk` and `ready` drivers |
+| `flocco_out` | `ip/flocco_out.spice`, drawn by `layout/flocco_out.tcl` | `vddl` header and MOS decoupling, reset generator with its comparator, clock buffer for the logic, pd pull-downs, `clk` and `ready` drivers |
 
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | regulated rail of 1.71 to 1.89 V, and ground |
-| `ictl` | current sink | control current, 1 to 32 uA drawn out of the pin, from a source of at most 2 pF. The pin is held at vss in pd, and at every wake the source's capacitance is charged through the input mirror, which runs the first ring periods fast. With 5 pF the settling error after the second period reaches 9.2% at typical and 54.9% at `fast_hot` (`make csource-sweep`, extracted core) |
+| `ictl` | current sink | control current, 1 to 32 uA drawn out of the pin, from a source of at most 10 pF that settles within the eight masked ring periods and keeps its current down to the pin voltage (0.44 V at 32 uA and `slow_cold`). The pin is held at vss in pd, and at every wake a charge path beside the input device fills the source's capacitance, so the first `clk` periods are within 2% of settled. With more than 5 pF the masked periods can still run short at `fast_hot` |
 | `pd` | input | high stops the oscillator to leakage. It must be high while `vdd` ramps and whenever the control current is below 1 uA. It may rise only while `clk` is low, as it does from a flop on the falling edge of `clk`. A rise in the high phase ends the `clk` pulse about 1 ns later. At typical, pd 0.74 ns after `clk` crosses vdd/2 leaves a 1.69 ns pulse against a settled high phase of 11.6 ns, and pd 0.5 ns before that crossing leaves a 0.94 V runt (`design/sleep_high_phase.sp`, schematic). From a flop on the rising edge of `clk` every sleep leaves a 2.07 ns pulse at typical and a 1.85 ns pulse at `fast_hot`, against 13.7 and 10.4 ns (rewake bench with `sleep_on_rise=1`, extracted core) |
-| `clk` | output | gated clock for 100 fF, low in pd and for eight ring cycles after pd falls |
+| `clk` | output | gated clock for 100 fF, low in pd and for eight ring cycles after pd falls, high for about a third of its period. The first edge comes several microseconds after pd falls at 1 uA and a few hundred nanoseconds at 16 and 32 uA (the datasheet gives each corner) |
 | `ready` | output | rises with the eighth ring edge, one ring period before the first `clk` edge |
 
 ## Layout
