@@ -21,13 +21,14 @@ Pin     Direction    Description                               Rules
 ======= ============ ========================================= ===============================================
 vdd     supply       regulated rail                            1.71 to 1.89 V
 vss     supply       ground
-ictl    current sink control current, drawn out of the pin     1 to 32 uA, from a source of at most 2 pF with
-                                                               compliance down to the pin voltage at 32 uA
+ictl    current sink control current, drawn out of the pin     1 to 32 uA, from a source of at most 10 pF with
+                                                               compliance down to the pin voltage at 32 uA,
+                                                               settled within the eight masked periods
 pd      input        high stops the oscillator to leakage      high while vdd ramps and while the control
                                                                current is below 1 uA, rises only while
                                                                ``clk`` is low, high for 10 ns or more
-clk     output       gated clock                               100 fF load, low in pd and for eight ring
-                                                               cycles after pd falls
+clk     output       gated clock, high for about a third of    100 fF load, low in pd and for eight ring
+                     its period                                cycles after pd falls
 ready   output       high from the eighth ring edge after a    low in pd
                      wake-up
 ======= ============ ========================================= ===============================================
@@ -58,13 +59,25 @@ both cases, so that exactly eight ring cycles are masked again (rows
 ``rewake_short`` and ``rewake_long`` under Results). Shorter sleeps were not
 run.
 
-The source on ``ictl`` may have at most 2 pF. The pin is held at vss in pd,
-and at every wake that capacitance is charged through the input mirror,
-which runs the first ring periods fast. The row ``settle_csource`` judges
-the settling with 2 pF. With 5 pF the error after the second period reaches
-9.2% at typical and 54.9% at ``fast_hot`` (``make csource-sweep``, extracted
-core). On the bare schematic of the core the 2 pF case misses the 2% limit
-at ``fast_hot`` (2.14%), so the limit has little margin.
+The source on ``ictl`` may have up to 10 pF. The pin is held at vss in pd,
+and at every wake a charge path beside the input device fills that
+capacitance within 9 to 16 ns, so the first ``clk`` periods stay within 2%
+of settled (row ``first_clk``, at 2 and 10 pF, 16 and 32 uA). With more than
+5 pF the masked periods 3 to 8 can still run short at ``fast_hot`` (7.6% at
+16 uA with 10 pF, on the core's schematic), which the mask hides. Every
+period from the third on settles within 2% up to 5 pF (row
+``settle_csource``).
+
+The source must settle to within 2% of its current before the eight masked
+periods are over. A cascoded NMOS sink of kit transistors, which loses its
+bias in a sleep, recovers within 70 ns at 16 and 32 uA and within 2.0 us at
+1 uA at every corner (``make source-recovery``, core's schematic), and the
+rewake rows at 32 uA run with it as well as with the ideal source.
+
+The first ``clk`` edge comes a fixed number of ring periods after pd falls,
+about nine periods plus the first ramps, and ``ready`` one period earlier.
+The table of bench figures under Results gives both delays at 1, 16 and
+32 uA at each corner.
 
 The source must keep its current down to the ``ictl`` pin voltage at
 32 uA, which the tune bench prints as ``vpin_32u_v`` and which is lowest at
