@@ -22,25 +22,29 @@ xdecap vss vddl vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=1
 + ad=52.2 as=52.2 pd=360.58 ps=360.58
 
 * reset generator on vdd, rst_n = !(pd | (far & rst_b))
-* A comparator finds vddl within about 0.1 V of vdd, so the release waits for the rail
-* however much decoupling it carries and whatever charge a short sleep left on it.
-* Its sinks are gated by vddl and by rst_b, so it draws current only between pd falling
-* and the release.
-* diode reference: bias = vdd less one hvt pfet drop at the sink's current
-xrefp bias bias vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrefn bias vddl refon vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrefon refon rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* four times the reference from vddl against an equal sink, so near rises only once vddl
-* is within about half the reference's overdrive of vdd
-xsensep near bias vddl vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 nf=1
+* A comparator holds the reset until vddl is above about 1.6 V, so the release waits for
+* the rail however much decoupling it carries and whatever charge a short sleep left on it.
+* Its sinks are gated by vddl and by rst_b, so it draws current only while vddl is up and
+* the reset is asserted.
+* The reference runs far into strong inversion and bias sits a few hundred mV above vss,
+* so the trip is close to a fixed level (1.58 to 1.61 V over the corners) rather than a
+* step below vdd. Each branch takes some tens of uA while it runs, because near, bias and
+* far carry about 30 fF of wiring each and a weaker comparator released the reset after
+* the first ring edge.
+* diode reference
+xrefp bias bias vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsensen near vddl senseon vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsenseon senseon rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrefn bias vddl refon vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrefon refon rst_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* sense branch, four times the reference from vddl against half its sink
+xsensep near bias vddl vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsensen near vddl senseon vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsenseon senseon rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * near held low in pd and after the release, when the comparator is off
 xnearpd near pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42

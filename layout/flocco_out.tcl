@@ -106,16 +106,19 @@ foreach {cell kind sizes} [list \
     out_n42l15 $nfet {w 0.42 l 0.15 nf 1} \
     out_n42l50 $nfet {w 0.42 l 0.5 nf 1} \
     out_n42l100 $nfet {w 0.42 l 1 nf 1} \
-    out_n42l200 $nfet {w 0.42 l 2 nf 1} \
+    out_n168l50 $nfet {w 1.68 l 0.5 nf 1} \
+    out_n168l200 $nfet {w 1.68 l 2 nf 1} \
+    out_n84l50 $nfet {w 0.84 l 0.5 nf 1} \
+    out_n84l200 $nfet {w 0.84 l 2 nf 1} \
     out_n50l15 $nfet {w 0.5 l 0.15 nf 1} \
     out_n100l15 $nfet {w 1 l 0.15 nf 1} \
     out_n150l15 $nfet {w 1.5 l 0.15 nf 1} \
     out_head $hvt {w 10 l 0.5 nf 6} \
-    out_h50l50 $hvt {w 0.5 l 0.5 nf 1} \
     out_h84l50 $hvt {w 0.84 l 0.5 nf 1} \
     out_h84l15 $hvt {w 0.84 l 0.15 nf 1} \
     out_h168l50 $hvt {w 1.68 l 0.5 nf 1} \
     out_h200l50 $hvt {w 2 l 0.5 nf 1} \
+    out_h800l50 $hvt {w 2 l 0.5 nf 4} \
     out_p84l15 $pfet {w 0.84 l 0.15 nf 1} \
     out_p100l15 $pfet {w 1 l 0.15 nf 1} \
     out_p200l15 $pfet {w 2 l 0.15 nf 1} \
@@ -179,10 +182,10 @@ set nrow [list \
     {out_n42l100 pd {vddl vss}} \
     {out_n42l15 pd {near vss}} \
     {out_n42l15 rst_n {near vss}} \
-    {out_n42l200 vddl {bias refon}} \
-    {out_n42l50 rst_b {refon vss}} \
-    {out_n42l200 vddl {near senseon}} \
-    {out_n42l50 rst_b {senseon vss}} \
+    {out_n168l200 vddl {bias refon}} \
+    {out_n168l50 rst_b {refon vss}} \
+    {out_n84l200 vddl {near senseon}} \
+    {out_n84l50 rst_b {senseon vss}} \
     {out_n42l50 near {far vss}} \
     {tap psc vss} \
     {out_n42l50 pd {rst_n vss}} \
@@ -207,8 +210,8 @@ set xend [row $nrow $x0 $ynfet nsd ngate]
 set prow_vdd [list \
     {tap nsc vdd} \
     {out_head pd {vdd vddl vdd vddl vdd vddl vdd}} \
-    {out_h50l50 bias {vdd bias}} \
-    {out_h200l50 bias {vddl near}} \
+    {out_h200l50 bias {vdd bias}} \
+    {out_h800l50 bias {vddl near vddl near vddl}} \
     {out_h84l50 near {vdd far}} \
     {out_h168l50 pd {vdd aoip}} \
     {out_h168l50 far {aoip rst_n}} \
