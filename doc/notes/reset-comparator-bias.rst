@@ -51,7 +51,10 @@ The figures come from ``signoff sim signoff/flocco.toml rewake --corner
 CORNER --schematic -j 1``, each variant in its own copy of the tree. Both
 variants leave the leak bench at about 15 nA at ``fast_hot`` (0.0154 uA for
 the variant, 0.0153 uA for the kept design, same command with ``leak``). We
-kept the first comparator, which also matches the drawn layout.
+kept the first comparator, which also matched the drawn layout. Its devices
+were resized afterwards for the wiring of the drawn stage (see the note on
+the late reset release of the drawn output stage), and the figures above are
+from the sizes before that.
 
 We also ran the kept comparator with three times the decoupling on ``vddl``
 (W = 540 um). It still waited for the rail and released at 1.753 V at
