@@ -97,8 +97,9 @@ Output stage and ready logic
 ----------------------------
 
 The logic and the drivers run from ``vddl``, which a ``pfet_01v8_hvt`` header
-(40/0.5) makes from vdd while pd is low, and a weak NMOS clamps ``vddl`` to
-vss in pd. The kit's standard cells leak too much at ``fast_hot`` to stay
+(60/0.5) makes from vdd while pd is low, and a weak NMOS clamps ``vddl`` to
+vss in pd. NMOS decoupling (180/4) on ``vddl`` supplies the edge current of
+the clock tree and the ``clk`` driver. The kit's standard cells leak too much at ``fast_hot`` to stay
 powered in pd.
 
 ``flocco_ready`` counts the rising edges of its clock after the reset is
@@ -114,8 +115,8 @@ in 3.4 to 5.4 ns, too slow for the kit's flops, which are characterised up to
 1.5 ns. The buffer gives edges under 0.3 ns there at every corner.
 
 The counter's reset ``rst_n`` is made on the always-on rail from pd and a
-sense of ``vddl``. It is asserted as soon as pd rises and released only once
-``vddl`` is near its working level, and before the first ring edge. NMOS
+comparator on ``vddl``. It is asserted as soon as pd rises and released only
+once ``vddl`` is above about 1.6 V, and before the first ring edge. NMOS
 pull-downs on ``clk`` and ``ready`` are held on until the reset is released,
 because while ``vddl`` charges, the drivers' last stages run ahead of their
 first stages and would pass a pulse.

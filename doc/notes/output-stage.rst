@@ -5,18 +5,22 @@ Output stage
 gated rail, makes the logic's reset, and holds the outputs low in pd. It
 contains four parts:
 
-- a ``pfet_01v8_hvt`` header (W = 40 um, L = 0.5 um) from ``vdd`` to
-  ``vddl``, with its gate on ``pd``, and a weak NMOS clamp that holds
-  ``vddl`` at ``vss`` while pd is high,
+- a ``pfet_01v8_hvt`` header (W = 60 um, L = 0.5 um) from ``vdd`` to
+  ``vddl``, with its gate on ``pd``, a weak NMOS clamp that holds ``vddl``
+  at ``vss`` while pd is high, and NMOS decoupling (W = 180 um, L = 4 um)
+  on ``vddl``,
 - a reset generator on ``vdd`` that drives ``rst_n``,
 - a two-stage driver for ``clk`` (100 fF) and a two-stage buffer for
   ``ready``, both on ``vddl``,
 - NMOS pull-downs on ``clk`` and ``ready``, on while the reset is asserted.
 
-All figures below come from the schematic (nothing is extracted yet) and
-name the deck and corner that made them. The decks are run by hand from a
-work folder, for example ``cd build/design/top && ngspice -b
-../../../design/out_top_fast_hot.sp``, after ``make netlists``.
+The figures of the sections from Wake-up to Leakage share come from the
+schematic and name the deck and corner that made them. They were made with
+an earlier circuit (a 40 um header, no decoupling, and a reset generator
+built from a sense inverter and two delay stages) and have not been rerun
+since. The decks are run by hand from a work folder, for example ``cd
+build/design/top && ngspice -b ../../../design/out_top_fast_hot.sp``, after
+``make netlists``. The drawn stage and its figures are in the last section.
 
 Gated rail
 ----------
@@ -27,7 +31,7 @@ wells see no supply, so they leak nothing. A single-device run at
 range at L = 0.5 um, so it leaks mostly through its drain junction. That junction current flows into ``vddl``, and
 with nothing to sink it the rail would float to some level set by the
 logic's own leakage. The driver's PMOS could then source current into
-``clk`` against its pull-down, and the sense inverter of the reset generator
+``clk`` against its pull-down, and the comparator of the reset generator
 would sit at an undefined input. The clamp (W = 0.42 um, L = 1 um, about
 50 uA at mid-rail) therefore pins ``vddl`` to ``vss`` in pd. Its length
 keeps the crowbar through the header short and small at pd edges.
@@ -44,15 +48,18 @@ asserted reset at a working supply and could wake at the terminal count,
 which would let the first ring edge through. The reset is therefore made on
 the always-on rail:
 
-    rst_n = NOT (pd OR vddl low)
+    rst_n = NOT (pd OR (far AND rst_b))
 
-A sense inverter on ``vddl`` with a weak long NMOS (L = 2 um) trips well
-above mid-rail. Two delay inverters follow, and a NOR with pd makes
-``rst_n``. A rising pd asserts the reset at once through the NOR. After pd
-falls, ``rst_n`` stays low until ``vddl`` has come up, then rises well
-before the first ``ck`` edge, which the core delivers two ramps after pd
-falls. Every device of the generator that is off in pd has L = 0.5 um or
-more.
+Here ``far`` is high while a comparator finds ``vddl`` under about 1.6 V,
+and ``rst_b`` is the inverse of ``rst_n``. A rising pd asserts the reset at
+once. After pd falls, ``rst_n`` stays low until ``vddl`` has passed the
+comparator's trip, whatever decoupling the rail carries and whatever charge
+a short sleep left on it, and ``rst_b`` then holds the release against
+later dips of the rail until pd rises again. The comparator's sinks have
+their gates on ``vddl`` and sit in series with switches on ``rst_b``, so it
+draws current only while ``vddl`` is up and the reset is asserted, and
+nothing once the rail has collapsed in pd. Its sizes are set by the wiring of the drawn stage (see the
+note on the late reset release of the drawn output stage).
 
 The output pull-downs are driven from the inverse of ``rst_n`` and not from
 pd, so they stay on until the reset is released. This covers the power-up
