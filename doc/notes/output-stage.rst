@@ -207,3 +207,105 @@ The whole output stage takes about 0.5 nA, so its split between header,
 clamp and reset generator is not worth measuring. The budgets are those of
 the design description, section Budgets. The leak bench printed 0.0156 uA for the
 whole macro (``signoff run signoff/flocco.toml``, ``fast_hot``, schematic).
+
+Drawn layout
+------------
+
+``layout/flocco_out.tcl`` draws the stage in batch Magic (``make layout``)
+from the kit's device generators at written coordinates, with no router. The
+decoupling lies in a row of three 60 um devices at the bottom, with the
+``vss`` rail under it. Above it are the nfet row, then the pfet row, which
+holds the header and the hvt devices of the reset generator in one well on
+``vdd`` and the clock buffer and drivers in their own well on ``vddl``.
+Source, drain and gate strips rise on metal1 to metal2 buses in channels
+between the rows, and each net that spans channels has a metal3 spine at the
+left edge. The ports are labelled on metal3 at the top edge. The cell is
+6263.6 um2 (``doc/layout_out.png``, ``make doc/layout_out.png``).
+
+The wiring adds about 25 to 40 fF to each inner net of the reset generator
+(``bias``, ``near``, ``far``, ``rst_n``, ``rst_b``), which set the sizes of
+its comparator.
+
+``signoff run signoff/flocco_out.toml -j 3`` ends SIGNOFF PASS: DRC clean in
+KLayout and Magic, LVS matched, and the bench ``out`` masks 8 cycles at
+16 uA at every corner through the extracted stage. The fault
+``tests/faults/out_clk_pulldown_on_rst_n.patch`` is caught by LVS.
+
+The macro's rows that the stage bears on were run with the extracted
+``flocco_out`` and ``flocco_core`` and the schematic of ``flocco_ready``.
+
+.. list-table:: Rows of the output stage (``signoff sim signoff/flocco.toml BENCH --corner CORNER``, extracted stage and core)
+   :header-rows: 1
+
+   * - Row
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - ``rewake_short``, ``rewake_long``, ``rewake_mid`` (masked cycles)
+     - 8, 8, 8
+     - 8, 8, 8
+     - 8, 8, 8
+     - 8
+   * - ``reset_release``
+     - 6.34 ns
+     - 13.08 ns
+     - 2.32 ns
+     - 0 ns or more
+   * - ``reset_rail``
+     - 1.787 V
+     - 1.700 V
+     - 1.872 V
+     - 1.5 V or more
+   * - ``droop_32u``
+     - 31.4 mV
+     - 27.1 mV
+     - 36.0 mV
+     - 50 mV or less
+   * - ``clean_sleep``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``droop_1u``
+     - 31.3 mV
+     - 27.0 mV
+     - 37.7 mV
+     - 50 mV or less
+   * - ``function_1u`` (masked cycles)
+     - 8
+     - 8
+     - 8
+     - 8
+   * - ``clock_rise_1u``
+     - 0.51 ns
+     - 0.51 ns
+     - 0.55 ns
+     - 1.5 ns or less
+   * - ``clock_fall_1u``
+     - 0.30 ns
+     - 0.34 ns
+     - 0.27 ns
+     - 1.5 ns or less
+   * - ``function`` (wake bench, masked cycles)
+     - 8
+     - 8
+     - 8
+     - 8
+   * - ``power``
+     - 181.5 uW
+     -
+     -
+     - 400 uW or less
+   * - ``leakage``
+     -
+     -
+     - 0.0217 uA
+     - 0.5 uA or less
+
+The rewake and wake_1u rows come from the benches ``rewake`` and
+``wake_1u``, the ``function`` and ``power`` rows from ``wake`` and the
+``leakage`` row from ``leak``. The wake bench also kept its masked cycles at
+8 with 2 pF on the control-current source, where the reset margin is
+5.18 ns at ``typical``, 18.37 ns at ``slow_cold`` and 1.09 ns at
+``fast_hot``.
