@@ -5,18 +5,22 @@ Output stage
 gated rail, makes the logic's reset, and holds the outputs low in pd. It
 contains four parts:
 
-- a ``pfet_01v8_hvt`` header (W = 40 um, L = 0.5 um) from ``vdd`` to
-  ``vddl``, with its gate on ``pd``, and a weak NMOS clamp that holds
-  ``vddl`` at ``vss`` while pd is high,
+- a ``pfet_01v8_hvt`` header (W = 60 um, L = 0.5 um) from ``vdd`` to
+  ``vddl``, with its gate on ``pd``, a weak NMOS clamp that holds ``vddl``
+  at ``vss`` while pd is high, and NMOS decoupling (W = 180 um, L = 4 um)
+  on ``vddl``,
 - a reset generator on ``vdd`` that drives ``rst_n``,
 - a two-stage driver for ``clk`` (100 fF) and a two-stage buffer for
   ``ready``, both on ``vddl``,
 - NMOS pull-downs on ``clk`` and ``ready``, on while the reset is asserted.
 
-All figures below come from the schematic (nothing is extracted yet) and
-name the deck and corner that made them. The decks are run by hand from a
-work folder, for example ``cd build/design/top && ngspice -b
-../../../design/out_top_fast_hot.sp``, after ``make netlists``.
+The figures of the sections from Wake-up to Leakage share come from the
+schematic and name the deck and corner that made them. They were made with
+an earlier circuit (a 40 um header, no decoupling, and a reset generator
+built from a sense inverter and two delay stages) and have not been rerun
+since. The decks are run by hand from a work folder, for example ``cd
+build/design/top && ngspice -b ../../../design/out_top_fast_hot.sp``, after
+``make netlists``. The drawn stage and its figures are in the last section.
 
 Gated rail
 ----------
@@ -27,7 +31,7 @@ wells see no supply, so they leak nothing. A single-device run at
 range at L = 0.5 um, so it leaks mostly through its drain junction. That junction current flows into ``vddl``, and
 with nothing to sink it the rail would float to some level set by the
 logic's own leakage. The driver's PMOS could then source current into
-``clk`` against its pull-down, and the sense inverter of the reset generator
+``clk`` against its pull-down, and the comparator of the reset generator
 would sit at an undefined input. The clamp (W = 0.42 um, L = 1 um, about
 50 uA at mid-rail) therefore pins ``vddl`` to ``vss`` in pd. Its length
 keeps the crowbar through the header short and small at pd edges.
@@ -44,15 +48,18 @@ asserted reset at a working supply and could wake at the terminal count,
 which would let the first ring edge through. The reset is therefore made on
 the always-on rail:
 
-    rst_n = NOT (pd OR vddl low)
+    rst_n = NOT (pd OR (far AND rst_b))
 
-A sense inverter on ``vddl`` with a weak long NMOS (L = 2 um) trips well
-above mid-rail. Two delay inverters follow, and a NOR with pd makes
-``rst_n``. A rising pd asserts the reset at once through the NOR. After pd
-falls, ``rst_n`` stays low until ``vddl`` has come up, then rises well
-before the first ``ck`` edge, which the core delivers two ramps after pd
-falls. Every device of the generator that is off in pd has L = 0.5 um or
-more.
+Here ``far`` is high while a comparator finds ``vddl`` under about 1.6 V,
+and ``rst_b`` is the inverse of ``rst_n``. A rising pd asserts the reset at
+once. After pd falls, ``rst_n`` stays low until ``vddl`` has passed the
+comparator's trip, whatever decoupling the rail carries and whatever charge
+a short sleep left on it, and ``rst_b`` then holds the release against
+later dips of the rail until pd rises again. The comparator's sinks have
+their gates on ``vddl`` and sit in series with switches on ``rst_b``, so it
+draws current only while ``vddl`` is up and the reset is asserted, and
+nothing once the rail has collapsed in pd. Its sizes are set by the wiring of the drawn stage (see the
+note on the late reset release of the drawn output stage).
 
 The output pull-downs are driven from the inverse of ``rst_n`` and not from
 pd, so they stay on until the reset is released. This covers the power-up
@@ -200,3 +207,105 @@ The whole output stage takes about 0.5 nA, so its split between header,
 clamp and reset generator is not worth measuring. The budgets are those of
 the design description, section Budgets. The leak bench printed 0.0156 uA for the
 whole macro (``signoff run signoff/flocco.toml``, ``fast_hot``, schematic).
+
+Drawn layout
+------------
+
+``layout/flocco_out.tcl`` draws the stage in batch Magic (``make layout``)
+from the kit's device generators at written coordinates, with no router. The
+decoupling lies in a row of three 60 um devices at the bottom, with the
+``vss`` rail under it. Above it are the nfet row, then the pfet row, which
+holds the header and the hvt devices of the reset generator in one well on
+``vdd`` and the clock buffer and drivers in their own well on ``vddl``.
+Source, drain and gate strips rise on metal1 to metal2 buses in channels
+between the rows, and each net that spans channels has a metal3 spine at the
+left edge. The ports are labelled on metal3 at the top edge. The cell is
+6263.6 um2 (``doc/layout_out.png``, ``make doc/layout_out.png``).
+
+The wiring adds about 25 to 40 fF to each inner net of the reset generator
+(``bias``, ``near``, ``far``, ``rst_n``, ``rst_b``), which set the sizes of
+its comparator.
+
+``signoff run signoff/flocco_out.toml -j 3`` ends SIGNOFF PASS: DRC clean in
+KLayout and Magic, LVS matched, and the bench ``out`` masks 8 cycles at
+16 uA at every corner through the extracted stage. The fault
+``tests/faults/out_clk_pulldown_on_rst_n.patch`` is caught by LVS.
+
+The macro's rows that the stage bears on were run with the extracted
+``flocco_out`` and ``flocco_core`` and the schematic of ``flocco_ready``.
+
+.. list-table:: Rows of the output stage (``signoff sim signoff/flocco.toml BENCH --corner CORNER``, extracted stage and core)
+   :header-rows: 1
+
+   * - Row
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - ``rewake_short``, ``rewake_long``, ``rewake_mid`` (masked cycles)
+     - 8, 8, 8
+     - 8, 8, 8
+     - 8, 8, 8
+     - 8
+   * - ``reset_release``
+     - 6.34 ns
+     - 13.08 ns
+     - 2.32 ns
+     - 0 ns or more
+   * - ``reset_rail``
+     - 1.787 V
+     - 1.700 V
+     - 1.872 V
+     - 1.5 V or more
+   * - ``droop_32u``
+     - 31.4 mV
+     - 27.1 mV
+     - 36.0 mV
+     - 50 mV or less
+   * - ``clean_sleep``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``droop_1u``
+     - 31.3 mV
+     - 27.0 mV
+     - 37.7 mV
+     - 50 mV or less
+   * - ``function_1u`` (masked cycles)
+     - 8
+     - 8
+     - 8
+     - 8
+   * - ``clock_rise_1u``
+     - 0.51 ns
+     - 0.51 ns
+     - 0.55 ns
+     - 1.5 ns or less
+   * - ``clock_fall_1u``
+     - 0.30 ns
+     - 0.34 ns
+     - 0.27 ns
+     - 1.5 ns or less
+   * - ``function`` (wake bench, masked cycles)
+     - 8
+     - 8
+     - 8
+     - 8
+   * - ``power``
+     - 181.5 uW
+     -
+     -
+     - 400 uW or less
+   * - ``leakage``
+     -
+     -
+     - 0.0217 uA
+     - 0.5 uA or less
+
+The rewake and wake_1u rows come from the benches ``rewake`` and
+``wake_1u``, the ``function`` and ``power`` rows from ``wake`` and the
+``leakage`` row from ``leak``. The wake bench also kept its masked cycles at
+8 with 2 pF on the control-current source, where the reset margin is
+5.18 ns at ``typical``, 18.37 ns at ``slow_cold`` and 1.09 ns at
+``fast_hot``.
