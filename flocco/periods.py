@@ -200,6 +200,24 @@ def linearity_pct(currents, frequencies, low=4.0, high=32.0):
     return float(100 * np.max(np.abs(y - (slope * x + offset))) / y[-1])
 
 
+def ramp_margins_mv(tone, vdd, columns):
+    """Smallest Vsd - vdsat of stage 1's main device and cascode over n1's timed ramps, in mV.
+
+    A timed ramp is where ck and b1 are both low: n1 is out of reset and has not yet
+    tripped its buffer. Only the settled window counts.
+    """
+    time = columns["time"]
+    start, stop = tone.settled_window
+    ramp = ((time >= start) & (time <= stop) & (columns["v(xdut.ck)"] < vdd / 2)
+            & (columns["v(xdut.xcore.b1)"] < vdd / 2))
+    if not ramp.any():
+        raise MeasurementError("no sample of a timed ramp of n1 in the settled window")
+    source = columns["v(xdut.xcore.src1)"][ramp]
+    main = vdd - source - columns["main_vdsat"][ramp]
+    cascode = source - columns["v(xdut.xcore.n1)"][ramp] - columns["casc_vdsat"][ramp]
+    return 1e3 * float(main.min()), 1e3 * float(cascode.min())
+
+
 def supply_shift_pct(frequencies):
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.size < 2 or np.any(frequencies <= 0):

@@ -5,6 +5,8 @@ import os
 from flocco import periods
 
 CURRENTS_UA = [1, 2, 4, 8, 12, 16, 20, 24, 28, 32]
+MARGIN_COLUMNS = ["v(xdut.ck)", "v(xdut.xcore.n1)", "v(xdut.xcore.b1)", "v(xdut.xcore.src1)",
+                  "main_vdsat", "casc_vdsat"]
 
 
 def measure(folder):
@@ -29,6 +31,10 @@ def measure(folder):
             n1_edge = periods.first_crossing(time, columns["v(xdut.xcore.n1)"], vdd / 3,
                                              after=release, what="n1")
             figures.append(("n1_start_32u_ns", 1e9 * (n1_edge - release)))
+
+            margins = periods.ramp_margins_mv(tone, vdd, periods.read_wrdata(path, MARGIN_COLUMNS))
+            figures.append(("main_margin_32u_mv", margins[0]))
+            figures.append(("casc_margin_32u_mv", margins[1]))
 
     currents = list(frequencies)
     values = [frequencies[current] for current in currents]

@@ -62,7 +62,29 @@ def test_unset_run_folder_fails():
     assert result.stdout == ""
 
 
-def write_tune(folder, gain_mhz, fall_at=None, skip=None):
+def ramp_columns(time, edges, period, b1_low=True):
+    """b1, src1 and the shadow vdsats of a ring whose n1 ramps in the last quarter of each period.
+
+    ck is high for the first half of each period and b1 for the third quarter, so the timed
+    ramp is the last quarter. There src1 is 1.55 V, n1 rises from 0.1 to 0.6 V and the main
+    device's vdsat falls from 0.15 to 0.10 V, so the main device's worst comes first and the
+    cascode's last. Outside the ramp every margin is negative.
+    """
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, None)
+    phase = np.where(time >= edges[0], (time - edges[index]) / period, 0.0)
+    ramp = phase >= 0.75
+    share = (phase - 0.75) / 0.25
+    b1_high = (phase >= 0.5) & ~ramp if b1_low else np.ones_like(ramp)
+    return {
+        "v(xdut.xcore.b1)": np.where(b1_high, VDD, 0.0),
+        "v(xdut.xcore.src1)": np.where(ramp, 1.55, 1.75),
+        "v(xdut.xcore.n1)": np.where(ramp, 0.1 + 0.5 * share, 1.6),
+        "main_vdsat": np.where(ramp, 0.15 - 0.05 * share, 0.3),
+        "casc_vdsat": np.full_like(time, 0.2),
+    }
+
+
+def write_tune(folder, gain_mhz, fall_at=None, skip=None, drop=None, b1_low=True):
     for current in [1, 2, 4, 8, 12, 16, 20, 24, 28, 32]:
         if current == skip:
             continue
@@ -71,10 +93,17 @@ def write_tune(folder, gain_mhz, fall_at=None, skip=None):
             frequency = gain_mhz * (current - 4) * 1e6 * 0.98
         period = 1 / frequency
         lengths = [period * 1.1] + [period] * 12
-        columns = ring_columns(lengths, first=100e-9 + 0.75 * period, release=100e-9)
-        columns["v(ictl)"] = np.full_like(columns["time"], 0.6)
-        columns["v(xdut.xcore.n1)"] = np.interp(columns["time"], [0, 100e-9, 140e-9, 1],
-                                                [0, 0, 1.2, 1.2])
+        first = 100e-9 + 0.75 * period
+        columns = ring_columns(lengths, first=first, release=100e-9)
+        time = columns["time"]
+        columns["v(ictl)"] = np.full_like(time, 0.6)
+        columns.update(ramp_columns(time, edges_from_periods(first, lengths), period, b1_low))
+        # n1 crosses vdd/3 = 0.6 V halfway up its 40 ns ramp before the first ck edge.
+        columns["v(xdut.xcore.n1)"] = np.where(time < first, np.interp(time, [0, 100e-9, 140e-9, 1],
+                                                                        [0, 0, 1.2, 1.2]),
+                                               columns["v(xdut.xcore.n1)"])
+        if drop:
+            del columns[drop]
         write_wrdata(folder / f"tune_{current}u.txt", columns)
 
 
@@ -91,6 +120,9 @@ def test_tune_figures(tmp_path):
     assert figures["vpin_32u_v"] == pytest.approx(0.6)
     # n1 crosses vdd/3 = 0.6 V halfway up its 40 ns ramp.
     assert figures["n1_start_32u_ns"] == pytest.approx(20.0, rel=1e-3)
+    # 1.8 - 1.55 - 0.15 V at the start of each ramp, and 1.55 - 0.6 - 0.2 V at its end
+    assert figures["main_margin_32u_mv"] == pytest.approx(100.0, abs=0.5)
+    assert figures["casc_margin_32u_mv"] == pytest.approx(750.0, abs=5.0)
 
 
 def test_tune_falling_step_is_negative(tmp_path):
@@ -107,6 +139,23 @@ def test_tune_missing_current_fails(tmp_path):
     assert code != 0
     assert figures == {}
     assert "tune_12u.txt" in error
+
+
+@pytest.mark.parametrize("drop", ["v(xdut.xcore.src1)", "casc_vdsat"])
+def test_tune_missing_margin_column_fails(tmp_path, drop):
+    write_tune(tmp_path, 0.75, drop=drop)
+    code, figures, error = post("tune", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert drop in error
+
+
+def test_tune_without_a_timed_ramp_fails(tmp_path):
+    write_tune(tmp_path, 0.75, b1_low=False)
+    code, figures, error = post("tune", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "timed ramp" in error
 
 
 def wake_columns(clk_after, current_ua=100.0):
