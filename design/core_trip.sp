@@ -7,7 +7,7 @@ vnode n 0 0
 vbias vbp 0 {vdd}
 
 * source off and reset open, so the node is set by vnode alone
-xstage vdd 0 vbp vbp 0 n out flocco_stage
+xstage vdd 0 vbp vbp 0 n out src flocco_stage
 
 .control
 set num_threads=1

@@ -14,9 +14,9 @@ xpdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 xbias vdd vss ictl pd pd_b vbp vbc flocco_bias
 
 * ring, crossing order n1 n3 n2
-xstage1 vdd vss vbp vbc ck n1 b1 flocco_stage
-xstage2 vdd vss vbp vbc b1 n2 b2 flocco_stage
-xstage3 vdd vss vbp vbc b2 n3 ck flocco_stage
+xstage1 vdd vss vbp vbc ck n1 b1 src1 flocco_stage
+xstage2 vdd vss vbp vbc b1 n2 b2 src2 flocco_stage
+xstage3 vdd vss vbp vbc b2 n3 ck src3 flocco_stage
 
 * restart state
 * n1 is held low and n2 high, so buffer 2 keeps n3 low through its own reset

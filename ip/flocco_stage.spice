@@ -1,6 +1,6 @@
 * FLOCCO ring stage: current source, reset device, MIM load and buffer
 
-.subckt flocco_stage vdd vss vbp vbc rst n out
+.subckt flocco_stage vdd vss vbp vbc rst n out src
 
 * current source, 1:1 copy of the input mirror
 * matched to the input device
@@ -15,18 +15,18 @@ xcasc n vbc src vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1
 xreset n rst vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* timing capacitor, four equal units of 112.5 fF
-xcap1 n vss sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
-xcap2 n vss sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
-xcap3 n vss sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
-xcap4 n vss sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+* timing capacitor, four equal units of 108 fF
+xcap1 n vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xcap2 n vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xcap3 n vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xcap4 n vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * trip inverter
 * strong, sets V_T near threshold
 xtripn sense n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * weak lvt pull-up, long for leakage, short enough for a fast release
-xtripp sense n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1
+xtripp sense n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverter

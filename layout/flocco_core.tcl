@@ -15,6 +15,8 @@ proc place {name x y {orient 0}} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -27,9 +29,43 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# Every net that leaves its row has a metal3 spine on the left of the core, and each
-# row's metal2 buses run from their spine to the row's far end.
-set spines {ck pd pd_b ictl vbp vbc inmid src1 src2 src3 repfeed repdiode vdd vss}
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# via1 inside a box, with 0.03 um of both metals around it
+proc boxvia1 {x1 y1 x2 y2} {
+    rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    rect metal2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+# substrate or well tap: contact, its diffusion and local interconnect, and metal1
+proc tap {kind x1 y1 x2 y2} {
+    rect [dict get {psc psd nsc nsd} $kind] [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
+    rect locali [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect $kind $x1 $y1 $x2 $y2
+    rect mcon $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc hline {layer y x1 x2} {
+    rect $layer $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+proc vline {layer x y1 y2} {
+    rect $layer [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# Every net that leaves its block has a metal3 spine on the left of the core, and
+# its metal2 buses run from the spine to their last device.
+set spines {ck pd pd_b ictl vbp vbc repfeed repdiode vdd vss}
 proc spine {net} {
     return [expr {1.0 + [lsearch -exact $::spines $net]}]
 }
@@ -39,41 +75,59 @@ proc tie {net y} {
     lappend ::spine_ys($net) $y
 }
 
-proc bus {net y xend} {
-    set x [spine $net]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] $xend [expr {$y + 0.2}]
-    tie $net $y
-}
-
-# channel of buses, one a net, from y0 going down
-# The ring nodes n1 n2 n3 have no spines. Their buses run from the row's start
-# to risers at the right of the bias rows instead, and a net of one row only
-# (parktop) keeps to its row.
-set riser {n1 49.0 n2 52.0 n3 55.0}
-proc channel {name y0 nets xend {pitch 0.9}} {
+# Channel of buses, one a net, from y0 going down. Devices land on a bus through
+# strip or drop, and finish draws each bus between its outermost landings.
+proc channel {name y0 nets {pitch 0.9} {layer metal2}} {
     set k 0
     foreach net $nets {
-        set y [expr {$y0 - $pitch * $k}]
-        set ::busy($name,$net) $y
-        if {[dict exists $::riser $net]} {
-            set x [dict get $::riser $net]
-            rect metal2 21.0 [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            via2 $x $y
-            lappend ::riser_ys($net) $y
-        } elseif {$net in $::spines} {
-            bus $net $y $xend
-        } else {
-            rect metal2 21.0 [expr {$y - 0.2}] $xend [expr {$y + 0.2}]
-        }
+        set ::busy($name,$net) [expr {$y0 - $pitch * $k}]
+        set ::landings($name,$net) {}
         incr k
+    }
+    set ::buslayer($name) $layer
+    set ::channels($name) $nets
+}
+
+proc land {chan net x} {
+    lappend ::landings($chan,$net) $x
+    return $::busy($chan,$net)
+}
+
+proc finish {chan} {
+    set layer $::buslayer($chan)
+    foreach net $::channels($chan) {
+        set xs [lsort -real $::landings($chan,$net)]
+        if {![llength $xs]} continue
+        set y $::busy($chan,$net)
+        set x1 [expr {[lindex $xs 0] - 0.2}]
+        set x2 [expr {[lindex $xs end] + 0.2}]
+        if {$net in $::spines} {
+            # metal3 buses turn to metal2 at their left end to pass the other spines
+            if {$layer eq "metal3"} {
+                via2 [lindex $xs 0] $y
+                hline metal2 $y [expr {[spine $net] - 0.2}] $x1
+            } else {
+                set x1 [expr {[spine $net] - 0.2}]
+            }
+            tie $net $y
+        }
+        hline $layer $y $x1 $x2
     }
 }
 
-# source or drain strip down to its bus
+# metal1 source or drain strip to its metal2 bus, above or below the device
 proc strip {x y net chan} {
-    set ybus $::busy($chan,$net)
-    rect metal1 [expr {$x - 0.115}] [expr {$ybus - 0.2}] [expr {$x + 0.115}] $y
+    set ybus [land $chan $net $x]
+    rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$ybus + ($ybus < $y ? -0.2 : 0.2)}]
     via1 $x $ybus
+}
+
+# metal2 drop from a strip past the gate pads to its metal3 bus
+proc drop {x y net chan} {
+    set ybus [land $chan $net $x]
+    via1 $x $y
+    vline metal2 $x $ybus $y
+    via2 $x $ybus
 }
 
 # gate pads joined, then up to the gate bus
@@ -83,7 +137,7 @@ proc gates {xs top net chan} {
     rect metal1 [expr {[lindex $xs 0] - 0.115}] $y1 [expr {[lindex $xs end] + 0.115}] $y2
     if {$chan ne ""} {
         set x [lindex $xs 0]
-        set ybus $::busy($chan,$net)
+        set ybus [land $chan $net $x]
         rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] [expr {$ybus + 0.2}]
         via1 $x $ybus
     }
@@ -107,212 +161,99 @@ proc transistor {cell x y l nets gate lower upper} {
     gates $xs [expr {$y + $::top($cell)}] $gate $upper
 }
 
-# tap strips
-proc tap {type x1 y1 x2 y2} {
-    rect $type $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-
-proc ring_pin {name layer x1 y1 x2 y2} {
-  rect $layer $x1 $y1 $x2 $y2
-  label $name c $layer
-  port make
-}
-
-proc ring_via1 {x1 y1 x2 y2} {
-  rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-  rect metal2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-  rect via1 $x1 $y1 $x2 $y2
-}
-
-proc ring_tap {kind x1 y1 x2 y2} {
-  rect [dict get {psc psd nsc nsd} $kind] [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
-  rect locali [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
-  rect $kind $x1 $y1 $x2 $y2
-  rect mcon $x1 $y1 $x2 $y2
-}
-
 proc ring_stage_cell {} {
-  set width 8.0
-  set height 9.8
+    set width 8.0
+    set height 9.8
 
-  # devices
-  device stg_reset sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
-  device stg_tripn sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}
-  device stg_tripp sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 1 nf 1 guard 0 topc 0 botc 1}
-  device stg_outn sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
-  device stg_outp sky130_fd_pr__pfet_01v8 {w 2 l 0.2 nf 1 guard 0 topc 0 botc 1}
+    # devices
+    device stg_reset sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
+    device stg_tripn sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    device stg_tripp sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1}
+    device stg_outn sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    device stg_outp sky130_fd_pr__pfet_01v8 {w 2 l 0.2 nf 1 guard 0 topc 0 botc 1}
 
-  load ring_stage -silent
-  select top cell
-  edit
+    load ring_stage -silent
+    select top cell
+    edit
 
-  # The trip pull-down is drawn as two fingers of w 4 so that the nfet row
-  # keeps one height. LVS merges them into the schematic's w 8.
-  place stg_reset 1.2 3.445
-  place stg_tripn 2.6 3.755
-  place stg_tripn 3.9 3.755
-  place stg_outn 5.6 2.255
-  place stg_tripp 3.25 6.9
-  place stg_outp 5.6 7.52
+    # The trip pull-down is drawn as two fingers of w 4 so that the nfet row
+    # keeps one height. LVS merges them into the schematic's w 8.
+    place stg_reset 1.2 3.445
+    place stg_tripn 2.6 3.755
+    place stg_tripn 3.9 3.755
+    place stg_outn 5.6 2.255
+    place stg_tripp 3.25 6.9
+    place stg_outp 5.6 7.52
 
-  # rails and taps
-  rect metal1 0 0 $width 0.48
-  ring_tap psc 0.3 0.12 [expr {$width - 0.3}] 0.36
-  rect nwell 0 6.3 $width $height
-  rect metal1 0 [expr {$height - 0.48}] $width $height
-  ring_tap nsc 0.3 [expr {$height - 0.42}] [expr {$width - 0.3}] [expr {$height - 0.2}]
+    # rails and taps
+    rect metal1 0 0 $width 0.48
+    tap psc 0.3 0.12 [expr {$width - 0.3}] 0.36
+    rect nwell 0 6.3 $width $height
+    rect metal1 0 [expr {$height - 0.48}] $width $height
+    tap nsc 0.3 [expr {$height - 0.42}] [expr {$width - 0.3}] [expr {$height - 0.2}]
 
-  # sources to vss
-  rect metal1 0.6 1.6 1.095 1.9
-  rect metal1 0.6 0.3 0.83 1.9
-  rect metal1 2.265 0.3 2.495 1.6
-  rect metal1 4.005 0.3 4.235 1.6
-  rect metal1 5.265 0.3 5.495 1.6
+    # sources to vss
+    rect metal1 0.6 1.6 1.095 1.9
+    rect metal1 0.6 0.3 0.83 1.9
+    rect metal1 2.265 0.3 2.495 1.6
+    rect metal1 4.005 0.3 4.235 1.6
+    rect metal1 5.265 0.3 5.495 1.6
 
-  # sources to vdd
-  rect metal1 2.49 7.29 2.72 [expr {$height - 0.2}]
-  rect metal1 5.24 8.7 5.47 [expr {$height - 0.2}]
+    # sources to vdd
+    rect metal1 2.74 7.29 2.97 [expr {$height - 0.2}]
+    rect metal1 5.24 8.7 5.47 [expr {$height - 0.2}]
 
-  # rst
-  rect metal1 1.03 0.66 1.37 1.44
-  ring_via1 1.03 0.66 1.37 1.0
+    # rst
+    rect metal1 1.03 0.66 1.37 1.44
+    boxvia1 1.03 0.66 1.37 1.0
 
-  # n: reset drain, trip gates, pin
-  rect metal1 1.305 5.6 1.535 5.99
-  rect metal1 1.305 5.76 4.045 5.99
-  rect metal1 3.0 5.99 3.5 6.435
-  rect metal1 1.305 5.99 1.535 8.7
-  ring_via1 1.25 8.7 1.59 9.04
+    # n: reset drain, trip gates, pin
+    rect metal1 1.305 5.6 1.535 5.99
+    rect metal1 1.305 5.76 4.045 5.99
+    rect metal1 3.0 5.99 3.5 6.435
+    rect metal1 1.305 5.99 1.535 8.7
+    boxvia1 1.25 8.7 1.59 9.04
 
-  # sense: trip drains to the output gates
-  rect metal1 2.705 3.2 3.795 3.6
-  ring_via1 3.08 3.23 3.42 3.57
-  ring_via1 3.78 6.95 4.12 7.29
-  rect metal2 3.08 3.23 3.42 7.29
-  rect metal2 3.08 6.95 4.12 7.29
-  rect metal2 3.08 4.5 5.77 4.84
-  rect metal1 5.455 2.76 5.745 6.495
-  ring_via1 5.43 4.5 5.77 4.84
+    # sense: trip drains to the output gates
+    rect metal1 2.705 3.2 3.795 3.6
+    boxvia1 3.08 3.23 3.42 3.57
+    boxvia1 3.53 6.95 3.87 7.29
+    rect metal2 3.08 3.23 3.42 7.29
+    rect metal2 3.08 6.92 3.87 7.32
+    rect metal2 3.08 4.5 5.77 4.84
+    rect metal1 5.455 2.76 5.745 6.495
+    boxvia1 5.43 4.5 5.77 4.84
 
-  # out
-  rect metal1 5.705 1.9 6.6 2.24
-  ring_via1 6.26 1.9 6.6 2.24
-  rect metal1 5.73 7.0 6.6 7.34
-  ring_via1 6.26 7.0 6.6 7.34
-  rect metal2 6.26 0.63 6.6 7.34
+    # out
+    rect metal1 5.705 1.9 6.6 2.24
+    boxvia1 6.26 1.9 6.6 2.24
+    rect metal1 5.73 7.0 6.6 7.34
+    boxvia1 6.26 7.0 6.6 7.34
+    rect metal2 6.26 0.63 6.6 7.34
 
-  # pins
-  ring_pin vss metal1 0 0 $width 0.48
-  ring_pin vdd metal1 0 [expr {$height - 0.48}] $width $height
-  ring_pin rst metal2 1.0 0 1.4 1.03
-  ring_pin out metal2 6.23 0 6.63 1.03
-  ring_pin n metal2 1.22 8.67 1.62 $height
+    # pins
+    pin vss metal1 0 0 $width 0.48
+    pin vdd metal1 0 [expr {$height - 0.48}] $width $height
+    pin rst metal2 1.0 0 1.4 1.03
+    pin out metal2 6.23 0 6.63 1.03
+    pin n metal2 1.22 8.67 1.62 $height
 
-  save ring_stage
-}
-
-proc ring_mrect {layer x1 y1 x2 y2} {
-  # array coordinates are taken from the centre of the bottom left unit
-  rect $layer [expr {$x1 + 4.515}] [expr {$y1 + 7.5}] [expr {$x2 + 4.515}] [expr {$y2 + 7.5}]
-}
-
-proc mim_array_cell {} {
-  set pitch_x 10.9
-  set pitch_y 9.2
-  device mim_unit sky130_fd_pr__cap_mim_m3_1 {w 7.35 l 7.35}
-
-  load ring_mim -silent
-  select top cell
-  edit
-
-  # trunks, with a vss shield in each inner gap
-  set left -4.515
-  set right [expr {2 * $pitch_x + 4.515}]
-  set track_b [expr {$pitch_x - 4.515}]
-  set track_c2 [expr {2 * $pitch_x + 4.115}]
-  set shields [list [expr {$pitch_x - 5.2}] [expr {$pitch_x + 5.2}]]
-
-  # Each unit is turned so that its bottom plate contact (vss on metal4) lies
-  # along its top edge, which leaves the columns' sides free for the top plate
-  # trunks. The bottom plates of one column overlap on metal3.
-  # Each outer column holds two units of n1 and two of n3 in pairs, so that a
-  # trunk only ever runs beside units of its own node. Alternating them put
-  # 3.8 fF between n1 and n3, enough to make ck bounce at 1 uA.
-  set pattern {{1 2 3} {1 2 3} {3 2 1} {3 2 1}}
-  for {set row 0} {$row < 4} {incr row} {
-    for {set column 0} {$column < 3} {incr column} {
-      set x [expr {$column * $pitch_x}]
-      set y [expr {$row * $pitch_y}]
-      place mim_unit [expr {$x + 4.515}] [expr {$y + 7.5}] 270
-      set net [lindex $pattern $row $column]
-
-      # top plate to its trunk
-      set bottom [expr {$y - 2}]
-      set top [expr {$y + 2}]
-      switch $column {
-        0 { ring_mrect metal4 $left $bottom -3.3 $top }
-        1 { ring_mrect metal4 $track_b $bottom [expr {$x - 3.3}] $top }
-        2 { ring_mrect metal4 [expr {$x + 3.3}] $bottom $right $top }
-      }
-    }
-  }
-
-  # n1 and n3 trunks
-  # The right-hand ones leave the array at its top (n1) and bottom (n3) edges,
-  # where the core joins them to the left-hand ones.
-  ring_mrect metal4 $left -2 [expr {$left + 0.4}] 11.2
-  ring_mrect metal4 $left 16.4 [expr {$left + 0.4}] 29.6
-  ring_mrect metal4 $track_c2 -9.0 $right 11.2
-  ring_mrect metal4 $track_c2 16.4 $right 34.5
-
-  # n2 trunk
-  ring_mrect metal4 $track_b -2 [expr {$track_b + 0.4}] 33.085
-  ring_mrect metal4 $left 32.485 [expr {$track_b + 0.4}] 33.085
-
-  # shields, tied to the bottom plate bridges
-  foreach middle $shields {
-    ring_mrect metal4 [expr {$middle - 0.25}] -4.2 [expr {$middle + 0.25}] 32.0
-    ring_mrect via3 [expr {$middle - 0.2}] -3.805 [expr {$middle + 0.2}] -3.405
-  }
-
-  # bottom plates across the columns, and down to metal1
-  ring_mrect metal3 3.8 -4.605 [expr {$pitch_x - 3.8}] -2.605
-  ring_mrect metal3 [expr {$pitch_x + 3.8}] -4.605 [expr {2 * $pitch_x - 3.8}] -2.605
-  ring_mrect metal3 -3.875 -7.5 -1.875 -4.5
-  ring_mrect metal2 -3.8 -7.5 -1.875 -6.8
-  ring_mrect via2 -3.7 -7.4 -3.3 -7.0
-  ring_mrect metal1 -2.6 -7.5 -1.875 -6.8
-  ring_mrect via1 -2.5 -7.37 -2.16 -7.03
-
-  # pins
-  foreach {name layer x1 y1 x2 y2} {
-    n1 metal4 -4.515 3.0 -4.115 7.0
-    n2 metal4 -4.515 32.485 -4.115 33.085
-    n3 metal4 -4.515 21.0 -4.115 25.0
-    vss metal1 -2.6 -7.5 -1.875 -6.8
-  } {
-    ring_mrect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-  }
-
-  save ring_mim
+    save ring_stage
 }
 
 # device cells
 set pfet sky130_fd_pr__pfet_01v8
 set nfet sky130_fd_pr__nfet_01v8
 set plain {guard 0 topc 1 botc 0}
+set flipped {guard 0 topc 0 botc 1}
 foreach {cell kind sizes} [list \
     core_mirror $pfet {w 5 l 1 nf 2} \
     core_mirror_dummy $pfet {w 5 l 1 nf 1} \
-    core_cascode $pfet {w 5 l 0.5 nf 2} \
-    core_cascode_dummy $pfet {w 5 l 0.5 nf 1} \
-    core_replica $pfet {w 3.5 l 1 nf 2} \
+    core_cascode $pfet [dict merge $flipped {w 2.5 l 0.5 nf 2}] \
+    core_cascode_dummy $pfet [dict merge $flipped {w 2.5 l 0.5 nf 1}] \
+    core_replica $pfet {w 2.5 l 1 nf 2} \
     core_pswitch $pfet {w 1 l 0.5 nf 1} \
+    core_pclamp $pfet [dict merge $flipped {w 1 l 0.5 nf 1}] \
     core_park $pfet {w 2 l 1 nf 1} \
     core_pinv $pfet {w 2 l 0.5 nf 1} \
     core_series $nfet {w 5 l 0.5 nf 2} \
@@ -325,9 +266,10 @@ foreach {cell kind sizes} [list \
     select top cell
     set ::top($cell) [expr {[lindex [box values] 3] * 0.005}]
 }
-
+set unit 7.2
+set half [expr {$unit / 2}]
+device mim_unit sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit]
 ring_stage_cell
-mim_array_cell
 
 load flocco_core -silent
 select top cell
@@ -339,25 +281,28 @@ edit
 set pattern {I 1 2 3 3 2 1 I R I 1 2 3 3 2 1 I}
 array set mirror_drain {I inmid 1 src1 2 src2 3 src3 R repfeed}
 set x0 22.0
-set mirror_end [expr {$x0 + 3.4 * 18 + 2.0}]
-channel mirror -3.6 {vdd inmid src1 src2 src3 repfeed} $mirror_end
+set pitch 3.4
+set mirror_end [expr {$x0 + $pitch * 18}]
+channel mid -3.6 {vdd repfeed inmid src1 src2 src3}
 set k 1
 foreach unit $pattern {
-    set x [expr {$x0 + 3.4 * $k}]
-    transistor core_mirror $x 0 1 [list vdd $mirror_drain($unit) vdd] vbp mirror ""
+    set x [expr {$x0 + $pitch * $k}]
+    transistor core_mirror $x 0 1 [list vdd $mirror_drain($unit) vdd] vbp mid ""
     incr k
 }
-foreach x [list $x0 [expr {$x0 + 3.4 * 18}]] {
+foreach x [list $x0 $mirror_end] {
     place core_mirror_dummy $x 0
-    strip [expr {$x - 0.645}] 0 vdd mirror
-    strip [expr {$x + 0.645}] 0 vdd mirror
+    strip [expr {$x - 0.645}] 0 vdd mid
+    strip [expr {$x + 0.645}] 0 vdd mid
     rect metal1 [expr {$x - 0.76}] 2.2 [expr {$x + 0.76}] 2.755
 }
+
 # gate strap to the vbp spine
-rect metal1 [expr {$x0 + 3.4 - 1.125}] 2.525 [expr {$x0 + 3.4 * 17 + 1.125}] 2.755
-rect via1 [expr {$x0 + 3.4 - 0.2}] 2.525 [expr {$x0 + 3.4 + 0.2}] 2.925
-rect metal2 [expr {[spine vbp] - 0.2}] 2.525 [expr {$x0 + 3.4 + 0.2}] 2.925
+rect metal1 [expr {$x0 + $pitch - 1.125}] 2.525 [expr {$x0 + $pitch * 17 + 1.125}] 2.755
+rect via1 [expr {$x0 + $pitch - 0.2}] 2.525 [expr {$x0 + $pitch + 0.2}] 2.925
+rect metal2 [expr {[spine vbp] - 0.2}] 2.525 [expr {$x0 + $pitch + 0.2}] 2.925
 tie vbp 2.725
+
 # well tap to the vdd spine
 tap nsc [expr {$x0 - 0.8}] 3.4 [expr {$mirror_end - 1.2}] 3.9
 rect metal1 [expr {[spine vdd] - 0.2}] 3.4 [expr {$x0 - 0.8}] 3.9
@@ -365,129 +310,210 @@ via1 [spine vdd] 3.65
 tie vdd 3.65
 
 # Cascode row
-# input cascode (I) and stage cascodes (1 2 3), 10/0.5 pairs
-set yc -13.0
-set pattern {I 1 2 3 3 2 1 I}
+# Input cascode (I) and stage cascodes (1 2 3), 5/0.5 pairs under their own mirror
+# pairs, so that each source strip rises straight to the bus of the drain above it.
+# The gates are contacted below the row, and the drains pass them on metal2 to the
+# node channel.
+set yc -10.0
+set cascode_pattern {I 1 2 3 3 2 1 I - I 1 2 3 3 2 1 I}
 array set cascode_source {I inmid 1 src1 2 src2 3 src3}
 array set cascode_drain {I vbp 1 n1 2 n2 3 n3}
-set cascode_end [expr {$x0 + 2.6 * 9 + 2.0}]
-# The node buses sit between quiet ones.
-channel cascode [expr {$yc - 3.6}] {vdd inmid src1 n1 src2 n2 src3 n3 vbp} $cascode_end
+set node_pitch 1.5
+channel node -12.6 {vdd vbp vdd2 n1 vdd3 n2 vdd4 n3 vdd5} $node_pitch metal3
 set k 1
-foreach unit $pattern {
-    set x [expr {$x0 + 2.6 * $k}]
-    set source $cascode_source($unit)
-    transistor core_cascode $x $yc 0.5 [list $source $cascode_drain($unit) $source] vbc cascode ""
+foreach unit $cascode_pattern {
+    set x [expr {$x0 + $pitch * $k}]
     incr k
+    if {$unit eq "-"} continue
+    place core_cascode $x $yc
+    strip [expr {$x - 0.79}] $yc $cascode_source($unit) mid
+    strip [expr {$x + 0.79}] $yc $cascode_source($unit) mid
+    drop $x [expr {$yc - 0.6}] $cascode_drain($unit) node
 }
-foreach x [list $x0 [expr {$x0 + 2.6 * 9}]] {
+set ybar [expr {$yc - 1.39}]
+rect metal1 [expr {$x0 + 1.4}] [expr {$ybar - 0.115}] [expr {$x0 + $pitch * 17 + 0.625}] [expr {$ybar + 0.115}]
+via1 [expr {$x0 + 1.65}] $ybar
+rect metal2 [expr {[spine vbc] - 0.2}] [expr {$ybar - 0.2}] [expr {$x0 + 1.85}] [expr {$ybar + 0.2}]
+tie vbc $ybar
+
+# dummies, gates tied to their strips, which rise to vdd beside the mirror dummies
+foreach x [list $x0 $mirror_end] {
     place core_cascode_dummy $x $yc
-    strip [expr {$x - 0.395}] $yc vdd cascode
-    strip [expr {$x + 0.395}] $yc vdd cascode
-    rect metal1 [expr {$x - 0.51}] [expr {$yc + 2.2}] [expr {$x + 0.51}] [expr {$yc + 2.755}]
+    rect metal1 [expr {$x - 0.51}] [expr {$yc - 1.505}] [expr {$x + 0.51}] [expr {$yc - 1.0}]
+    rect metal1 [expr {$x - 0.76}] [expr {$yc + 1.0}] [expr {$x + 0.76}] [expr {$::busy(mid,vdd) + 0.2}]
 }
-rect metal1 [expr {$x0 + 2.6 - 0.625}] [expr {$yc + 2.525}] [expr {$x0 + 2.6 * 8 + 0.625}] [expr {$yc + 2.755}]
-rect via1 [expr {$x0 + 2.6 - 0.2}] [expr {$yc + 2.525}] [expr {$x0 + 2.6 + 0.2}] [expr {$yc + 2.925}]
-rect metal2 [expr {[spine vbc] - 0.2}] [expr {$yc + 2.525}] [expr {$x0 + 2.6 + 0.2}] [expr {$yc + 2.925}]
-tie vbc [expr {$yc + 2.725}]
-tap nsc [expr {$x0 - 0.8}] [expr {$yc + 3.4}] [expr {$cascode_end - 1.2}] [expr {$yc + 3.9}]
-rect metal1 [expr {[spine vdd] - 0.2}] [expr {$yc + 3.4}] [expr {$x0 - 0.8}] [expr {$yc + 3.9}]
-via1 [spine vdd] [expr {$yc + 3.65}]
-tie vdd [expr {$yc + 3.65}]
-rect nwell [expr {$x0 - 1.8}] [expr {$yc - 3.2}] [expr {$mirror_end - 0.2}] 4.3
+rect nwell [expr {$x0 - 1.8}] [expr {$yc - 2.0}] [expr {$mirror_end + 1.8}] 4.3
 
-# Bias pfet row
-set yp -31.0
-set bias_end 54.0
-channel pgate -25.0 {vbc pd_b vbp pd} $bias_end
-channel pbias [expr {$yp - 3.0}] {vdd n2 vbc parktop vbp pd_b} $bias_end
-transistor core_replica 24.0 $yp 1 {vdd vbc vdd} vbc pbias pgate
-transistor core_pswitch 28.0 $yp 0.5 {vdd vbc} pd_b pbias pgate
-transistor core_pswitch 31.0 $yp 0.5 {vdd parktop} pd_b pbias pgate
-transistor core_park 34.0 $yp 1 {parktop vbp} vbp pbias pgate
-transistor core_pinv 37.0 $yp 0.5 {vdd pd_b} pd pbias pgate
-transistor core_pswitch 40.0 $yp 0.5 {vdd n2} pd_b pbias pgate
-# taps at both ends, for the 15 um latch-up rule
-foreach x {21.0 44.0} {
-    tap nsc [expr {$x - 0.25}] [expr {$yp - 1.0}] [expr {$x + 0.25}] [expr {$yp + 1.0}]
-    strip $x $yp vdd pbias
+# The node channel is on metal3 with vdd between every pair of buses, so that
+# each ring node has the same quiet neighbours and none runs beside vbp.
+foreach net {vdd vdd2 vdd3 vdd4 vdd5} {
+    set y $::busy(node,$net)
+    hline metal3 $y [expr {$x0 - 0.6}] [expr {$mirror_end + 0.2}]
+    via2 [expr {$x0 - 0.4}] $y
+    hline metal2 $y [expr {[spine vdd] - 0.2}] [expr {$x0 - 0.2}]
+    tie vdd $y
 }
-rect nwell 20.0 [expr {$yp - 2.7}] 45.5 [expr {$yp + 2.5}]
+finish mid
+finish node
 
-# Bias nfet row
-set yn -45.0
-channel ngate -39.6 {pd_b repdiode pd} $bias_end
-channel nbias [expr {$yn - 3.2}] {vss n1 vbp ictl repfeed repdiode vbc pd_b} $bias_end
-transistor core_series 24.0 $yn 0.5 {ictl vbp ictl} pd_b nbias ngate
-transistor core_cut 27.5 $yn 0.5 {repdiode repfeed} pd_b nbias ngate
-transistor core_sinkdiode 30.5 $yn 1 {vss repdiode} repdiode nbias ngate
-transistor core_sink 35.5 $yn 1 {vss vbc vss vbc vss} repdiode nbias ngate
-transistor core_cut 40.5 $yn 0.5 {vss ictl} pd nbias ngate
-transistor core_nswitch 43.0 $yn 0.5 {vss repdiode} pd nbias ngate
-transistor core_nswitch 45.5 $yn 0.5 {vss n1} pd nbias ngate
-transistor core_ninv 48.0 $yn 0.15 {vss pd_b} pd nbias ngate
-foreach x {21.5 39.1 51.0} {
-    tap psc [expr {$x - 0.25}] [expr {$yn - 1.0}] [expr {$x + 0.25}] [expr {$yn + 1.0}]
-    strip $x $yn vss nbias
+# MIM array
+# One column of four units a stage, under its node bus, with the stage cell at its
+# foot. The columns are ordered n3 n2 n1 from the left, so that each column lies
+# within the span of its own node bus. The bottom plates share one metal3 plane,
+# and a vss metal4 strip runs beside every column's top plates.
+set column_pitch 12.0
+set xcolumn(n3) 50.6
+set xcolumn(n2) [expr {$xcolumn(n3) + $column_pitch}]
+set xcolumn(n1) [expr {$xcolumn(n3) + 2 * $column_pitch}]
+set unit_pitch 8.8
+set ytop_unit [expr {$::busy(node,vdd5) - 6.9}]
+set units {}
+for {set row 0} {$row < 4} {incr row} {
+    lappend units [expr {$ytop_unit - $row * $unit_pitch}]
+}
+set yplane_top [expr {$ytop_unit + $half + 0.2}]
+set yplane_bottom [expr {[lindex $units end] - $half - 0.2}]
+set xplane_left [expr {$xcolumn(n3) - 5.6}]
+set xplane_right [expr {$xcolumn(n1) + $half + 0.93}]
+rect metal3 $xplane_left $yplane_bottom $xplane_right $yplane_top
+
+foreach node {n3 n2 n1} {
+    set xc $xcolumn($node)
+    foreach y $units {
+        place mim_unit $xc $y
+    }
+    rect metal4 [expr {$xc + $half + 0.43}] [expr {$yplane_bottom + 0.06}] [expr {$xc + $half + 0.91}] [expr {$yplane_top - 0.06}]
+}
+set xshield [expr {$xcolumn(n3) - 5.15}]
+rect metal4 [expr {$xshield - 0.25}] [expr {$yplane_bottom + 0.06}] [expr {$xshield + 0.25}] [expr {$yplane_top - 0.06}]
+foreach y $units {
+    via3 $xshield $y
 }
 
 # Stage row
-# Three identical stage cells side by side, with the node buses above them and
-# the ring wiring below. Each node joins its bus through a metal3 riser.
-set ystage -69.5
-channel node -55.6 {n1 n2 n3} 57.0 1.5
-foreach k {1 2 3} {
-    set x [expr {22.0 + 8.0 * ($k - 1)}]
+# Each stage cell sits at the foot of its column. One metal4 strap a node runs from
+# its bus through the column's top plates down to the cell's node pin.
+set ystage [expr {[lindex $units end] - 14.9}]
+set xstage_left 43.6
+set xstage_right [expr {$xcolumn(n1) + 4.0}]
+foreach node {n1 n2 n3} stage {1 2 3} {
+    set x [expr {$xcolumn($node) - 4.0}]
     place ring_stage $x $ystage
     set xn [expr {$x + 1.42}]
-    set ytop [expr {$ystage + 9.8}]
-    via2 $xn [expr {$ytop - 0.3}]
-    rect metal3 [expr {$xn - 0.2}] [expr {$ytop - 0.5}] [expr {$xn + 0.2}] [expr {$::busy(node,n$k) + 0.2}]
-    via2 $xn $::busy(node,n$k)
-    set rst($k) [expr {$x + 1.2}]
-    set out($k) [expr {$x + 6.43}]
+    set ypin [expr {$ystage + 9.5}]
+    via2 $xn $ypin
+    rect metal3 [expr {$xn - 0.3}] [expr {$ypin - 0.3}] [expr {$xn + 0.3}] [expr {$ypin + 0.3}]
+    via3 $xn $ypin
+    via3 $xn $::busy(node,$node)
+    rect metal4 [expr {$xn - 0.3}] [expr {$ypin - 0.3}] [expr {$xn + 0.3}] [expr {$::busy(node,$node) + 0.3}]
+    set npin($stage) $xn
+    set rst($stage) [expr {$x + 1.2}]
+    set out($stage) [expr {$x + 6.43}]
 }
-foreach {net from to dy} [list b1 $out(1) $rst(2) 0.8 b2 $out(2) $rst(3) 1.7 ck $rst(1) $out(3) 2.6] {
+
+# ring wiring under the cells
+foreach {net from to dy} [list b1 $out(1) $rst(2) 0.8 b2 $out(2) $rst(3) 1.7 ck $out(3) $rst(1) 2.6] {
     set y [expr {$ystage - $dy}]
-    rect metal2 [expr {$from - 0.2}] [expr {$y - 0.2}] [expr {$to + 0.2}] [expr {$y + 0.2}]
+    hline metal2 $y [expr {min($from, $to) - 0.2}] [expr {max($from, $to) + 0.2}]
     foreach x [list $from $to] {
         via2 $x [expr {$ystage + 0.3}]
-        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ystage + 0.5}]
+        vline metal3 $x $y [expr {$ystage + 0.5}]
         via2 $x $y
     }
 }
-bus ck [expr {$ystage - 2.6}] $rst(1)
+hline metal2 [expr {$ystage - 2.6}] [expr {[spine ck] - 0.2}] $out(3)
+tie ck [expr {$ystage - 2.6}]
 
-# stage rails
-foreach {net y1 y2} [list vss $ystage [expr {$ystage + 0.48}] vdd [expr {$ystage + 9.32}] [expr {$ystage + 9.8}]] {
-    rect metal1 [expr {[spine $net] - 0.2}] $y1 22.0 $y2
-    via1 [spine $net] [expr {($y1 + $y2) / 2}]
-    tie $net [expr {($y1 + $y2) / 2}]
+# Restart clamps in the gaps between the cells
+# n1 is held low and n2 high in pd. Each clamp's drain reaches its node pin on
+# metal2, and its gate drops on metal3 to a bus under the ring wiring.
+set ypd [expr {$ystage - 3.5}]
+set ypdb [expr {$ystage - 4.4}]
+foreach {node stage cell gate ybus ydevice} [list \
+    n1 1 core_nswitch pd $ypd [expr {$ystage + 2.5}] \
+    n2 2 core_pclamp pd_b $ypdb [expr {$ystage + 7.6}]] {
+    set x [expr {$npin($stage) - 3.4}]
+    place $cell $x $ydevice
+    set xsource [expr {$x - 0.395}]
+    set xdrain [expr {$x + 0.395}]
+    set ynode [expr {$ystage + 8.95}]
+    via1 $xdrain $ydevice
+    vline metal2 $xdrain $ydevice [expr {$ynode + 0.2}]
+    hline metal2 $ynode $xdrain [expr {$npin($stage) + 0.2}]
+    if {$node eq "n1"} {
+        rect metal1 [expr {$xsource - 0.115}] [expr {$ystage + 0.3}] [expr {$xsource + 0.115}] $ydevice
+        set ygate [expr {$ydevice + 0.62}]
+    } else {
+        rect metal1 [expr {$xsource - 0.115}] $ydevice [expr {$xsource + 0.115}] [expr {$ystage + 9.5}]
+        set ygate [expr {$ydevice - 0.64}]
+        rect nwell [expr {$xcolumn(n3) + 4.0}] [expr {$ystage + 6.3}] [expr {$xcolumn(n2) - 4.0}] [expr {$ystage + 9.8}]
+    }
+    set xgate [expr {$x - 1.1}]
+    rect metal1 [expr {$xgate - 0.2}] [expr {$ygate - 0.115}] [expr {$x + 0.23}] [expr {$ygate + 0.115}]
+    via1 $xgate $ygate
+    via2 $xgate $ygate
+    vline metal3 $xgate $ybus [expr {$ygate + 0.2}]
+    via2 $xgate $ybus
+    hline metal2 $ybus [expr {[spine $gate] - 0.2}] [expr {$xgate + 0.2}]
+    tie $gate $ybus
 }
 
-# MIM array
-# Its top plates face the node buses through metal3 risers and short metal4
-# straps, and its vss pad lands on the stage rail.
-set xmim 58.4
-place ring_mim $xmim $ystage
-rect metal1 46.0 $ystage [expr {$xmim + 2.64}] [expr {$ystage + 0.48}]
-foreach {net y1 y2} {n1 10.5 14.5 n2 39.985 40.585 n3 28.5 32.5} {
-    set x [dict get $riser $net]
-    set ypin [expr {$ystage + ($y1 + $y2) / 2}]
-    rect via3 [expr {$x - 0.2}] [expr {$ypin - 0.2}] [expr {$x + 0.2}] [expr {$ypin + 0.2}]
-    rect metal4 [expr {$x - 0.2}] [expr {$ypin - 0.2}] [expr {$xmim + 0.4}] [expr {$ypin + 0.2}]
-    lappend riser_ys($net) $ypin
+# stage rails, and the MIM plane down to the vss rail
+rect metal1 $xstage_left $ystage $xstage_right [expr {$ystage + 0.48}]
+rect metal1 $xstage_left [expr {$ystage + 9.32}] $xstage_right [expr {$ystage + 9.8}]
+foreach {net x y0 y} [list \
+    vss [expr {$xplane_left + 0.4}] $yplane_bottom [expr {$ystage - 5.3}] \
+    vdd [expr {$xstage_left + 0.4}] [expr {$ystage + 9.56}] [expr {$ystage - 6.2}]] {
+    set yrail [expr {$net eq "vss" ? $ystage + 0.24 : $ystage + 9.56}]
+    via1 $x $yrail
+    via2 $x $yrail
+    vline metal3 $x $y $y0
+    via2 $x $y
+    hline metal2 $y [expr {[spine $net] - 0.2}] [expr {$x + 0.2}]
+    tie $net $y
 }
-foreach {net y} {n1 -27.7 n3 -71.1} {
-    set x [dict get $riser $net]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$xmim + 30.83}] [expr {$y + 0.3}]
-    lappend riser_ys($net) $y
+
+# Bias pfet row
+set yshift [expr {$::busy(node,vdd5) + 20.6}]
+set yp [expr {-31.0 + $yshift}]
+set bias_end 43.0
+channel pgate [expr {-25.0 + $yshift}] {vbc pd_b vbp pd}
+channel pbias [expr {$yp - 3.0}] {vdd vbc parktop vbp pd_b}
+transistor core_replica 19.0 $yp 1 {vdd vbc vdd} vbc pbias pgate
+transistor core_pswitch 23.0 $yp 0.5 {vdd vbc} pd_b pbias pgate
+transistor core_pswitch 26.0 $yp 0.5 {vdd parktop} pd_b pbias pgate
+transistor core_park 29.0 $yp 1 {parktop vbp} vbp pbias pgate
+transistor core_pinv 32.0 $yp 0.5 {vdd pd_b} pd pbias pgate
+# taps at both ends, for the 15 um latch-up rule
+foreach x {16.0 35.0} {
+    tap nsc [expr {$x - 0.25}] [expr {$yp - 1.0}] [expr {$x + 0.25}] [expr {$yp + 1.0}]
+    strip $x $yp vdd pbias
 }
-foreach {net x} $riser {
-    set ys [lsort -real $riser_ys($net)]
-    rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+rect nwell 15.0 [expr {$yp - 2.7}] 36.5 [expr {$yp + 2.5}]
+finish pgate
+finish pbias
+
+# Bias nfet row
+set yn [expr {-45.0 + $yshift}]
+channel ngate [expr {-39.6 + $yshift}] {pd_b repdiode pd}
+channel nbias [expr {$yn - 3.2}] {vss vbp ictl repfeed repdiode vbc pd_b}
+transistor core_series 19.0 $yn 0.5 {ictl vbp ictl} pd_b nbias ngate
+transistor core_cut 22.5 $yn 0.5 {repdiode repfeed} pd_b nbias ngate
+transistor core_sinkdiode 25.5 $yn 1 {vss repdiode} repdiode nbias ngate
+transistor core_sink 30.5 $yn 1 {vss vbc vss vbc vss} repdiode nbias ngate
+transistor core_cut 36.5 $yn 0.5 {vss ictl} pd nbias ngate
+transistor core_nswitch 38.8 $yn 0.5 {vss repdiode} pd nbias ngate
+transistor core_ninv 41.0 $yn 0.15 {vss pd_b} pd nbias ngate
+foreach x {16.5 34.3 42.6} {
+    tap psc [expr {$x - 0.25}] [expr {$yn - 1.0}] [expr {$x + 0.25}] [expr {$yn + 1.0}]
+    strip $x $yn vss nbias
 }
+finish ngate
+finish nbias
+
+# Wake-up charge path
+# The area from x 15 to 42 um and y -56 to -66 um is kept free for it. Every net
+# that it needs has its spine at the left edge.
 
 # spines
 # Each spine runs between its outermost ties, and a port's spine on to the top edge.
