@@ -31,9 +31,9 @@ xrepdiode repdiode repdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 * 4:1 mirror of the feed
 xrepsink vbc repdiode vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
-* an eighth of the cascode W/L, leaves the main devices 0.24 V against a vdsat of 0.13 V at slow_cold
-xreplica vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* a tenth of the cascode W/L, for headroom of the main devices at slow_cold
+xreplica vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamps
 * carries the applied Ictl from vss

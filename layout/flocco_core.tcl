@@ -251,7 +251,7 @@ foreach {cell kind sizes} [list \
     core_mirror_dummy $pfet {w 5 l 1 nf 1} \
     core_cascode $pfet [dict merge $flipped {w 2.5 l 0.5 nf 2}] \
     core_cascode_dummy $pfet [dict merge $flipped {w 2.5 l 0.5 nf 1}] \
-    core_replica $pfet {w 2.5 l 1 nf 2} \
+    core_replica $pfet {w 2 l 1 nf 2} \
     core_pswitch $pfet {w 1 l 0.5 nf 1} \
     core_pclamp $pfet [dict merge $flipped {w 1 l 0.5 nf 1}] \
     core_park $pfet {w 2 l 1 nf 1} \
