@@ -26,7 +26,7 @@ Ring
 
 The ring is a buffered current-load ring of three stages. Each stage has a
 node n_k, loaded by a cascode copy of the control current and four
-``cap_mim_m3_1`` units of 7.35 um square (about 450 fF with their bottom
+``cap_mim_m3_1`` units of 7.2 um square (about 430 fF with their bottom
 plates on vss), and an ``nfet_01v8`` reset device of W/L 4/0.15 that holds
 the node at ground. While its reset device is off, the node ramps up at I/C.
 A two-inverter buffer follows the node, and when the node crosses the trip
@@ -41,7 +41,7 @@ the ramps. The crossing order is n1, n3, n2, and ``ck`` is the output of the
 third buffer, which also drives the first reset device.
 
 The first inverter of each buffer is a strong ``nfet_01v8`` (8/0.15) against
-a weak ``pfet_01v8_lvt`` pull-up (0.42/1). At the trip point the NMOS sits in
+a weak ``pfet_01v8_lvt`` pull-up (0.42/0.5). At the trip point the NMOS sits in
 weak inversion, so V_T follows the log of the pull-up current rather than the
 supply and moves about 3% across 1.71 to 1.89 V. A plain ``pfet_01v8`` pull-up
 would have almost no overdrive there and would let V_T follow the supply.
@@ -65,16 +65,17 @@ mirror of ``pfet_01v8`` devices sets ``vbp`` and ``vbc``. The input device
 and the three stage sources are 40/1, and the input cascode and the three
 stage cascodes are 20/0.5. The stage currents equal Ictl.
 
-The cascode gate ``vbc`` comes from a replica branch: a 7/1 diode-connected
+The cascode gate ``vbc`` comes from a replica branch: a 4/1 diode-connected
 ``pfet_01v8`` pulled down by an NMOS mirror (4/1 diode, 16/1 sink) that
 returns Ictl. The mirror is fed by an uncascoded 10/1 copy on ``vbp`` at a
 quarter of Ictl. The feed must not pass through the input cascode, because
 with ``vbc`` parked at vdd that cascode is off, no current reaches the
 replica, and the bias could rest at zero current. The uncascoded copy
 conducts hardest in exactly that state, so the bias always starts. The
-replica carries 1.14 to 1.3 times Ictl at every corner, which leaves the main
-devices about 190 mV across them at 32 uA and ``slow_cold`` and the pin at
-0.44 V.
+replica carried 1.14 to 1.3 times Ictl at every corner with the earlier 7/1
+diode. At 32 uA and ``slow_cold`` the stage main devices keep 124 mV over
+their vdsat through the timed ramp, the cascodes 581 mV, and the pin sits at 0.45 V (tune bench,
+``signoff sim signoff/flocco.toml tune --corner slow_cold``, extracted core).
 
 Power-down clamp
 ----------------

@@ -29,3 +29,7 @@ stays above the 0.15 V below which we would move the cascodes to the
 lvt flavour, so the cascodes remain ``pfet_01v8``. In the ring at 32 uA
 ``vbc`` averages 0.238 V and dips to 0.211 V on the ring edges
 (``design/core_ring.sp``, ``slow_cold``, schematic).
+
+The replica diode was later cut to 4/1 to give the main devices more headroom
+in the ring (see the note on the core redraw). The figures above are for the
+7/1 diode, and ``design/core_bias.sp`` was not rerun with 4/1.
