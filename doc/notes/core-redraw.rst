@@ -93,3 +93,18 @@ the results of the README (``signoff run signoff/flocco.toml``, extracted).
 The margin columns did not exist on that bench, and it was not rerun on the
 old layout. The 22 MHz aim was met by the wiring and the smaller units
 alone, and the 4/1 replica then brought the main device over 100 mV.
+
+With the 4/1 replica the tune bench gives these figures at every corner
+(``signoff sim signoff/flocco.toml tune --corner CORNER -j 3``, extracted
+core, before the wake-up charge path was drawn).
+
+=========================== ======= ========= ========
+Figure                      typical slow_cold fast_hot
+=========================== ======= ========= ========
+f(1 uA) (MHz)               1.10    0.89      1.42
+f(32 uA) (MHz)              28.00   22.53     36.04
+linearity 4 to 32 uA (%)    1.36    1.54      1.24
+main device margin (mV)     154     124       190
+cascode margin (mV)         668     581       758
+ictl pin at 32 uA (V)       0.64    0.45      0.87
+=========================== ======= ========= ========
