@@ -83,15 +83,15 @@ extracted core.
 Figure at 32 uA, slow_cold   Before     Redraw, 5/1  Redraw, 4/1
 ============================ ========== ============ ============
 f(32 uA) (MHz)               20.99      22.54        22.53
-main device margin (mV)      not run    96           124
-cascode margin (mV)          not run    608          581
+main device margin (mV)      42         96           124
+cascode margin (mV)          660        608          581
 linearity 4 to 32 uA (%)     1.95       1.54         1.54
 ============================ ========== ============ ============
 
-The "before" frequency and linearity are those of the first drawn core in
-the results of the README (``signoff run signoff/flocco.toml``, extracted).
-The margin columns did not exist on that bench, and it was not rerun on the
-old layout. The 22 MHz aim was met by the wiring and the smaller units
+The "before" column is the same bench on a copy of the project at the
+layout of ``main``, with the shadow devices on the stage's internal source
+net (``xstage1_src`` there, since the old stage has no ``src`` port). It
+gives 20.99 MHz, as the first sign-off run did. The 22 MHz aim was met by the wiring and the smaller units
 alone, and the 4/1 replica then brought the main device over 100 mV.
 
 With the 4/1 replica the tune bench gives these figures at every corner
