@@ -65,7 +65,7 @@ proc vline {layer x y1 y2} {
 
 # Every net that leaves its block has a metal3 spine on the left of the core, and
 # its metal2 buses run from the spine to their last device.
-set spines {ck pd pd_b ictl vbp vbc repfeed repdiode vdd vss}
+set spines {ck pd pd_b ictl vbp vbc repfeed repdiode vdd vss join helpgate timer hold charge charge_b}
 proc spine {net} {
     return [expr {1.0 + [lsearch -exact $::spines $net]}]
 }
@@ -261,10 +261,19 @@ foreach {cell kind sizes} [list \
     core_sinkdiode $nfet {w 4 l 1 nf 1} \
     core_sink $nfet {w 4 l 1 nf 4} \
     core_nswitch $nfet {w 1 l 0.5 nf 1} \
-    core_ninv $nfet {w 1 l 0.15 nf 1}] {
+    core_ninv $nfet {w 1 l 0.15 nf 1} \
+    wake_helper $pfet {w 7.5 l 1 nf 8} \
+    wake_charge $pfet {w 0.42 l 6 nf 1} \
+    wake_cap $pfet {w 2 l 2 nf 1} \
+    wake_pweak $pfet {w 0.42 l 0.5 nf 1} \
+    wake_pgate $pfet {w 2 l 0.5 nf 1} \
+    wake_nlong $nfet {w 0.42 l 0.5 nf 1} \
+    wake_nweak $nfet {w 0.42 l 0.15 nf 1} \
+    wake_ngate $nfet {w 2 l 0.15 nf 1}] {
     device $cell $kind [dict merge $plain $sizes]
     select top cell
     set ::top($cell) [expr {[lindex [box values] 3] * 0.005}]
+    set ::bottom($cell) [expr {[lindex [box values] 1] * 0.005}]
 }
 set unit 7.2
 set half [expr {$unit / 2}]
@@ -495,10 +504,10 @@ finish pbias
 
 # Bias nfet row
 set yn [expr {-45.0 + $yshift}]
-channel ngate [expr {-39.6 + $yshift}] {pd_b repdiode pd}
+channel ngate [expr {-39.6 + $yshift}] {join repdiode pd}
 channel nbias [expr {$yn - 3.2}] {vss vbp ictl repfeed repdiode vbc pd_b}
-transistor core_series 19.0 $yn 0.5 {ictl vbp ictl} pd_b nbias ngate
-transistor core_cut 22.5 $yn 0.5 {repdiode repfeed} pd_b nbias ngate
+transistor core_series 19.0 $yn 0.5 {ictl vbp ictl} join nbias ngate
+transistor core_cut 22.5 $yn 0.5 {repdiode repfeed} join nbias ngate
 transistor core_sinkdiode 25.5 $yn 1 {vss repdiode} repdiode nbias ngate
 transistor core_sink 30.5 $yn 1 {vss vbc vss vbc vss} repdiode nbias ngate
 transistor core_cut 36.5 $yn 0.5 {vss ictl} pd nbias ngate
@@ -512,8 +521,74 @@ finish ngate
 finish nbias
 
 # Wake-up charge path
-# The area from x 15 to 42 um and y -56 to -66 um is kept free for it. Every net
-# that it needs has its spine at the left edge.
+# The helper diode is drawn as two 60/1 halves under the bias rows, with well
+# taps at both ends and between them. The hold timer, the charge window and
+# the switches take a row of their own under the ring wiring.
+set yw1 [expr {-59.6 - $::top(wake_helper)}]
+channel wgate1 -58.6 {helpgate}
+channel wstrip1 [expr {$yw1 + $::bottom(wake_helper) - 0.7}] {vdd ictl} 0.8
+set helper_strips {vdd ictl vdd ictl vdd ictl vdd ictl vdd}
+transistor wake_helper 22.65 $yw1 1 $helper_strips helpgate wstrip1 wgate1
+transistor wake_helper 35.0 $yw1 1 $helper_strips helpgate wstrip1 wgate1
+foreach x {15.8 28.825 42.0} {
+    tap nsc [expr {$x - 0.25}] [expr {$yw1 - 2.0}] [expr {$x + 0.25}] [expr {$yw1 + 2.0}]
+    strip $x $yw1 vdd wstrip1
+}
+rect nwell 15.0 [expr {$yw1 + $::bottom(wake_helper) - 0.3}] 42.8 [expr {$yw1 + $::top(wake_helper) + 0.3}]
+finish wgate1
+finish wstrip1
+
+set top_w2 0.0
+set bottom_w2 0.0
+foreach cell {wake_charge wake_cap wake_pweak wake_pgate core_pswitch core_pinv wake_nlong wake_nweak wake_ngate core_ninv} {
+    set top_w2 [expr {max($top_w2, $::top($cell))}]
+    set bottom_w2 [expr {min($bottom_w2, $::bottom($cell))}]
+}
+channel wgate2 -80.2 {pd timer hold charge charge_b} 0.7
+set yw2 [expr {-83.6 - $top_w2}]
+channel wstrip2 [expr {$yw2 + $bottom_w2 - 0.7}] \
+    {vdd vss timer hold join chargemid charge charge_b helpgate ictl vbp} 0.7
+
+# hold timer, charge window and switches, pfets
+foreach {cell x l strips gate} {
+    wake_charge 22.6 6 {vdd timer} pd
+    wake_cap 28.0 2 {vdd vdd} timer
+    wake_pweak 30.65 0.5 {vdd hold} timer
+    core_pinv 32.55 0.5 {vdd join} hold
+    core_pswitch 34.45 0.5 {vdd chargemid} pd
+    core_pswitch 36.35 0.5 {chargemid charge} timer
+    core_pswitch 38.25 0.5 {vdd charge_b} charge
+    wake_pgate 40.15 0.5 {helpgate ictl} charge_b
+    core_pswitch 42.05 0.5 {vdd helpgate} charge
+    core_pswitch 43.95 0.5 {helpgate vbp} charge_b
+} {
+    transistor $cell $x $yw2 $l $strips $gate wstrip2 wgate2
+}
+foreach x {17.8 45.8} {
+    tap nsc [expr {$x - 0.25}] [expr {$yw2 - 0.5}] [expr {$x + 0.25}] [expr {$yw2 + 0.5}]
+    strip $x $yw2 vdd wstrip2
+}
+rect nwell 17.0 [expr {$yw2 + $bottom_w2 - 0.3}] 46.6 [expr {$yw2 + $top_w2 + 0.3}]
+
+# nfets
+foreach {cell x l strips gate} {
+    wake_nlong 49.5 0.5 {vss timer} pd
+    wake_nweak 51.1 0.15 {vss hold} timer
+    core_ninv 52.6 0.15 {vss join} hold
+    wake_nweak 54.1 0.15 {vss charge} timer
+    wake_nweak 55.6 0.15 {vss charge} pd
+    wake_nweak 57.1 0.15 {vss charge_b} charge
+    wake_ngate 58.6 0.15 {helpgate ictl} charge
+    core_ninv 60.1 0.15 {helpgate vbp} charge
+} {
+    transistor $cell $x $yw2 $l $strips $gate wstrip2 wgate2
+}
+foreach x {48.0 61.8} {
+    tap psc [expr {$x - 0.25}] [expr {$yw2 - 0.5}] [expr {$x + 0.25}] [expr {$yw2 + 0.5}]
+    strip $x $yw2 vss wstrip2
+}
+finish wgate2
+finish wstrip2
 
 # spines
 # Each spine runs between its outermost ties, and a port's spine on to the top edge.
