@@ -151,14 +151,14 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn core, 88 by 77 um (6809 um2).
+   The drawn core, 84.2 by 99.0 um (8337 um2).
 
 From the top, the core holds the mirror row, the cascode row, the bias
-pfets and nfets and the three identical stage cells, with the
-common-centroid array of twelve MIM units at the right. ``signoff run
+pfets and nfets, the wake-up charge path and the three identical stage
+cells, each at the foot of its own column of four MIM units. ``signoff run
 signoff/flocco_core.toml`` passes DRC (the kit's KLayout deck and Magic's
 full rules), LVS and extraction on it, and the extracted core alone holds
-``range_high`` (21.0 MHz at ``slow_cold``). The output stage has no layout,
+``range_high`` (22.5 MHz at ``slow_cold``). The output stage has no layout,
 and the ready logic's routed block from the OpenROAD flow is not placed in
 the macro.
 

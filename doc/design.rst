@@ -251,7 +251,7 @@ Layout of the core
 
 The core is drawn by one Magic script from the kit's device generators. Each
 device is a generator cell placed by its centre, and the wires are painted at
-written coordinates. The core measures 88 um by 77 um (6809 um2). The
+written coordinates. The core measures 84.2 um by 99.0 um (8337 um2). The
 devices sit in rows. Every row has metal2 buses below it for its sources and drains and, where the gates differ, above it for
 its gates. Every net that leaves its row has a metal3 spine on the left side
 of the core, and each bus runs from its spine to the end of its row.
@@ -262,20 +262,26 @@ Group                          Matching
 mirror row                     input device, three stage sources and replica feed as 10/1 pairs
                                of 5 um fingers, interdigitated I 1 2 3 3 2 1 I R I 1 2 3 3 2 1 I
                                about the replica feed, with a dummy at each end
-cascode row                    input cascode and three stage cascodes as 10/0.5 pairs,
-                               interdigitated I 1 2 3 3 2 1 I, with a dummy at each end
-MIM array                      twelve units in four rows of three, n2 in the middle column and
-                               n1 and n3 in pairs in the outer columns (A A C C and C C A A),
-                               each stage's four units point-symmetric about the array's centre,
-                               bottom plates on vss
+cascode row                    input cascode and three stage cascodes as 5/0.5 pairs, each under
+                               its own mirror pair at the same 3.4 um pitch, so that the source
+                               strips drop straight down, with a dummy at each end
+MIM array                      twelve units in three columns of four, one column a stage in the
+                               order n3 n2 n1 from the left, bottom plates on vss
 stage cells                    one identical cell a stage (reset device, trip inverter, output
-                               inverter), placed side by side
+                               inverter), each at the foot of its own column
 bias rows                      replica, switches and clamps, one row of pfets and one of nfets
+wake-up rows                   the helper diode as two 60/1 halves under the bias rows, and the
+                               hold timer, charge window and switches in a row under the ring
+                               wiring
 ============================== ==================================================================
 
 The wells are tied by tap strips along each row, and every diffusion lies
-within 15 um of a tap. The three ring nodes have no spines. Their buses run
-to metal3 risers 3 um apart at the right of the bias rows, next to the MIM
-array, because closer routes coupled the nodes enough to make ``ck`` bounce
-at 1 uA. The ports ``vdd vss ictl pd ck`` are labelled on the
-spines at the top edge of the core.
+within 15 um of a tap. The three ring nodes have no spines. Each node bus
+is on metal3, runs from its first cascode to its own column, and has a vdd
+bus on each side, so the three nodes see the same quiet neighbours and none
+runs beside ``vbp`` or ``vbc``. A metal4 strap takes each node from its bus
+through the column's top plates to its stage cell. The array is not
+common-centroid, so a gradient across it shows up as a difference between
+the stage capacitors. The note on the core redraw gives the extracted
+capacitance before and after. The ports ``vdd vss ictl pd ck`` are
+labelled on the spines at the top edge of the core.

@@ -108,3 +108,18 @@ main device margin (mV)     154     124       190
 cascode margin (mV)         668     581       758
 ictl pin at 32 uA (V)       0.64    0.45      0.87
 =========================== ======= ========= ========
+
+Wake-up charge path
+-------------------
+
+The wake-up charge path (``ip/flocco_wake.spice``) was drawn after the
+redraw. Its helper diode, 120/1 in the schematic, is two halves of eight
+7.5/1 fingers in the free area under the bias rows, and its other eighteen
+devices take one row of pfets and nfets under the ring wiring. The series
+switch and the replica feed switch now take their gates from ``join``.
+The row under the ring wiring grows the core to 84.2 by 99.0 um (8337 um2).
+``scripts/core_caps.py`` gives the same node figures as in the table above,
+because nothing of the wake-up path runs near the ring nodes, and the core
+bench still gives 22.53 MHz at 32 uA and ``slow_cold``
+(``signoff run signoff/flocco_core.toml -j 3``, extracted core, which also
+passes DRC and LVS with the wake-up path).

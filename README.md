@@ -36,7 +36,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 
 ![Layout of flocco_core](doc/layout.png)
 
-The core is drawn by `layout/flocco_core.tcl`, a Magic script that places the kit's device generators and paints the wires at written coordinates. `make layout` writes `build/layout/flocco_core.gds`, and `make doc/layout.png` draws the plot above from it. The core measures 88 by 77 um (6809 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row, the bias pfets and nfets, and the three identical stage cells, with the common-centroid array of twelve MIM units at the right. The metal3 spines at the left carry the nets that leave their rows. `signoff run signoff/flocco_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and holds `range_high` on the extracted core alone (21.0 MHz at `slow_cold`).
+The core is drawn by `layout/flocco_core.tcl`, a Magic script that places the kit's device generators and paints the wires at written coordinates. `make layout` writes `build/layout/flocco_core.gds`, and `make doc/layout.png` draws the plot above from it. The core measures 84.2 by 99.0 um (8337 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. `signoff run signoff/flocco_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and holds `range_high` on the extracted core alone (22.5 MHz at `slow_cold`). The results below are those of the first drawn core and were not rerun after the redraw (`doc/notes/core-redraw.rst` has the tune bench figures of the redrawn core).
 
 ## Results
 
