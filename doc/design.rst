@@ -26,7 +26,7 @@ Ring
 
 The ring is a buffered current-load ring of three stages. Each stage has a
 node n_k, loaded by a cascode copy of the control current and four
-``cap_mim_m3_1`` units of 7.35 um square (about 450 fF with their bottom
+``cap_mim_m3_1`` units of 7.2 um square (about 430 fF with their bottom
 plates on vss), and an ``nfet_01v8`` reset device of W/L 4/0.15 that holds
 the node at ground. While its reset device is off, the node ramps up at I/C.
 A two-inverter buffer follows the node, and when the node crosses the trip
@@ -41,7 +41,7 @@ the ramps. The crossing order is n1, n3, n2, and ``ck`` is the output of the
 third buffer, which also drives the first reset device.
 
 The first inverter of each buffer is a strong ``nfet_01v8`` (8/0.15) against
-a weak ``pfet_01v8_lvt`` pull-up (0.42/1). At the trip point the NMOS sits in
+a weak ``pfet_01v8_lvt`` pull-up (0.42/0.5). At the trip point the NMOS sits in
 weak inversion, so V_T follows the log of the pull-up current rather than the
 supply and moves about 3% across 1.71 to 1.89 V. A plain ``pfet_01v8`` pull-up
 would have almost no overdrive there and would let V_T follow the supply.
@@ -65,16 +65,17 @@ mirror of ``pfet_01v8`` devices sets ``vbp`` and ``vbc``. The input device
 and the three stage sources are 40/1, and the input cascode and the three
 stage cascodes are 20/0.5. The stage currents equal Ictl.
 
-The cascode gate ``vbc`` comes from a replica branch: a 7/1 diode-connected
+The cascode gate ``vbc`` comes from a replica branch: a 4/1 diode-connected
 ``pfet_01v8`` pulled down by an NMOS mirror (4/1 diode, 16/1 sink) that
 returns Ictl. The mirror is fed by an uncascoded 10/1 copy on ``vbp`` at a
 quarter of Ictl. The feed must not pass through the input cascode, because
 with ``vbc`` parked at vdd that cascode is off, no current reaches the
 replica, and the bias could rest at zero current. The uncascoded copy
 conducts hardest in exactly that state, so the bias always starts. The
-replica carries 1.14 to 1.3 times Ictl at every corner, which leaves the main
-devices about 190 mV across them at 32 uA and ``slow_cold`` and the pin at
-0.44 V.
+replica carried 1.14 to 1.3 times Ictl at every corner with the earlier 7/1
+diode. At 32 uA and ``slow_cold`` the stage main devices keep 124 mV over
+their vdsat through the timed ramp, the cascodes 581 mV, and the pin sits at 0.45 V (tune bench,
+``signoff sim signoff/flocco.toml tune --corner slow_cold``, extracted core).
 
 Power-down clamp
 ----------------
@@ -290,7 +291,7 @@ Layout of the core
 
 The core is drawn by one Magic script from the kit's device generators. Each
 device is a generator cell placed by its centre, and the wires are painted at
-written coordinates. The core measures 88 um by 77 um (6809 um2). The
+written coordinates. The core measures 84.2 um by 99.0 um (8337 um2). The
 devices sit in rows. Every row has metal2 buses below it for its sources and drains and, where the gates differ, above it for
 its gates. Every net that leaves its row has a metal3 spine on the left side
 of the core, and each bus runs from its spine to the end of its row.
@@ -301,20 +302,26 @@ Group                          Matching
 mirror row                     input device, three stage sources and replica feed as 10/1 pairs
                                of 5 um fingers, interdigitated I 1 2 3 3 2 1 I R I 1 2 3 3 2 1 I
                                about the replica feed, with a dummy at each end
-cascode row                    input cascode and three stage cascodes as 10/0.5 pairs,
-                               interdigitated I 1 2 3 3 2 1 I, with a dummy at each end
-MIM array                      twelve units in four rows of three, n2 in the middle column and
-                               n1 and n3 in pairs in the outer columns (A A C C and C C A A),
-                               each stage's four units point-symmetric about the array's centre,
-                               bottom plates on vss
+cascode row                    input cascode and three stage cascodes as 5/0.5 pairs, each under
+                               its own mirror pair at the same 3.4 um pitch, so that the source
+                               strips drop straight down, with a dummy at each end
+MIM array                      twelve units in three columns of four, one column a stage in the
+                               order n3 n2 n1 from the left, bottom plates on vss
 stage cells                    one identical cell a stage (reset device, trip inverter, output
-                               inverter), placed side by side
+                               inverter), each at the foot of its own column
 bias rows                      replica, switches and clamps, one row of pfets and one of nfets
+wake-up rows                   the helper diode as two 60/1 halves under the bias rows, and the
+                               hold timer, charge window and switches in a row under the ring
+                               wiring
 ============================== ==================================================================
 
 The wells are tied by tap strips along each row, and every diffusion lies
-within 15 um of a tap. The three ring nodes have no spines. Their buses run
-to metal3 risers 3 um apart at the right of the bias rows, next to the MIM
-array, because closer routes coupled the nodes enough to make ``ck`` bounce
-at 1 uA. The ports ``vdd vss ictl pd ck`` are labelled on the
-spines at the top edge of the core.
+within 15 um of a tap. The three ring nodes have no spines. Each node bus
+is on metal3, runs from its first cascode to its own column, and has a vdd
+bus on each side, so the three nodes see the same quiet neighbours and none
+runs beside ``vbp`` or ``vbc``. A metal4 strap takes each node from its bus
+through the column's top plates to its stage cell. The array is not
+common-centroid, so a gradient across it shows up as a difference between
+the stage capacitors. The note on the core redraw gives the extracted
+capacitance before and after. The ports ``vdd vss ictl pd ck`` are
+labelled on the spines at the top edge of the core.

@@ -16,9 +16,9 @@ xwake vdd vss ictl pd join vbp flocco_wake
 xbias vdd vss ictl pd pd_b join vbp vbc flocco_bias
 
 * ring, crossing order n1 n3 n2
-xstage1 vdd vss vbp vbc ck n1 b1 flocco_stage
-xstage2 vdd vss vbp vbc b1 n2 b2 flocco_stage
-xstage3 vdd vss vbp vbc b2 n3 ck flocco_stage
+xstage1 vdd vss vbp vbc ck n1 b1 src1 flocco_stage
+xstage2 vdd vss vbp vbc b1 n2 b2 src2 flocco_stage
+xstage3 vdd vss vbp vbc b2 n3 ck src3 flocco_stage
 
 * restart state
 * n1 is held low and n2 high, so buffer 2 keeps n3 low through its own reset
