@@ -13,9 +13,9 @@ vpdin pdin vss pulse({vdd} 0 50n 1n 1n 1 2)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pd) v(xdut.ck) v(clk) v(ready) v(xdut.rst_n) i(vvdd) i(vsource)
+save v(vdd) v(pd) v(xdut.ck) v(clk) v(ready) v(xdut.rst_n) v(xdut.xcore.join) i(vvdd) i(vsource)
 tran 0.5n 2.6u 0 0.5n
-wrdata wake.txt v(vdd) v(pd) v(xdut.ck) v(clk) v(ready) v(xdut.rst_n) i(vvdd) i(vsource)
+wrdata wake.txt v(vdd) v(pd) v(xdut.ck) v(clk) v(ready) v(xdut.rst_n) v(xdut.xcore.join) i(vvdd) i(vsource)
 .endc
 
 .end

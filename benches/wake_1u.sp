@@ -15,9 +15,9 @@ vpdin pdin vss pulse({vdd} 0 50n 1n 1n 1 2)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pd) v(xdut.ck) v(xdut.ckbuf) v(xdut.vddl) v(clk) v(ready) v(xdut.rst_n) i(vsource)
+save v(vdd) v(pd) v(xdut.ck) v(xdut.ckbuf) v(xdut.vddl) v(clk) v(ready) v(xdut.rst_n) v(xdut.xcore.join) i(vsource)
 tran 0.2n 14u 0 0.2n
-wrdata wake_1u.txt v(vdd) v(pd) v(xdut.ck) v(xdut.ckbuf) v(xdut.vddl) v(clk) v(ready) v(xdut.rst_n) i(vsource)
+wrdata wake_1u.txt v(vdd) v(pd) v(xdut.ck) v(xdut.ckbuf) v(xdut.vddl) v(clk) v(ready) v(xdut.rst_n) v(xdut.xcore.join) i(vsource)
 .endc
 
 .end

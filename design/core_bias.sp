@@ -2,14 +2,15 @@
 .include ../build/design/corners/slow_cold.spice
 .include ../ip/flocco_bias.spice
 
-* supplies, pd held low
+* supplies, pd held low and the wake-up window over, so the series switch is closed
 vsup vdd 0 {vdd}
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
+vjoin join 0 {vdd}
 
 * bias under test
 iictl ictl 0 1u
-xbias vdd 0 ictl pd pd_b vbp vbc flocco_bias
+xbias vdd 0 ictl pd pd_b join vbp vbc flocco_bias
 
 * one stage source into a node held at a typical trip point
 xmain src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1

@@ -14,6 +14,7 @@ FIT_UA = [2, 8, 24]
 COMPARE_UA = [4, 16, 32]
 SOURCE_OHMS = 10e6
 START_GUESS = 0.5
+START_TIME_GUESS = 30e-9
 MODEL_SOURCE = "model/flocco.va"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -81,7 +82,7 @@ def transistor_deck(root, header, netlist, pdk_root, currents_ua):
 
 
 def model_card(parameters):
-    names = ("cycle_charge", "cycle_delay", "start_periods", "beta", "vdrop")
+    names = ("cycle_charge", "cycle_delay", "start_time", "start_periods", "beta", "vdrop")
     values = " ".join(f"{name}={parameters[name]:.6g}" for name in names)
     return f".model ring flocco_model {values}"
 
@@ -177,6 +178,28 @@ def fit_pin(currents, vpins, vdd):
     return float(slope ** 2), float(vdd - offset / -slope)
 
 
+def start_delay(measured):
+    """Time from pd falling to the first ck edge, from a run's start in periods and frequency."""
+    return measured["start"] / measured["f"]
+
+
+def fit_start(periods_s, lags_s, least_time=0.0, least_periods=0.0):
+    """More start time and more start periods, by least squares on lag = time + periods x period.
+
+    The lag is how much later the transistors' first ck edge comes than the model's. The
+    wake-up charge window holds the ring for a fixed time, and the first ramps take a share of
+    a period. Each term keeps to its lower bound."""
+    # in ns, so that both columns weigh alike for the solver
+    periods_ns = 1e9 * np.asarray(periods_s, dtype=float)
+    design = np.column_stack([np.ones(len(periods_ns)), periods_ns])
+    result = optimize.lsq_linear(design, 1e9 * np.asarray(lags_s, dtype=float),
+                                 bounds=([1e9 * least_time, least_periods], [np.inf, np.inf]))
+    if not result.success:
+        raise ModelError(f"the start fit did not converge: {result.message}")
+    more_ns, more_periods = result.x
+    return 1e-9 * float(more_ns), float(more_periods)
+
+
 def error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
@@ -189,16 +212,27 @@ def fit_and_compare(folder, root, header, netlist, pdk_root, vdd):
     pins = [pin_current(current, core[current]["vpin"]) for current in FIT_UA]
     charge, delay = fit_tuning(pins, [core[current]["f"] for current in FIT_UA])
     beta, vdrop = fit_pin(pins, [core[current]["vpin"] for current in FIT_UA], vdd)
-    parameters = {"cycle_charge": charge, "cycle_delay": delay, "start_periods": START_GUESS,
-                  "beta": beta, "vdrop": vdrop}
+    parameters = {"cycle_charge": charge, "cycle_delay": delay, "start_time": START_TIME_GUESS,
+                  "start_periods": START_GUESS, "beta": beta, "vdrop": vdrop}
 
-    # The start delay shifts the phase only, so one model run at a known start value gives the
-    # offset to the transistors' start at the fit currents.
-    run_deck(folder, "model.sp", model_deck(parameters, vdd, currents, compile_model(folder)))
+    # The start shifts the phase only, so one model run at a known start gives the transistors'
+    # lag at the fit currents, which more start time and more periods take up. The known start
+    # holds the model long enough for its pin to charge, so the lag adds linearly. A second run
+    # with the fitted start gives the figures.
+    osdi = compile_model(folder)
+    run_deck(folder, "model_start.sp", model_deck(parameters, vdd, FIT_UA, osdi, prefix="start"))
+    guess = {current: measure_run(os.path.join(folder, f"start_{current}u.txt"), ck="v(ck)")
+             for current in FIT_UA}
+    more_time, more_periods = fit_start(
+        [1 / core[current]["f"] for current in FIT_UA],
+        [start_delay(core[current]) - start_delay(guess[current]) for current in FIT_UA],
+        least_time=-START_TIME_GUESS, least_periods=-START_GUESS)
+    parameters["start_time"] = START_TIME_GUESS + more_time
+    parameters["start_periods"] = START_GUESS + more_periods
+
+    run_deck(folder, "model.sp", model_deck(parameters, vdd, currents, osdi))
     model = {current: measure_run(os.path.join(folder, f"model_{current}u.txt"), ck="v(ck)")
              for current in currents}
-    offset = np.mean([core[current]["start"] - model[current]["start"] for current in FIT_UA])
-    parameters["start_periods"] = float(np.clip(START_GUESS + offset, 0.0, 1.5))
 
     errors = {current: error_pct(model[current]["f"], core[current]["f"]) for current in COMPARE_UA}
     return parameters, core, model, errors
@@ -211,9 +245,13 @@ def report(folder, vdd, parameters, core, model, errors):
                    "model": {str(key): value for key, value in model.items()}}, handle, indent=1)
     figures = [("err_pct", max(errors.values()))]
     figures += [(f"err_{current}u_pct", errors[current]) for current in COMPARE_UA]
+    # printed, not judged: the first ck edge of the model against the transistors'
+    figures += [(f"start_err_{current}u_ns", 1e9 * (start_delay(model[current]) - start_delay(core[current])))
+                for current in COMPARE_UA]
     figures += [
         ("cycle_charge_pc", parameters["cycle_charge"] * 1e12),
         ("cycle_delay_ns", parameters["cycle_delay"] * 1e9),
+        ("start_time_ns", parameters["start_time"] * 1e9),
         ("start_periods", parameters["start_periods"]),
         ("beta_ua_per_v2", parameters["beta"] * 1e6),
         ("vdrop_v", parameters["vdrop"]),

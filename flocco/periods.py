@@ -250,6 +250,15 @@ def wake_sequence(time, clk, rst_n, vdd, release, tone, wake="the"):
     return masked_cycles(tone, release, clk_full), reset
 
 
+def hold_window(time, ck, join, vdd, release):
+    """Length of the wake-up window, from pd falling until join closes the series switch, and
+    the rising ck edges inside it."""
+    closed = first_crossing(time, join, vdd / 2, after=release, what="join")
+    edges = crossings(time, ck, vdd / 2, rising=True)
+    inside = int(np.count_nonzero((edges > release) & (edges <= closed)))
+    return closed - release, inside
+
+
 def first_clk_error_pct(time, clk, vdd, after, period, count=2):
     """Largest error of the first count clk periods against the settled ring period."""
     edges = crossings(time, clk, vdd / 2, rising=True)

@@ -9,7 +9,7 @@ from flocco import periods
 
 def measure(folder):
     path = os.path.join(folder, "wake.txt")
-    extra = ["v(clk)", "v(ready)", "v(xdut.rst_n)", "i(vvdd)", "i(vsource)"]
+    extra = ["v(clk)", "v(ready)", "v(xdut.rst_n)", "v(xdut.xcore.join)", "i(vvdd)", "i(vsource)"]
     columns, vdd, release, tone = periods.ring_record(path, extra)
     time = columns["time"]
 
@@ -18,6 +18,8 @@ def measure(folder):
     clk_edge = periods.first_crossing(time, columns["v(clk)"], vdd / 2, after=release, what="clk")
     ready_edge = periods.first_crossing(time, columns["v(ready)"], vdd / 2, after=release,
                                         what="ready")
+    hold, hold_edges = periods.hold_window(time, columns["v(xdut.ck)"], columns["v(xdut.xcore.join)"], vdd,
+                                           release)
     first_clk = periods.first_clk_error_pct(time, columns["v(clk)"], vdd, release, tone.period)
     highs = periods.high_phases(time, columns["v(xdut.ck)"], vdd, release)
     clk_highs = periods.high_phases(time, columns["v(clk)"], vdd, release)
@@ -41,6 +43,8 @@ def measure(folder):
         ("ready_to_clk_ns", 1e9 * (clk_edge - ready_edge)),
         ("pd_to_ready_ns", 1e9 * (ready_edge - release)),
         ("pd_to_clk_ns", 1e9 * (clk_edge - release)),
+        ("hold_ns", 1e9 * hold),
+        ("hold_ck_edges", hold_edges),
         ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
         ("min_ck_high_ns", 1e9 * float(np.min(highs))),
         ("clk_duty_pct", 100 * duty),

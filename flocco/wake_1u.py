@@ -40,7 +40,7 @@ def worst_transition(time, voltage, swing, rising, what):
 def measure(folder):
     path = os.path.join(folder, "wake_1u.txt")
     extra = ["v(xdut.ckbuf)", "v(xdut.vddl)", "v(clk)", "v(ready)", "v(xdut.rst_n)",
-             "i(vsource)"]
+             "v(xdut.xcore.join)", "i(vsource)"]
     columns, vdd, release, tone = periods.ring_record(path, extra)
     time = columns["time"]
 
@@ -61,6 +61,8 @@ def measure(folder):
     ready_edge = periods.first_crossing(time, columns["v(ready)"], vdd / 2, after=release,
                                         what="ready")
     first_clk = periods.first_clk_error_pct(time, columns["v(clk)"], vdd, release, tone.period)
+    hold, hold_edges = periods.hold_window(time, columns["v(xdut.ck)"], columns["v(xdut.xcore.join)"], vdd,
+                                           release)
     highs = periods.high_phases(time, columns["v(xdut.ck)"], vdd, release)
 
     start, stop = tone.settled_window
@@ -81,6 +83,8 @@ def measure(folder):
         ("first_clk_err_pct", first_clk),
         ("pd_to_ready_ns", 1e9 * (ready_edge - release)),
         ("pd_to_clk_ns", 1e9 * (clk_edge - release)),
+        ("hold_ns", 1e9 * hold),
+        ("hold_ck_edges", hold_edges),
         ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
         ("min_ck_high_ns", 1e9 * float(np.min(highs))),
         ("source_recovery_ns", 1e9 * recovery),

@@ -5,34 +5,37 @@
 
 module flocco_model(vdd, vss, ictl, pd, ck);
     inout vdd, vss, ictl, pd, ck;
-    electrical vdd, vss, ictl, pd, ck, phase;
+    electrical vdd, vss, ictl, pd, ck, phase, wake;
 
     // tuning curve: a period is three ramps of charge Q from the pin current, plus a fixed delay D
     // The defaults are the fit to the extracted core at the typical corner.
-    parameter real cycle_charge = 1.012e-12 from (0:inf);
-    parameter real cycle_delay = 6.24e-9 from [0:inf);
+    parameter real cycle_charge = 0.998e-12 from (0:inf);
+    parameter real cycle_delay = 4.72e-9 from [0:inf);
 
-    // first rising ck edge after pd falls, in settled periods
-    parameter real start_periods = 0.71 from [0:1.5];
+    // first rising ck edge after pd falls: a fixed time, the wake-up window and the bias slew,
+    // then a number of settled periods
+    parameter real start_time = 42.4e-9 from [0:inf);
+    parameter real start_periods = 0.78 from [0:inf);
 
     // ictl pin: the mirror's input diode, I = beta (vdd - vdrop - v(ictl))^2
-    parameter real beta = 416e-6 from (0:inf);
+    parameter real beta = 420e-6 from (0:inf);
     parameter real vdrop = 0.896 from [0:2];
 
     // pd threshold and output sharpness
     parameter real pd_slope = 40.0 from (0:inf);
     parameter real sharpness = 20.0 from (0:inf);
 
-    // phase node, 1 V a cycle, parked in 100 ps
+    // phase node, 1 V a cycle, and wake node, 1 V a start_time, each parked in 100 ps
     localparam real cphase = 1e-12;
     localparam real gpark = 1e-2;
+    localparam real shortest = 1e-12;
 
     // pin clamp in pd, and a leak that keeps the pin defined
     localparam real rclamp = 1e3;
     localparam real gleak = 1e-12;
 
     real rail, asleep, blank, headroom, current, frequency;
-    real wave, started;
+    real wave, started, timed, running;
 
     analog begin
         rail = V(vdd, vss);
@@ -45,9 +48,16 @@ module flocco_model(vdd, vss, ictl, pd, ck);
         I(ictl, vss) <+ asleep * V(ictl, vss) / rclamp + gleak * V(ictl, vss);
         frequency = current / (cycle_charge + cycle_delay * current);
 
-        // d(phase)/dt = f, held at -start_periods in pd
+        // wake timer: d(wake)/dt = 1 / start_time from pd falling until it reaches 2, at 0 in pd
+        timed = 0.5 * (1.0 + tanh(sharpness * (V(wake) - 2.0)));
+        I(wake) <+ cphase * ddt(V(wake));
+        I(wake) <+ -cphase * (1.0 - asleep) * (1.0 - timed) / max(start_time, shortest);
+        I(wake) <+ asleep * gpark * V(wake);
+
+        // d(phase)/dt = f once the timer has passed 1, held at -start_periods in pd
+        running = 0.5 * (1.0 + tanh(sharpness * (V(wake) - 1.0)));
         I(phase) <+ cphase * ddt(V(phase));
-        I(phase) <+ -cphase * (1.0 - asleep) * frequency;
+        I(phase) <+ -cphase * (1.0 - asleep) * running * frequency;
         I(phase) <+ asleep * gpark * (V(phase) + start_periods);
 
         // rising edges at whole cycles, low before the first

@@ -25,6 +25,7 @@ CORNERS = ["typical", "slow_cold", "fast_hot"]
 TEMPERATURES = [-40, 27, 125]
 MODEL_CURRENTS_UA = model.COMPARE_UA
 CORE_LABEL = "extracted core, schematic output stage and logic"
+ANALOG_LABEL = "extracted core and output stage, schematic logic"
 OWN_LABELS = {"logic": "RTL", "flow": "routed block"}
 NO_FIGURE = "no figure"
 GENERATED_BY = "make datasheet (scripts/datasheet.py)"
@@ -74,6 +75,8 @@ def netlist_label(headers):
         return "schematic"
     if extracted == ["flocco_core"]:
         return CORE_LABEL
+    if extracted == ["flocco_core", "flocco_out"]:
+        return ANALOG_LABEL
     return f"extracted {', '.join(extracted)}, the rest schematic"
 
 
@@ -252,7 +255,8 @@ def results_tables(run, config, values):
 def bench_figures(run):
     """Figures that the tune and wake benches print beside their rows."""
     rows = {name: [] for name in ("vpin", "ready", "period", "duty", "ready_1u", "clk_1u",
-                                   "ready_16u", "clk_16u", "ready_32u", "clk_32u")}
+                                   "ready_16u", "clk_16u", "ready_32u", "clk_32u", "hold",
+                                   "short_period", "short_high")}
     labels = set()
     for corner in CORNERS:
         folder = corner_folder(run, "tune", corner)
@@ -264,7 +268,18 @@ def bench_figures(run):
         rows["ready"].append(f"{printed(figures, 'ready_to_clk_ns', folder):.1f}")
         rows["period"].append(f"{1e3 / printed(figures, 'f_16u_mhz', folder):.1f}")
         rows["duty"].append(f"{printed(figures, 'clk_duty_pct', folder):.1f}")
+        rows["hold"].append(f"{printed(figures, 'hold_ns', folder):.1f}")
         labels.add(bench_label([folder]))
+
+        # every wake-up run at this corner, whatever its current and source
+        shortest = []
+        for bench, post in (("wake", wake), ("wake_1u", wake_1u)):
+            for folder in sorted(glob.glob(os.path.join(run, "spec", bench, f"{corner}*", ""))):
+                figures = post.measure(folder)
+                shortest.append((printed(figures, "min_ck_period_ns", folder),
+                                 printed(figures, "min_ck_high_ns", folder)))
+        rows["short_period"].append(f"{min(period for period, _ in shortest):.1f}")
+        rows["short_high"].append(f"{min(high for _, high in shortest):.1f}")
 
         folder = corner_folder(run, "wake_1u", corner)
         figures = wake_1u.measure(folder)
@@ -285,6 +300,10 @@ def bench_figures(run):
         ["Delay from ``ready`` to the first ``clk`` edge at 16 uA, ns (wake bench)", *rows["ready"], label],
         ["Settled ring period at 16 uA, ns (wake bench)", *rows["period"], label],
         ["Settled ``clk`` duty cycle at 16 uA, % (wake bench)", *rows["duty"], label],
+        ["Wake-up window from pd falling until the series switch closes at 16 uA, ns (wake bench)",
+         *rows["hold"], label],
+        ["Shortest ``ck`` period in any wake bench run at 1, 16 and 32 uA, ns", *rows["short_period"], label],
+        ["Shortest ``ck`` high phase in any wake bench run at 1, 16 and 32 uA, ns", *rows["short_high"], label],
         ["Delay from pd falling to ``ready`` at 1 uA, us (1 uA wake bench)", *rows["ready_1u"], label],
         ["Delay from pd falling to the first ``clk`` edge at 1 uA, us (1 uA wake bench)",
          *rows["clk_1u"], label],
@@ -313,6 +332,7 @@ def model_parameters(model_run):
             fitted[corner] = {
                 "charge": parameters["cycle_charge"] * 1e12,
                 "delay": parameters["cycle_delay"] * 1e9,
+                "start_time": parameters["start_time"] * 1e9,
                 "start": parameters["start_periods"],
                 "beta": parameters["beta"] * 1e6,
                 "vdrop": parameters["vdrop"],
@@ -328,7 +348,8 @@ def model_table(model_run):
     names = [
         ("charge", "Charge a period Q, pC"),
         ("delay", "Fixed delay a period D, ns"),
-        ("start", "Start delay, periods"),
+        ("start_time", "Start time, ns"),
+        ("start", "Start delay after it, periods"),
         ("beta", "Pin beta, uA/V\\ :sup:`2`"),
         ("vdrop", "Pin vdrop, V"),
         *[(f"err_{current}", f"Error against the transistors at {current} uA, %") for current in MODEL_CURRENTS_UA],

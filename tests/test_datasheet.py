@@ -32,6 +32,9 @@ def test_netlist_label_reads_the_cell_headers(tmp_path):
     cells.write_text("* The cells of bench tune\n* flocco_core, extracted by Magic\n.subckt flocco_core a\n"
                      ".ends\n* flocco_out\n* flocco_ready\n")
     assert datasheet.netlist_label(datasheet.cell_headers(cells)) == datasheet.CORE_LABEL
+    cells.write_text("* The cells of bench tune\n* flocco_core, extracted by Magic\n* flocco_out, extracted by Magic\n"
+                     "* flocco_ready\n")
+    assert datasheet.netlist_label(datasheet.cell_headers(cells)) == datasheet.ANALOG_LABEL
     cells.write_text("* The cells of bench tune\n* flocco_core\n* flocco_out\n")
     assert datasheet.netlist_label(datasheet.cell_headers(cells)) == "schematic"
 
@@ -42,7 +45,7 @@ def test_model_parameters_in_datasheet_units(tmp_path):
     for corner in datasheet.CORNERS:
         (tmp_path / corner).mkdir()
         (tmp_path / corner / "model_params.json").write_text(json.dumps({
-            "parameters": {"cycle_charge": 1e-12, "cycle_delay": 6e-9, "start_periods": 0.5,
+            "parameters": {"cycle_charge": 1e-12, "cycle_delay": 6e-9, "start_time": 40e-9, "start_periods": 0.5,
                            "beta": 4e-4, "vdrop": 0.9},
             "core": compared, "model": model}))
     fitted = datasheet.model_parameters(tmp_path)["typical"]

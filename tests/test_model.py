@@ -55,13 +55,41 @@ def test_error_is_relative_to_transistors():
 
 @pytest.mark.parametrize("errors", [{4: 0.5, 16: 2.5, 32: 1.0}, {4: 1.0, 16: 2.5, 32: 0.5}])
 def test_worst_error_in_either_order(tmp_path, errors):
-    parameters = {"cycle_charge": 1e-12, "cycle_delay": 6e-9, "start_periods": 0.4, "beta": 4e-4, "vdrop": 0.9}
-    figures = dict(model.report(str(tmp_path), 1.8, parameters, {}, {}, errors))
+    parameters = {"cycle_charge": 1e-12, "cycle_delay": 6e-9, "start_time": 40e-9, "start_periods": 0.4,
+                  "beta": 4e-4, "vdrop": 0.9}
+    core = {current: {"f": 1e6 * current, "start": 1.0} for current in model.COMPARE_UA}
+    ring = {current: {"f": 1e6 * current, "start": 1.1} for current in model.COMPARE_UA}
+    figures = dict(model.report(str(tmp_path), 1.8, parameters, core, ring, errors))
     assert figures["err_pct"] == 2.5
     assert figures["cycle_charge_pc"] == pytest.approx(1.0)
     assert figures["cycle_delay_ns"] == pytest.approx(6.0)
     saved = json.loads((tmp_path / "model_params.json").read_text())
     assert saved["parameters"]["start_periods"] == 0.4
+    assert figures["start_time_ns"] == pytest.approx(40.0)
+    # a tenth of a period late: 25 ns at 4 uA
+    assert figures["start_err_4u_ns"] == pytest.approx(25.0)
+
+
+def test_start_fit_known_answer():
+    # the transistors lag by 41 ns and a quarter of a period
+    periods_s = [480e-9, 128e-9, 46e-9]
+    lags = [41e-9 + 0.25 * period for period in periods_s]
+    start_time, added = model.fit_start(periods_s, lags)
+    assert start_time == pytest.approx(41e-9, rel=1e-6)
+    assert added == pytest.approx(0.25, rel=1e-6)
+
+
+def test_start_fit_keeps_the_start_time_positive():
+    # a lead that shrinks with the period would need a negative start time
+    periods_s = [480e-9, 128e-9, 46e-9]
+    start_time, added = model.fit_start(periods_s, [0.1 * period - 10e-9 for period in periods_s])
+    assert start_time == pytest.approx(0.0, abs=1e-15)
+    assert added > 0
+    # a lower bound below zero lets it go that far
+    start_time, added = model.fit_start(periods_s, [0.1 * period - 10e-9 for period in periods_s],
+                                        least_time=-30e-9)
+    assert start_time == pytest.approx(-10e-9, rel=1e-6)
+    assert added == pytest.approx(0.1, rel=1e-6)
 
 
 def write_record(path, period, release=50e-9, stop=1e-6, vpin=0.7):

@@ -158,7 +158,7 @@ def test_tune_without_a_timed_ramp_fails(tmp_path):
     assert "timed ramp" in error
 
 
-def wake_columns(clk_after, current_ua=100.0, lengths=None, source_settles=None):
+def wake_columns(clk_after, current_ua=100.0, lengths=None, source_settles=None, join=115e-9):
     if lengths is None:
         lengths = [1.2 * PERIOD, 1.5 * PERIOD, 1.01 * PERIOD] + [PERIOD] * 27
     columns = ring_columns(lengths, first=150e-9, release=100e-9)
@@ -169,6 +169,7 @@ def wake_columns(clk_after, current_ua=100.0, lengths=None, source_settles=None)
     columns["v(clk)"] = clk[:time.size]
     columns["v(ready)"] = np.where(time > edges[clk_after - 1] + 2e-9, VDD, 0.0)
     columns["v(xdut.rst_n)"] = np.where(time > 120e-9, VDD, 0.0)
+    columns["v(xdut.xcore.join)"] = np.where(time > join, VDD, 0.0)
     columns["i(vvdd)"] = np.full_like(time, -current_ua * 1e-6)
     # the source draws nothing in pd and 16 uA once it has settled
     source = np.where(time > 100e-9, 16e-6, 0.0)
@@ -195,6 +196,24 @@ def test_wake_figures(tmp_path):
     assert figures["min_ck_high_ns"] == pytest.approx(1e9 * PERIOD / 2, rel=1e-3)
     assert figures["clk_duty_pct"] == pytest.approx(50.0, abs=0.5)
     assert figures["source_recovery_ns"] == pytest.approx(0.0, abs=0.1)
+    assert figures["hold_ns"] == pytest.approx(15.0, abs=0.1)
+    assert figures["hold_ck_edges"] == 0
+
+
+def test_wake_counts_ck_edges_inside_the_hold(tmp_path):
+    # the first ck edge comes at 150 ns and the second one period later
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=8, join=150e-9 + 1.5 * PERIOD))
+    code, figures, error = post("wake", tmp_path)
+    assert code == 0, error
+    assert figures["hold_ck_edges"] == 2
+
+
+def test_wake_without_a_closing_join_fails(tmp_path):
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=8, join=1.0))
+    code, figures, error = post("wake", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "join" in error
 
 
 @pytest.mark.parametrize("short, other", [(8, 9), (9, 8)])

@@ -37,6 +37,7 @@ def wake_1u_columns(rises=None, falls=None, clk_after=8):
     columns["v(ready)"] = np.where(time > edges[clk_after - 1] + 2e-9, VDD, 0.0)
     columns["i(vsource)"] = np.where(time > 100e-9, 1e-6, 0.0)
     columns["v(xdut.rst_n)"] = np.where(time > 120e-9, VDD, 0.0)
+    columns["v(xdut.xcore.join)"] = np.where(time > 112e-9, VDD, 0.0)
     return columns
 
 
@@ -55,6 +56,8 @@ def test_wake_1u_figures(tmp_path):
     assert figures["pd_to_clk_ns"] == pytest.approx(50 + 1e9 * 8.21 * PERIOD + 3, abs=0.1)
     assert figures["pd_to_ready_ns"] == pytest.approx(50 + 1e9 * 7.21 * PERIOD + 2, abs=0.1)
     assert figures["min_ck_period_ns"] == pytest.approx(1e9 * PERIOD, rel=1e-4)
+    assert figures["hold_ns"] == pytest.approx(12.0, abs=0.1)
+    assert figures["hold_ck_edges"] == 0
 
 
 @pytest.mark.parametrize("slow", [1, 11])
