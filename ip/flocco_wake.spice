@@ -4,11 +4,12 @@
 
 * hold timer
 * The timer is held at vss in pd. After pd falls a weak pfet ramps it, and join closes the
-* series switch once it trips the inverter, 9 to 16 ns later.
+* series switch once it trips the inverter, about 12 to 23 ns later in the drawn core.
 xtimerreset timer pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak, sets the hold with the gate below
-xtimercharge timer pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1
+* weak, sets the window with the gate below and the wiring of the drawn timer node, which
+* about doubles the gate's load
+xtimercharge timer pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet gate as capacitor, in inversion over the whole ramp up to the trip point
 xtimercap vdd timer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1

@@ -263,7 +263,7 @@ foreach {cell kind sizes} [list \
     core_nswitch $nfet {w 1 l 0.5 nf 1} \
     core_ninv $nfet {w 1 l 0.15 nf 1} \
     wake_helper $pfet {w 7.5 l 1 nf 8} \
-    wake_charge $pfet {w 0.42 l 6 nf 1} \
+    wake_charge $pfet {w 0.42 l 3 nf 1} \
     wake_cap $pfet {w 2 l 2 nf 1} \
     wake_pweak $pfet {w 0.42 l 0.5 nf 1} \
     wake_pgate $pfet {w 2 l 0.5 nf 1} \
@@ -544,14 +544,17 @@ foreach cell {wake_charge wake_cap wake_pweak wake_pgate core_pswitch core_pinv 
     set top_w2 [expr {max($top_w2, $::top($cell))}]
     set bottom_w2 [expr {min($bottom_w2, $::bottom($cell))}]
 }
-channel wgate2 -80.2 {pd timer hold charge charge_b} 0.7
+# The timer node ramps slowly and sets the window, so its buses keep away from hold, its
+# own inverter's output, which would slow it by Miller coupling: at the top edge of the
+# gate channel beside pd, which is still by then, and between vdd and vss below the row.
+channel wgate2 -80.2 {timer pd hold charge charge_b} 0.7
 set yw2 [expr {-83.6 - $top_w2}]
 channel wstrip2 [expr {$yw2 + $bottom_w2 - 0.7}] \
-    {vdd vss timer hold join chargemid charge charge_b helpgate ictl vbp} 0.7
+    {vdd timer vss hold join chargemid charge charge_b helpgate ictl vbp} 0.7
 
 # hold timer, charge window and switches, pfets
 foreach {cell x l strips gate} {
-    wake_charge 22.6 6 {vdd timer} pd
+    wake_charge 22.6 3 {vdd timer} pd
     wake_cap 28.0 2 {vdd vdd} timer
     wake_pweak 30.65 0.5 {vdd hold} timer
     core_pinv 32.55 0.5 {vdd join} hold
