@@ -96,21 +96,21 @@ csource-sweep: all venv
 	  > build/csource-sweep.txt 2>&1; status=$$?; cat build/csource-sweep.txt; exit $$status
 
 # First clk periods at 1 uA with a large source, with the ideal and the transistor source, on
-# the core's schematic, which holds the wake-up charge path. Figures are recorded in
+# the extracted core, whose drawn timer sets the wake-up window. Figures are recorded in
 # doc/notes/wake-charge-path.rst, failures too.
 wake-1u-csource: all venv
 	mkdir -p build
-	signoff sim signoff/flocco.toml wake_1u --schematic -j 2 --out build/signoff/wake-1u-csource \
+	signoff sim signoff/flocco.toml wake_1u -j 4 --out build/signoff/wake-1u-csource \
 	  --corner typical,slow_cold,fast_hot --at csource=5p,10p --at tsource=0,1 \
 	  > build/wake-1u-csource.txt 2>&1; status=$$?; cat build/wake-1u-csource.txt; exit $$status
 
-# Recovery of the transistor control source after a wake at 1, 16 and 32 uA, on the core's
-# schematic. Figures are recorded in doc/notes/transistor-source.rst.
+# Recovery of the transistor control source after a wake at 1, 16 and 32 uA, on the extracted
+# core. Figures are recorded in doc/notes/transistor-source.rst.
 source-recovery: all venv
 	mkdir -p build
-	{ signoff sim signoff/flocco.toml wake --schematic -j 2 --out build/signoff/source-recovery \
+	{ signoff sim signoff/flocco.toml wake -j 4 --out build/signoff/source-recovery \
 	    --corner typical,slow_cold,fast_hot --at control=16u,32u --at tsource=1 && \
-	  signoff sim signoff/flocco.toml wake_1u --schematic -j 2 --out build/signoff/source-recovery-1u \
+	  signoff sim signoff/flocco.toml wake_1u -j 4 --out build/signoff/source-recovery-1u \
 	    --corner typical,slow_cold,fast_hot --at tsource=1; } \
 	  > build/source-recovery.txt 2>&1; status=$$?; cat build/source-recovery.txt; exit $$status
 

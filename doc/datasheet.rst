@@ -53,26 +53,31 @@ sleep leaves a 2.07 ns pulse at typical and a 1.85 ns pulse at
 with ``sleep_on_rise=1``, extracted core).
 
 The shortest sleep is 10 ns of ``pd`` high. The rewake bench wakes the macro
-at 32 uA after a burst and a 10 ns sleep, with ``vddl`` still up, and after
-a 1 us sleep in which ``vddl`` collapses, and the counter must be reset in
-both cases, so that exactly eight ring cycles are masked again (rows
-``rewake_short`` and ``rewake_long`` under Results). Shorter sleeps were not
+at 32 uA after a burst and a 10 ns sleep, with ``vddl`` still up, after a
+100 ns sleep that leaves ``vddl`` partly discharged, and after a 1 us sleep
+in which ``vddl`` collapses, and the counter must be reset in every case, so
+that exactly eight ring cycles are masked again (rows ``rewake_short``,
+``rewake_mid`` and ``rewake_long`` under Results). Shorter sleeps were not
 run.
 
 The source on ``ictl`` may have up to 10 pF. The pin is held at vss in pd,
 and at every wake a charge path beside the input device fills that
-capacitance within 9 to 16 ns, so the first ``clk`` periods stay within 2%
-of settled (row ``first_clk``, at 2 and 10 pF, 16 and 32 uA). With more than
-5 pF the masked periods 3 to 8 can still run short at ``fast_hot`` (7.6% at
-16 uA with 10 pF, on the core's schematic), which the mask hides. Every
-period from the third on settles within 2% up to 5 pF (row
-``settle_csource``).
+capacitance in a window of 12.8 to 23.1 ns after pd falls, in which the ring
+does not run, so the first ``clk`` periods stay within 2% of settled (row
+``first_clk``, at 2 and 10 pF, 16 and 32 uA). With 10 pF the masked periods
+can still run short at ``fast_hot`` (the shortest 34.8 ns against 52.5 ns
+settled at 16 uA, extracted), which the mask hides. Every period from the
+third on settles within 2% up to 5 pF (row ``settle_csource``).
 
 The source must settle to within 2% of its current before the eight masked
 periods are over. A cascoded NMOS sink of kit transistors, which loses its
-bias in a sleep, recovers within 70 ns at 16 and 32 uA and within 2.0 us at
-1 uA at every corner (``make source-recovery``, core's schematic), and the
-rewake rows at 32 uA run with it as well as with the ideal source.
+bias in a sleep, recovers within 75 ns at 16 and 32 uA at every corner, and
+at 1 uA its mean current settles within the first ring period at typical
+and ``fast_hot`` (``make source-recovery``, extracted core and output
+stage). At 1 uA and ``slow_cold`` that run gave no figure, because the
+bench's record is too short for the sink, which runs 19% below its set
+current. The rewake rows at 32 uA run with the sink as well as with the
+ideal source.
 
 The first ``clk`` edge comes a fixed number of ring periods after pd falls,
 about nine periods plus the first ramps, and ``ready`` one period earlier.
@@ -100,8 +105,9 @@ Corner        Process Supply Temp.  R and C
 ============= ======= ====== ====== ===========
 
 Every bench surrounds the macro in the same way. The control current is an
-ideal sink behind 10 Mohm and 1 pF, ``pd`` comes from a kit buffer, ``clk``
-drives 100 fF and ``ready`` 10 fF.
+ideal sink behind 10 Mohm and 1 pF, or, in the rows run at ``tsource`` = 1,
+a cascoded NMOS sink of kit transistors that loses its bias in pd. ``pd``
+comes from a kit buffer, ``clk`` drives 100 fF and ``ready`` 10 fF.
 
 Curves
 ------
@@ -110,37 +116,38 @@ Curves
 
    Frequency against the control current set at the bench source, at the
    three corners. The markers are the tune bench's runs on the extracted
-   core, with the output stage and the logic on their schematics, and the
+   core and output stage, with the logic as its Yosys netlist, and the
    lines are the model's curve at 0.5 uA steps with the parameters that the
    model bench fitted. The plot names both run folders.
 
 .. figure:: wakeup.png
 
    One wake-up at 16 uA and typical, from the wake bench on the extracted
-   core with the output stage and the logic on their schematics. ``ck`` is
+   core and output stage, with the logic as its Yosys netlist. ``ck`` is
    the core's own output. ``ready`` rises on the eighth ``ck`` edge and
    ``clk`` carries the ninth and every later edge.
 
 .. figure:: supply.png
 
    Frequency at 16 uA against the rail, one panel a process corner and one
-   line a temperature, from the supply bench on the extracted core with the
-   output stage and the logic on their schematics.
+   line a temperature, from the supply bench on the extracted core and
+   output stage, with the logic as its Yosys netlist.
 
 Results
 -------
 
-The tables and curves come from the CI run of commit 98e6e8b on a clean
-clone (``.ci/run``, which ended ``SIGNOFF PASS`` on both configurations in
-944 s on 8 cores), redrawn there by ``make datasheet``.
+The tables and curves come from ``signoff run signoff/flocco.toml`` as
+``make signoff`` ran it on the sources of this commit, which ended
+``SIGNOFF PASS`` on all three configurations, and were drawn from that run
+by ``make datasheet``.
 
 .. include:: datasheet_results.rst
    :end-before: .. model-parameters
 
 Note that signoff labels every figure of these benches "schematic",
-because the output stage and the logic have no layout. The core inside them
-is the extracted netlist of the drawn core, and the tables read each run's
-netlists and say so. The routing and timing rows of the ready logic come from its routed
+because the logic has no layout in the macro. The core and the output stage
+inside them are the extracted netlists of their layouts, and the tables read
+each run's netlists and say so. The routing and timing rows of the ready logic come from its routed
 block, and the ``logic`` row from RTL simulation.
 
 Model
@@ -164,38 +171,52 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn core, 84.2 by 99.0 um (8337 um2).
+   The drawn core, 84.2 by 99.0 um (8336.6 um2).
+
+.. figure:: layout_out.png
+
+   The drawn output stage, 6263.6 um2.
 
 From the top, the core holds the mirror row, the cascode row, the bias
 pfets and nfets, the wake-up charge path and the three identical stage
-cells, each at the foot of its own column of four MIM units. ``signoff run
-signoff/flocco_core.toml`` passes DRC (the kit's KLayout deck and Magic's
-full rules), LVS and extraction on it, and the extracted core alone holds
-``range_high`` (22.5 MHz at ``slow_cold``). The output stage has no layout,
-and the ready logic's routed block from the OpenROAD flow is not placed in
-the macro.
+cells, each at the foot of its own column of four MIM units. The output
+stage holds the ``vddl`` decoupling at the bottom, then a row of nfets and a
+row of pfets, with the header and the reset generator in a well on vdd and
+the clock buffer and the drivers in a well on ``vddl``. ``signoff run
+signoff/flocco_core.toml`` and ``signoff run signoff/flocco_out.toml`` pass
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on
+each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
+``slow_cold``), and the bench ``out`` wakes the macro at 16 uA through the
+extracted output stage and masks eight cycles at every corner. The ready
+logic's routed block from the OpenROAD flow is not placed, and the macro has
+no drawn top level, GDS or LEF of its own.
 
 What was not run
 ----------------
 
-- The output stage and the ready logic have no layout, so every figure
-  above has them on their schematics, and the logic as the Yosys netlist.
-  The routed block of the ready logic is timed by the OpenROAD flow but not
-  simulated.
+- The ready logic is simulated as its Yosys netlist, not as the routed
+  block, which the OpenROAD flow times but which is not simulated or placed.
 - The specification asks for leakage and mismatch on the schematic. Both
-  run on the extracted core, which is stricter. Mismatch runs at typical
-  only, with 40 samples in the row. A 200-sample run (``make
-  mismatch-long``) gives a sigma over mean of 0.0136 on both the schematic
-  and the extracted core.
+  run on the extracted core and output stage, which is stricter. Mismatch
+  runs at typical only, with 40 samples in the row. A 200-sample run
+  (``make mismatch-long``) gave a sigma over mean of 0.0136 on both the
+  schematic and the first drawn core; it was not rerun on the redrawn core.
 - Power runs at typical only, and leakage at ``fast_hot`` only, as the
   specification gives them.
+- The first ``clk`` periods at 1 uA with 5 and 10 pF and with the transistor
+  sink (``make wake-1u-csource``), the sink's recovery (``make
+  source-recovery``) and the sweep of the source capacitance (``make
+  csource-sweep``) ran on the core's schematic outside CI, and the figures
+  quoted from them are schematic figures.
 - The benches at the crossings of the specification's ranges (fast and hot
   at low supply, slow transistors with fast passives, fast transistors with
-  slow passives) ran the tune, wake, leak, rewake and 1 uA wake benches,
-  but not the supply and mismatch benches.
+  slow passives) ran the tune, wake, leak, rewake and 1 uA wake benches on
+  the first drawn core, but not the supply and mismatch benches, and were
+  not rerun after the redraw.
 - A control current source with no resistive path, which could drain the
   ring nodes during a loss of current and restart the ring from ground,
   was not run.
 - The model is compared with the transistors in frequency only. Its start
-  delay is one fitted number of periods a corner, and its supply current is
-  not modelled.
+  delay is a fitted start time and number of periods a corner, which the
+  model bench prints against the transistors but no row judges, and its
+  supply current is not modelled.

@@ -15,9 +15,11 @@ The macro has four leaf cells. The top level ``flocco`` only connects them.
 Cell             Source                                     Contents
 ================ ========================================== ===============================================
 ``flocco_core``  ``ip/flocco_core.spice``, drawn by         pd switch, input mirror and replica bias,
-                 ``layout/flocco_core.tcl``                 three ring stages, pd clamp
-``flocco_out``   ``ip/flocco_out.spice``                    ``vddl`` header, reset generator, clock buffer,
-                                                            pull-downs, ``clk`` and ``ready`` drivers
+                 ``layout/flocco_core.tcl``                 wake-up charge path, three ring stages, pd
+                                                            clamp
+``flocco_out``   ``ip/flocco_out.spice``, drawn by          ``vddl`` header and decoupling, reset
+                 ``layout/flocco_out.tcl``                  generator, clock buffer, pull-downs, ``clk``
+                                                            and ``ready`` drivers
 ``flocco_ready`` ``rtl/flocco_ready.sv``                    clock-ready counter and clock gate on ``vddl``
 ================ ========================================== ===============================================
 
@@ -105,25 +107,43 @@ periods would be short. With 2 pF at 16 uA and ``fast_hot`` periods 1 and 2
 were 60% and 12% short before this path was added.
 
 ``flocco_wake`` charges the pin from vdd instead, beside the input device
-rather than through it. A small timer holds the series switch open for 9 to
-16 ns after pd falls (a weak 0.42/6 pfet ramps a 2/2 gate capacitor until an
-inverter trips). During that window three helper pfets of the input device's
-size (40/1 each) are diode-connected onto the pin through full transmission
-gates, and ``vbp`` is tied to their gate, so the charge parked on the copies'
-gates goes into the pin as well. The helpers come to rest only a little
-below the pin's running voltage, which leaves too little to overcharge a
-small source. When the timer trips, the helpers' gate is pulled to vdd, the
-series switch closes and the replica feed is reconnected. In pd the window
-is closed and nothing conducts.
+rather than through it. A small timer keeps the series switch open for a
+short window after pd falls (a weak 0.42/6 pfet ramps a 2/2 gate capacitor
+until an inverter trips). During that window three helper pfets of the input
+device's size (40/1 each) are diode-connected onto the pin through full
+transmission gates, and ``vbp`` is tied to their gate, so the charge parked
+on the copies' gates goes into the pin as well. The helpers come to rest
+only a little below the pin's running voltage, which leaves too little to
+overcharge a small source. When the timer trips, ``join`` rises, the
+helpers' gate is pulled to vdd, the series switch closes and the replica
+feed is reconnected. In pd the window is closed and nothing conducts.
 
-The ring is not held. It starts at once in its known state, and the charge
-path only shortens the surge. The first two ``clk`` periods, which the
-converter sees, come within 0.2% of settled with up to 10 pF on the source at
-16 and 32 uA and every corner, and within 0.7% at 1 uA (schematic, wake
-benches). With 10 pF the masked periods can still run short (34.5 ns
-against 45.2 ns settled at 16 uA and ``fast_hot``). The shortest ``ck``
-period of any wake-up run, 24.1 ns with an 8.7 ns high phase at 32 uA and
-``fast_hot``, sets the constraint of the ready logic.
+The ring cannot run inside the window. The replica feed is open, so ``vbc``
+stays where pd parked it, at vdd, and the stage cascodes are off. Once the
+window closes, the replica brings ``vbc`` down and the ring starts in its
+known state, n1 first. So the window holds the ring for a short fixed time,
+though not by a park that the bias fights: no replica current flows against
+``vbc`` and the pin's charge path does not pass the input cascode. The wake
+bench prints the window, from pd falling until ``join`` crosses half the
+rail, which is 17.1, 23.1 and 12.8 ns at 16 uA (typical, ``slow_cold``,
+``fast_hot``, extracted), and the rows ``hold_edges`` and ``hold_edges_1u``
+count the ``ck`` edges inside it, none at any corner. The window costs
+start-up time: the first ring edge at 32 uA comes at 1.39, 1.33 and 1.52
+periods, against the limit of 2. The drawn timer node carries about 20 fF of
+wiring, which doubled the window against the schematic until the timer pfet
+was made twice as strong, so on the schematic the window is about half as
+long as drawn (doc/notes/wake-window-extracted.rst).
+
+The first two ``clk`` periods, which the converter sees, come within 0.084%
+of settled with 2 and 10 pF on the source at 16 and 32 uA and every corner
+(wake bench, extracted), and within 0.23% at 1 uA with 5 and 10 pF (``make
+wake-1u-csource``, extracted; with the sink of kit transistors at
+``slow_cold`` that bench's record is too short to judge). With 10 pF the masked periods can still run
+short (34.8 ns against 52.5 ns settled at 16 uA and ``fast_hot``, extracted).
+The shortest ``ck`` period of any wake-up run, 24.1 ns with an 8.7 ns high
+phase at 32 uA, 10 pF and ``fast_hot`` on the schematic with the first
+window (26.0 ns and 9.2 ns extracted now), sets the constraint of the ready
+logic.
 
 Output stage and ready logic
 ----------------------------
@@ -180,30 +200,33 @@ The pins come with these rules.
   which the mask hides.
 - The source must settle to within 2% of its current within the eight masked
   periods. The bench's sink of kit transistors, which loses its bias in a
-  sleep, takes under 70 ns at 16 and 32 uA and up to 2 us at 1 uA.
-- The source needs compliance down to the pin voltage, 0.44 V at 32 uA at
+  sleep, takes under 75 ns at 16 and 32 uA, and at 1 uA its mean current
+  settles within the first ring period (extracted, doc/notes/transistor-source.rst).
+- The source needs compliance down to the pin voltage, 0.45 V at 32 uA at
   ``slow_cold``.
 - The first ``clk`` edge comes several hundred nanoseconds after pd falls at
   16 and 32 uA and several microseconds at 1 uA, and ``ready`` one ring
   period earlier. The datasheet gives the delays at each corner.
-- ``clk`` is high for about 36% of its period, the high phase of the ring's
+- ``clk`` is high for about 34% of its period, the high phase of the ring's
   third buffer.
 
 Start-up and stop
 -----------------
 
-When pd falls, the clamp releases, the wake-up charge path fills the source's
-capacitance and takes up the charge parked on ``vbp``, and n1 starts to ramp, because n2 had been
-held high and n1 low. n1 crosses V_T and resets n2, which releases n3, and
-``ck`` rises when n3 crosses V_T. The first ``ck`` edge therefore comes about
-two ramps after pd falls, plus the bias slew, at every restart. This fixed
+When pd falls, the clamp releases and the wake-up charge path fills the
+source's capacitance and takes up the charge parked on ``vbp`` while the
+window holds the ring. When the window closes, ``vbc`` falls from vdd, the
+cascodes turn on and n1 starts to ramp, because n2 had been held high and n1
+low. n1 crosses V_T and resets n2, which releases n3, and ``ck`` rises when
+n3 crosses V_T. The first ``ck`` edge therefore comes about two ramps after
+the window, plus the fall of ``vbc``, at every restart. This fixed
 sequence is the known phase, and it is why no bench needs an initial
 condition. The first periods are within 2% of the settled period from the
 third on at 16 uA.
 
 At the same time the header raises ``vddl``, and the reset generator
-releases ``rst_n`` once ``vddl`` is up, several nanoseconds before the first
-ring edge. ``ready`` rises on the eighth ``ck`` edge and ``clk`` carries the
+releases ``rst_n`` once ``vddl`` is up, 32 ns or more before the first
+ring edge at 32 uA (``reset_release``, extracted). ``ready`` rises on the eighth ``ck`` edge and ``clk`` carries the
 ninth and every later edge, so ``ready`` leads the first ``clk`` edge by one
 ring period.
 
@@ -226,12 +249,16 @@ with I the current into the pin, Q the charge of three ramps and D the
 three buffer and reset delays. The pin is the mirror's input diode,
 I = beta (vdd - vdrop - V(ictl))^2, so the model charges the bench
 source's capacitance at a wake like the circuit does. While ``pd`` is high
-the phase is held at a start value that sets the first ``ck`` edge a fitted
-number of periods after ``pd`` falls, and ``ck`` is held low.
+the phase is held at a start value, and ``ck`` is held low. After ``pd``
+falls the phase waits for a fixed start time, which stands for the wake-up
+window and the fall of ``vbc``, and then runs, so the first ``ck`` edge
+comes that time plus a fitted number of periods after ``pd`` falls.
 
-The ``model`` bench fits Q, D, beta, vdrop and the start delay to the macro
-with its extracted core at 2, 8 and 24 uA at each corner, and compares the
-frequency at 4, 16 and 32 uA. The current in the fit is the current that
+The ``model`` bench fits Q, D, beta, vdrop, the start time and the start
+periods to the macro with its extracted core at 2, 8 and
+24 uA at each corner, and compares the frequency at 4, 16 and 32 uA. It
+prints the difference of the first ``ck`` edge there too, which no row
+judges (doc/notes/model-start-time.rst). The current in the fit is the current that
 reaches the pin, the set current plus the pin voltage over the source's
 10 Mohm. A gain with a quadratic bend, g I (1 - k I), also meets the 3%
 limit but errs twice as much (doc/notes/model-fit.rst). The model's
@@ -255,9 +282,13 @@ low, high and unknown, and counts every X or Z on ``gck`` and ``rdy``. The
 bench prints the sum as ``failures``.
 
 The ready logic also goes through the stock OpenROAD flow for sky130hd
-(``flow/``), with a 20 ns clock, 30% shorter than the fastest ``ck`` period
-at 32 uA (28.65 ns at ``fast_hot``), the slow Liberty at -40 C and 1.60 V
-and the fast one at -40 C and 1.95 V, and a 5% derate. The ``flow`` bench
+(``flow/``), with the slow Liberty at -40 C and 1.60 V and the fast one at
+-40 C and 1.95 V, and a 5% derate. Its clock is the shortest ``ck`` period
+and high phase that any wake-up run shows, the masked periods included,
+with about a third of margin: a 16 ns period with a 5.6 ns high phase,
+against 24.1 ns and 8.7 ns at 32 uA, 10 pF and ``fast_hot`` on the core's
+schematic. The datasheet gives the shortest period and high phase of the
+sign-off run at each corner. The ``flow`` bench
 judges the routed block alone. The transistor benches keep simulating the
 Yosys netlist, and the routed block is not placed in the macro
 (doc/notes/flow.rst).
@@ -278,9 +309,11 @@ Leakage at ``fast_hot``           300 nA                  500 nA
 Start-up                          1.5 periods             2 periods
 ================================= ======================= ==================
 
-On the extracted core f(32 uA) at ``slow_cold`` is 20.99 MHz, short of its
-budget because the layout adds about 40 fF to each ring node
-(``signoff run signoff/flocco.toml``). The leakage budget splits into 200 nA
+In the macro with its extracted core and output stage, f(32 uA) at
+``slow_cold`` is 22.39 MHz, short of its budget because the layout adds
+about 43 fF to each ring node, half of it capacitance that the extraction
+books on the MIM units and that does not exist (``signoff run
+signoff/flocco.toml``). The leakage budget splits into 200 nA
 for the core, 50 nA for the header and
 clamps and 50 nA for the gated logic and drivers. The power at 16 uA is mostly
 bias current (six branches from vdd, about 84 uA), and the design sits above
@@ -325,3 +358,24 @@ common-centroid, so a gradient across it shows up as a difference between
 the stage capacitors. The note on the core redraw gives the extracted
 capacitance before and after. The ports ``vdd vss ictl pd ck`` are
 labelled on the spines at the top edge of the core.
+
+Layout of the output stage
+--------------------------
+
+``layout/flocco_out.tcl`` draws the output stage in the same way, from the
+kit's device generators at written coordinates, with no router. The cell is
+6263.6 um2. The ``vddl`` decoupling lies in a row of three 60/4 NMOS devices
+at the bottom, on the ``vss`` rail. Above it are the nfet row and then the
+pfet row, which holds the header and the hvt devices of the reset generator
+in one well on vdd, and the clock buffer and the drivers in their own well
+on ``vddl``. Source, drain and gate strips rise on metal1 to metal2 buses in
+channels between the rows, each net that spans channels has a metal3 spine
+at the left edge, and the ports are labelled on metal3 at the top edge.
+``signoff run signoff/flocco_out.toml`` passes DRC, LVS and extraction on
+it, and its bench ``out`` wakes the macro at 16 uA with the extracted stage
+and masks eight cycles at every corner. The wiring adds about 25 to 40 fF
+to each inner net of the reset generator, which set the sizes of its
+comparator (doc/notes/output-stage.rst).
+
+The ready logic's routed block from the OpenROAD flow is not placed, and
+there is no drawn top level yet, so the macro has no GDS or LEF of its own.

@@ -6,12 +6,17 @@ it, with only the specification and the plan in hand. They worked concrete
 cases through it by hand and reported faults they could show. A second
 reading of the plan, again by hand and with nothing simulated, added the
 cases S1 to S3. Once the first circuit was built, its schematic, benches and
-waveforms were read again, which added the cases V1 to V6. Each case below
-names the test or run that covers it and what that run shows now. Row
-figures are from ``signoff run signoff/flocco.toml``, in which the core is
-the extracted netlist of its layout and the output stage and the logic are
-their schematics. The other figures come from the design decks named beside
-them, on the schematic.
+waveforms were read again, which added the cases V1 to V6. A review of the
+first drawn core, from its CI run, its waveforms and a piecewise extraction,
+added W1 to W4 and L1 to L3, and a review of the plan for their repair, from
+short schematic decks, added P1 to P4. Each case below names the test or run
+that covers it and what that run shows now.
+
+Row figures are from ``signoff run signoff/flocco.toml`` as ``make signoff``
+ran it on the sources of this commit, in which the core and the output stage
+are the extracted netlists of their layouts and the logic is its Yosys
+netlist. They are the figures of the datasheet's Results. Figures marked
+schematic come from the design decks or make targets named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -28,37 +33,37 @@ them, on the schematic.
      - serious
      - ``nfet_01v8`` series switch on pd_b, L = 0.5 um.
      - ``range_high`` and ``range_low`` at every corner, ``vpin_32u_v`` from the tune bench
-     - Met. f(32 uA) is 20.99 MHz at ``slow_cold`` and f(1 uA) is 1.43 MHz at ``fast_hot``, extracted.
+     - Met. f(32 uA) is 22.39 MHz at ``slow_cold`` and f(1 uA) is 1.42 MHz at ``fast_hot``, extracted.
    * - R2
      - A resistor self-biased cascode leaves the ``ictl`` pin near 0.28 V at 32 uA at ``slow_cold``, and a stacked-diode cascode needs two 1.26 V drops from 1.71 V.
      - serious
      - Low-voltage cascode with ``vbp`` at the pin, 40/1 main devices, ``vbc`` from a replica branch at no less than Ictl, lvt cascodes only if ``vbc`` falls under 0.15 V.
      - ``vpin_32u_v`` at every corner against the 0.4 V budget
-     - Met. The pin sits at 0.449 V at ``slow_cold``, 0.641 V at typical and 0.871 V at ``fast_hot``, extracted. ``vbc`` is 0.238 V at ``slow_cold`` (``design/core_bias.sp``), so the cascodes stay ``pfet_01v8``.
+     - Met. The pin sits at 0.451 V at ``slow_cold``, 0.643 V at typical and 0.872 V at ``fast_hot``, extracted. With the 4/1 replica diode of W4, ``vbc`` is 0.145 V at 32 uA and ``slow_cold`` (``design/core_bias.sp``, schematic), just under the 0.15 V at which the plan would have turned to lvt cascodes. They stay ``pfet_01v8``, because the stage main device keeps 124 mV and its cascode 580 mV over vdsat there (tune bench, extracted).
    * - R3
      - A weak ``pfet_01v8`` pull-up in the first buffer inverter has about 0.19 V of overdrive at the trip point, so V_T and the frequency follow the supply by 8 to 15%.
      - serious
      - Weak ``pfet_01v8_lvt`` pull-up, with a current-source pull-up in reserve. DC sweep of the trip point first.
      - ``supply`` row at every corner at -40, 27 and 125 C, and the trip sweep note
-     - Met. V_T moves 2.8 to 3.6% over the rail (``design/core_trip.sp``). The supply shift is at most 1.02%, at ``fast_hot`` and 125 C, extracted. The reserve pull-up is not needed.
+     - Met. V_T moves 2.8 to 3.6% over the rail (``design/core_trip.sp``, with the earlier 0.42/1 pull-up). The supply shift is at most 1.34%, at ``fast_hot``, extracted. The reserve pull-up is not needed.
    * - R4
      - With 0.55 pF per stage, f(32 uA) at ``slow_cold`` comes to 19.8 to 21 MHz, on or under the 20 MHz limit.
      - serious
      - About 0.45 pF of MIM per stage. Linearity budget of 3%.
      - ``range_high`` at ``slow_cold``, ``linearity`` at every corner
-     - Met, but short of the budget. f(32 uA) is 20.99 MHz at ``slow_cold`` on the extracted core, against 23 MHz budgeted, because the layout adds about 40 fF to each node. The worst linearity error is 1.95%, within the 2% stretch.
+     - Met, short of the budget. f(32 uA) is 22.39 MHz at ``slow_cold``, extracted, against 23 MHz budgeted, because the redrawn layout still adds about 43 fF to each node, half of it the capacitance that the extraction books on the MIM units (L1, L2). The worst linearity error is 1.59%, within the 2% stretch.
    * - R5
      - At ``fast_hot`` the standard cells and a wide driver PMOS on the main rail leak several times their 150 nA share.
      - serious
      - Logic and driver on ``vddl`` behind a long ``pfet_01v8_hvt`` header, NMOS pull-downs on the outputs in pd, counter reset made on the always-on rail.
      - ``leakage`` row at ``fast_hot`` and the leakage share of each block
-     - Met. The macro draws 0.0215 uA with pd high after a burst at 32 uA, extracted. The core takes about 16 nA, the output stage 0.46 nA and the gated logic almost nothing (``design/core_leak.sp``, ``design/out_leak_fast_hot.sp``, ``design/ready_leak_fast_hot.sp``). Ungated, the logic drew 20.6 nA in the kit's models.
+     - Met. The macro draws 0.096 uA with pd high after a burst at 32 uA, extracted, within the 300 nA budget. An operating point of the leak bench at ``fast_hot`` on the schematic puts 86 nA of it in the lvt pull-up of stage 2's trip inverter, off but not cut while pd holds n2 high, which is 0.42/0.5 since the redraw. With the earlier 0.42/1 pull-up the macro drew 0.0215 uA. Ungated, the logic drew 20.6 nA in the kit's models (``design/ready_leak_fast_hot.sp``).
    * - R6
      - Figures printed as positive values let a falling step or a negative slack pass a one-sided row.
      - serious
      - Every figure keeps its true sign. Only errors, spreads and currents into vdd are positive by definition.
      - An extractor test with a falling step, and the flow's slack printed signed
-     - The falling-step test gives a negative ``min_step_pct`` and passes. The flow is not built yet.
+     - The falling-step test gives a negative ``min_step_pct`` and passes. The flow prints its slacks signed (4.61 ns of setup and 0.24 ns of hold slack).
    * - R7
      - Power-up with pd low, or a long loss of Ictl, starts all three nodes from ground together, and the ring may run in its in-phase mode with an unknown counter.
      - serious
@@ -70,19 +75,19 @@ them, on the schematic.
      - serious
      - Start-up budget of 2/3 of a period plus the parked charge over Ictl. ``vbp`` parked near its zero-current value.
      - ``startup_1u`` and ``startup_32u`` at every corner, and the time from pd to the first n1 crossing
-     - Met, at 0.68 periods at most (32 uA, ``slow_cold``, extracted). The first edge comes earlier than two ramps, because the bench source's 1 pF, held at 0 V by the pin clamp in pd, pulls ``vbp`` down at the release and the stages run at several times Ictl for a few tens of ns.
+     - Met, at 1.52 periods at most (32 uA, ``fast_hot``, extracted). The wake-up window of W1 holds the ring, and ``vbc`` must then fall from vdd before the stages run, which takes most of the start-up. Before the window was added the first edge came at 0.68 periods at most, early because the pin's charge ran the stages at several times Ictl.
    * - R9
      - ``ready`` rises on the eighth ``ck`` edge and ``clk`` on the ninth, so ``ready`` leads ``clk`` by a ring period, not as the pin table said.
      - minor
      - Pin table and datasheet say that ``ready`` rises one ring period before the first ``clk`` edge.
      - The wake bench's delay from ``ready`` to the first ``clk`` edge
-     - One ring period at every corner (69.4 ns at typical for a 69.4 ns period, extracted). The logic bench is not built yet.
+     - One ring period at every corner (67.3 ns at typical for a 67.3 ns period, extracted). The logic bench checks that ``rdy`` rises between the eighth and ninth ``ck`` edges.
    * - R10
      - Three macros in one supply run cost about 90 core-minutes, and the fault on the model row reruns the model bench at three corners.
      - minor
      - One macro at three supplies in a ``.control`` loop. CI budgets 40 core-minutes for faults.
      - The CI run time
-     - Recorded with each landing. Two faults are planted, one on the leakage row (one run) and one on LVS of the drawn core.
+     - Recorded with each landing. Five faults are planted: on the leakage, model and logic rows of the macro, and one on the LVS of each drawn cell.
    * - R11
      - The replica branch that sets ``vbc`` is fed through the input cascode, whose gate is ``vbc``. With ``vbc`` parked at vdd no current reaches the replica and the mirror can rest at zero current.
      - serious
@@ -94,25 +99,25 @@ them, on the schematic.
      - serious
      - ``rst_n`` is made on the always-on rail from pd and a sense of ``vddl``, and released only once ``vddl`` is up. ``vddl`` is clamped to vss in pd.
      - Rows ``rewake_short``, ``rewake_long``, ``reset_release`` and ``reset_rail`` of the rewake bench, at every corner
-     - Met. Eight cycles are masked at each of three wakes at 32 uA. The reset is released at a ``vddl`` of 1.71 V or more and 6.9 ns before the first ring edge at worst (``fast_hot``, extracted).
+     - Met. Eight cycles are masked at every wake at 32 uA, after sleeps of 10 ns, 100 ns and 1 us, with both sources. The reset is released at a ``vddl`` of 1.700 V or more and 32.4 ns or more before the first ring edge (``slow_cold`` and ``fast_hot``, extracted).
    * - S2
      - After a burst, raising pd leaves ``vbp`` floating near its running value, so the replica copy keeps drawing about 32 uA for milliseconds. A leak bench that starts with pd high never sees it.
      - serious
      - ``vbp`` is pulled to its zero-current value through a switched diode in pd, and the replica feed is cut. The leak bench runs at 32 uA before it raises pd.
      - ``leakage`` row at ``fast_hot``
-     - Met. 0.0215 uA, measured 2 us after pd rises following 400 ns at 32 uA, extracted.
+     - Met. 0.096 uA, measured 2 us after pd rises following 400 ns at 32 uA, extracted, and flat from the operating point on.
    * - S3
      - The rows that the specification marks extracted are judged on the schematic, so an extra 0.13 pF of layout capacitance per ring node could take f(32 uA) at ``slow_cold`` to 19.6 MHz unseen.
      - serious
      - Once the core is drawn, every row marked extracted runs on the extracted core at its corners, and only leakage and mismatch stay on the schematic.
      - The analog configuration of the drawn core, and the ``layout`` key of the core in ``signoff/flocco.toml``
-     - Closed. The core is drawn, DRC and LVS clean, and every row of ``signoff/flocco.toml`` runs on its extracted netlist, leakage and mismatch included. The extraction added about 40 fF to each ring node and took f(32 uA) at ``slow_cold`` from 23.5 MHz (schematic with estimated loads) to 20.99 MHz.
+     - Closed. The core and the output stage are drawn, DRC and LVS clean, and every row of ``signoff/flocco.toml`` runs on their extracted netlists, leakage and mismatch included. The first drawn core took f(32 uA) at ``slow_cold`` from 23.5 MHz (schematic with estimated loads) to 20.99 MHz, and the redrawn one gives 22.39 MHz (L1).
    * - V1
      - The bench source's capacitance is charged through the input device at every wake, because the pin is held at vss in pd. With 1 pF the wake bench settled, but with 3 pF or more the first periods were far too short and no document gave a limit.
      - serious
-     - The source capacitance is a bench parameter (``csource``), swept at 1, 2, 5 and 10 pF at each corner, and the pin table allows at most 2 pF.
-     - Row ``settle_csource`` (wake bench at 2 pF, every corner), and ``make csource-sweep`` recorded in the note on the source capacitance
-     - Met. The worst settling error at 2 pF is 0.51% at ``fast_hot``, extracted. At 5 pF typical and ``fast_hot`` miss the settle row.
+     - The source capacitance is a bench parameter (``csource``), swept at 1, 2, 5 and 10 pF at each corner, and the pin table allowed at most 2 pF, 10 pF since the charge path of W1.
+     - Rows ``settle_csource`` (wake bench at 5 pF, every corner) and ``first_clk`` (2 and 10 pF), and ``make csource-sweep`` recorded in the note on the source capacitance
+     - Met. Periods from the third on settle within 0.14% with 5 pF and the first two ``clk`` periods within 0.084% with 2 and 10 pF, at ``fast_hot``, extracted. With 10 pF the masked periods still run short (34.8 ns against 52.5 ns settled at 16 uA and ``fast_hot``, extracted), which the mask hides.
    * - V2
      - Raising pd while ``clk`` is high cuts the ``clk`` pulse short, so a converter that sleeps on a rising ``clk`` edge sees a runt at every sleep.
      - serious
@@ -124,7 +129,7 @@ them, on the schematic.
      - serious
      - A two-inverter clock buffer on ``vddl`` in the output stage feeds the logic. The wake sequence at 1 uA runs with a 0.2 ns step.
      - Rows ``function_1u``, ``clock_rise_1u`` and ``clock_fall_1u`` (bench ``wake_1u``, every corner)
-     - Met. Eight masked cycles at every corner. The logic clock rises in 0.21 to 0.25 ns and falls in under 0.1 ns, while the core's own ``ck`` rises in 3.4 to 5.4 ns, extracted.
+     - Met. Eight masked cycles at every corner. The logic clock rises in 0.50 to 0.55 ns and falls in under 0.35 ns through the drawn output stage, while the core's own ``ck`` rises in 4.5 to 5.6 ns, extracted.
    * - V4
      - The design notes cited a plan that is not part of the project.
      - minor
@@ -143,3 +148,69 @@ them, on the schematic.
      - The script reads each pin's direction from the kit's Liberty and fails on an unconnected input.
      - ``tests/test_ready_spice.py``
      - Met. An open output passes and an open input fails.
+   * - W1
+     - The first periods after a wake were far shorter than settled, because the pin and the source's capacitance were recharged through the input device and every copy followed. With 2 pF at 16 uA and ``fast_hot`` periods 1 and 2 were 60.5% and 11.6% short, at 32 uA the first period was 15.5 ns against 28.6 ns settled, and the ready logic counted periods faster than its flow timed it for. No row saw it.
+     - serious
+     - A wake-up charge path (``ip/flocco_wake.spice``): a timer keeps the series switch open for a short window after pd falls, while three diode-connected helpers of the input device's size charge the pin from vdd through transmission gates and ``vbp`` is tied to their gate. Rows on the first two ``clk`` periods against settled at 16 and 32 uA with 2 and 10 pF, the wake latency printed at 1, 16 and 32 uA, and the flow timed at a 16 ns ``ck`` period with a 5.6 ns high phase, under the shortest that any wake run shows.
+     - Rows ``first_clk``, ``settle_csource`` (5 pF), ``startup_32u`` and ``hold_edges``, the flow's ``setup_slack`` and ``hold_slack``, ``make wake-1u-csource``
+     - Met. The first two ``clk`` periods are within 0.084% of settled at every corner, current and source, the worst at ``fast_hot``, and periods from the third on within 0.14% with 5 pF. The window holds the ring, and the first ring edge at 32 uA comes at 1.39, 1.33 and 1.52 periods (typical, ``slow_cold``, ``fast_hot``). The drawn timer first doubled the window and left 1.98 periods at ``fast_hot``, until its pfet was made stronger (the note on the wake-up window). At 1 uA with 5 and 10 pF the first ``clk`` periods are within 0.23% at every corner with the ideal source and at typical and ``fast_hot`` with the sink (``make wake-1u-csource``); with the sink at ``slow_cold`` the bench's 14 us record is too short, and a copy with a 20 us record, run by hand, gives 0.0034%. The shortest ``ck`` period of any wake run is 26.0 ns with a 9.2 ns high phase, and the flow meets timing at 16 ns with 4.61 ns of setup and 0.24 ns of hold slack. All figures extracted unless marked.
+   * - W2
+     - The bench source was ideal behind 10 Mohm and 1 pF, so it recovered at once after a sleep. A real cascoded NMOS sink loses its own bias in a sleep, and its recovery would add to W1 unseen.
+     - serious
+     - A sink of kit transistors in ``benches/macro.inc`` (a cascoded NMOS mirror with its own references and 1 pF on each bias line), chosen by the bench parameter ``tsource``. The rewake rows at 32 uA run with it and with the ideal source. The pin table states how long the source may take to recover.
+     - Rows ``rewake_short``, ``rewake_long``, ``rewake_mid``, ``reset_release``, ``reset_rail``, ``droop_32u`` and ``clean_sleep`` at ``tsource`` = 0 and 1, and ``make source-recovery``
+     - Met. Every rewake row holds with both sources at every corner, extracted. The sink's current is within 2% 9 to 75 ns after pd falls at 16 and 32 uA, and at 1 uA its mean over a ring period is within 2% from the first period on (``make source-recovery``, extracted), inside the eight masked periods. At 1 uA and ``slow_cold`` that run gives no figure, because the bench's record is too short for the sink, a listed miss of the make target. The sink delivers 12 to 19% less than its set current, which is the sink's own fault and is noted.
+   * - W3
+     - ``vddl`` drooped by 86 to 139 mV at every ``clk`` edge, on the flops' clock edge, because the logic's clock tree and the ``clk`` driver drew their edge current from the rail through the header alone.
+     - serious for margin
+     - NMOS decoupling of 180/4 on ``vddl`` and a 60/0.5 header, with the reset released by a comparator on ``vddl`` (P3). Own rows on the droop at 1 and 32 uA.
+     - Rows ``droop_1u`` and ``droop_32u`` (at ``tsource`` = 0 and 1), at every corner
+     - Met. The deepest dip is 31.3, 27.0 and 37.8 mV at 1 uA and 31.4, 27.1 and 36.1 mV at 32 uA (typical, ``slow_cold``, ``fast_hot``), against 50 mV, extracted.
+   * - W4
+     - The stage main device had only 54 mV over vdsat through the timed ramp at 32 uA and ``slow_cold``, and the nodes swing to about twice V_T, so the main device and cascode left saturation at the top of each swing.
+     - margin
+     - The replica diode that sets ``vbc`` went from 7/1 to 4/1, which lowers ``vbc`` and gives the main devices more headroom. The tune bench prints both margins from shadow devices that copy the terminal voltages of stage 1.
+     - ``main_margin_32u_mv`` and ``casc_margin_32u_mv`` of the tune bench, and the ``linearity`` row
+     - Met. At 32 uA the main device keeps 154, 124 and 190 mV and the cascode 671, 580 and 757 mV (typical, ``slow_cold``, ``fast_hot``), extracted. The linearity error is at most 1.59%. Node clamps were not needed.
+   * - L1
+     - f(32 uA) at ``slow_cold`` was 20.99 MHz, 5% over the limit against a mismatch sigma of 1.5%, because the floorplan sent every ring node across the core and put 21 to 27 fF of routing on each.
+     - serious for margin
+     - The core redrawn: each stage cell at the foot of its own column of MIM units, the cascode row under the mirror row at the same pitch, node buses that start and end at their devices. The MIM units went from 7.35 to 7.2 um square.
+     - ``range_high`` at ``slow_cold``, and ``scripts/core_caps.py`` on the extracted core
+     - Met. f(32 uA) is 22.39 MHz at ``slow_cold`` in the whole macro and 22.53 MHz on the extracted core alone (``signoff run signoff/flocco_core.toml``). The extracted ring nodes fell from 58.6, 59.5 and 51.8 fF to 43.4, 43.3 and 42.6 fF (the note on the core redraw).
+   * - L2
+     - Magic, with the kit's technology file, books about 5.3 fF from top plate to bottom plate on every MIM unit on top of the device model, and a design note said that no drawing of the array could avoid it.
+     - minor (tool)
+     - The sign-off extraction stays as it runs and counts as margin. The notes say that the capacitance comes from the extraction order, not from the drawing.
+     - Reading
+     - Done. The notes on the extracted range and on the core redraw say so, and a lone unit extracted alone gives 5.12 fF for a 7.2 um unit.
+   * - L3
+     - The ring nodes ran beside ``vbp`` and ``vbc`` over up to 25 um of dead bus, with 4.5 fF of coupling onto ``vbp`` and 5.3 fF onto ``vbc``, and the three nodes saw unequal wiring.
+     - minor
+     - A vdd bus between every pair of node buses and between the nodes and the bias buses, node buses that end at their last device, and the same neighbours for the three nodes.
+     - ``scripts/core_caps.py`` on the extracted core
+     - Met. The couplings of all three nodes fell to 1.24 fF onto ``vbp`` and 3.66 fF onto ``vbc``, and the three node totals lie within 0.8 fF of each other.
+   * - P1
+     - Holding the ring after pd falls by a park on ``vbc`` does not hold: the replica sink overpowers the park and the park throttles the pin's own charge path, which passes the input cascode. An n1 clamp sized for pd lets a ``ck`` pulse through inside the hold.
+     - serious
+     - No long hold for the bias to settle. The ring still cannot run during the short wake-up window: the series switch and the replica feed are open, so ``vbc`` stays where pd parked it, at vdd, and the stage cascodes are off. No sink current flows against that park, and the pin's charge path passes the helpers and not the input cascode, so neither fault of the review applies. It departs from the review's rule that a hold be made by n1 alone. A row counts ``ck`` edges inside the window.
+     - Rows ``hold_edges`` (16 and 32 uA, 1, 2 and 10 pF) and ``hold_edges_1u``, at every corner
+     - Met. No ``ck`` edge comes inside the window at any corner, current or source, extracted. The window lasts 17.1, 23.1 and 12.8 ns at 16 uA (typical, ``slow_cold``, ``fast_hot``).
+   * - P2
+     - No fixed hold and no bias-level sense both keeps ``startup_32u`` within 2 periods at ``fast_hot`` and brings periods 1 and 2 within 2% at 1 uA with 10 pF.
+     - serious
+     - The surge is cut at its source by the charge path of W1, and the rows judge what the converter sees, the first ``clk`` periods against settled, at 2 and 10 pF.
+     - Rows ``first_clk`` and ``startup_32u``, ``make wake-1u-csource`` at 1 uA with 5 and 10 pF
+     - Met, as under W1. At 1 uA with 10 pF the first ``clk`` periods are within 0.23% at every corner with the ideal source and at typical and ``fast_hot`` with the sink, extracted (``make wake-1u-csource``). With the sink at ``slow_cold`` the bench's record is too short to judge.
+   * - P3
+     - Decoupling on ``vddl`` slows the rail against the reset generator: with 5 pF the reset was released at 1.35 V at ``slow_cold``, and after a 100 ns sleep the clamp had emptied the rail only to 0.7 to 0.9 V when pd fell.
+     - serious
+     - The reset is made on vdd from pd and a comparator on ``vddl``, so it is released only once ``vddl`` is near vdd, whatever charge the rail holds at the wake. The rewake bench gains a wake after a 100 ns sleep.
+     - Rows ``reset_rail``, ``reset_release`` and ``rewake_mid``, at ``tsource`` = 0 and 1
+     - Met. The reset is released at a ``vddl`` of at least 1.787, 1.700 and 1.871 V, and 38.7, 45.4 and 32.4 ns before the first ring edge (typical, ``slow_cold``, ``fast_hot``), and eight cycles are masked after the 100 ns sleep, extracted.
+   * - P4
+     - The new rows would take CI to 35 to 45 minutes.
+     - serious
+     - The 1 uA runs hold about 12 periods after the wake, the 1 uA variants with 10 pF and the transistor sink are make targets outside CI, and ``make signoff`` runs the three configurations side by side.
+     - The CI time
+     - CI_RESULT

@@ -295,6 +295,29 @@ def recovery_time(time, values, release, start, stop, band=0.02):
     return float(time[outside[-1]] - release)
 
 
+def mean_recovery_time(time, values, release, start, stop, width, band=0.02):
+    """Time from release until the mean of values over the last width stays within band of
+    their mean over start to stop.
+
+    A source's current can dip at every ring edge by more than the band while its mean has
+    long settled, so this reads the mean over a settled ring period. The first mean ends one
+    width after release, so a recovery within one width reads as that width."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    settled = average(time, values, start, stop)
+    if settled == 0:
+        raise MeasurementError("the settled value is zero, so no band can be set about it")
+    if release + width >= stop:
+        raise MeasurementError("the record holds less than one width after release")
+    integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) * np.diff(time) / 2)))
+    ends = time[(time >= release + width) & (time < stop)]
+    means = (np.interp(ends, time, integral) - np.interp(ends - width, time, integral)) / width
+    outside = ends[np.abs(means - settled) > band * abs(settled)]
+    if outside.size == 0:
+        return float(width)
+    return float(outside[-1] - release)
+
+
 def rail_droop(time, rail, clk, vdd, start, stop, period):
     """Deepest dip of a gated rail at the clk edges between start and stop, in volts.
 

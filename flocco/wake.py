@@ -32,6 +32,7 @@ def measure(folder):
     # current drawn out of the pin by the control source, through its meter
     source = columns["i(vsource)"]
     recovery = periods.recovery_time(time, source, release, start, stop)
+    mean_recovery = periods.mean_recovery_time(time, source, release, start, stop, tone.period)
 
     return [
         ("f_16u_mhz", tone.frequency / 1e6),
@@ -49,6 +50,7 @@ def measure(folder):
         ("min_ck_high_ns", 1e9 * float(np.min(highs))),
         ("clk_duty_pct", 100 * duty),
         ("source_recovery_ns", 1e9 * recovery),
+        ("source_mean_recovery_ns", 1e9 * mean_recovery),
     ]
 
 

@@ -67,6 +67,8 @@ def measure(folder):
 
     start, stop = tone.settled_window
     recovery = periods.recovery_time(time, columns["i(vsource)"], release, start, stop)
+    mean_recovery = periods.mean_recovery_time(time, columns["i(vsource)"], release, start, stop,
+                                               tone.period)
 
     asleep = time < release
     if not np.any(asleep):
@@ -88,6 +90,7 @@ def measure(folder):
         ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
         ("min_ck_high_ns", 1e9 * float(np.min(highs))),
         ("source_recovery_ns", 1e9 * recovery),
+        ("source_mean_recovery_ns", 1e9 * mean_recovery),
         ("vddl_droop_mv", 1e3 * periods.rail_droop(time, columns["v(xdut.vddl)"], columns["v(clk)"], vdd,
                                                     reset, float(time[-1]), tone.period)),
     ]

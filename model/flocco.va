@@ -14,8 +14,8 @@ module flocco_model(vdd, vss, ictl, pd, ck);
 
     // first rising ck edge after pd falls: a fixed time, the wake-up window and the bias slew,
     // then a number of settled periods
-    parameter real start_time = 42.4e-9 from [0:inf);
-    parameter real start_periods = 0.78 from [0:inf);
+    parameter real start_time = 27.2e-9 from [0:inf);
+    parameter real start_periods = 0.76 from [0:inf);
 
     // ictl pin: the mirror's input diode, I = beta (vdd - vdrop - v(ictl))^2
     parameter real beta = 420e-6 from (0:inf);

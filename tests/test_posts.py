@@ -158,7 +158,7 @@ def test_tune_without_a_timed_ramp_fails(tmp_path):
     assert "timed ramp" in error
 
 
-def wake_columns(clk_after, current_ua=100.0, lengths=None, source_settles=None, join=115e-9):
+def wake_columns(clk_after, current_ua=100.0, lengths=None, source_settles=None, join=115e-9, dips=False):
     if lengths is None:
         lengths = [1.2 * PERIOD, 1.5 * PERIOD, 1.01 * PERIOD] + [PERIOD] * 27
     columns = ring_columns(lengths, first=150e-9, release=100e-9)
@@ -175,6 +175,10 @@ def wake_columns(clk_after, current_ua=100.0, lengths=None, source_settles=None,
     source = np.where(time > 100e-9, 16e-6, 0.0)
     if source_settles is not None:
         source = np.where((time > 100e-9) & (time < source_settles), 8e-6, source)
+    if dips:
+        # 10% dips of 2 ns at every ring edge, which leave the mean 0.4% low
+        for edge in edges:
+            source = np.where((time > edge) & (time < edge + 2e-9), 0.9 * source, source)
     columns["i(vsource)"] = source
     return columns
 
@@ -244,6 +248,17 @@ def test_wake_source_recovery(tmp_path):
     code, figures, error = post("wake", tmp_path)
     assert code == 0, error
     assert figures["source_recovery_ns"] == pytest.approx(300.0, abs=1.0)
+    # the mean over the last period leaves the band until a period after the step
+    assert figures["source_mean_recovery_ns"] == pytest.approx(300.0 + 1e9 * PERIOD, abs=1e9 * PERIOD / 2)
+
+
+def test_wake_source_recovery_through_dips_at_the_ring_edges(tmp_path):
+    write_wrdata(tmp_path / "wake.txt", wake_columns(clk_after=8, source_settles=400e-9, dips=True))
+    code, figures, error = post("wake", tmp_path)
+    assert code == 0, error
+    # every dip leaves the 2% band, so the sample figure reads the last one
+    assert figures["source_recovery_ns"] > 1000.0
+    assert figures["source_mean_recovery_ns"] == pytest.approx(300.0 + 1e9 * PERIOD, abs=1e9 * PERIOD / 2)
 
 
 def test_wake_with_too_few_clk_edges_fails(tmp_path):

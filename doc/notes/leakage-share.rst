@@ -33,3 +33,23 @@ vdd (about 9 nA), and the reset and clamp devices of that stage.
 The short burst right after pd rises is mostly the park diode charging
 ``vbp`` back up. The replica feed carries no current during it because its
 switch is already open.
+
+Shorter trip pull-up
+--------------------
+
+The core redraw shortened the trip pull-up from 0.42/1 to 0.42/0.5. The leak
+bench on the whole macro then read 0.096 uA at ``fast_hot``, extracted
+(``make signoff``), and 0.0904 uA on the schematic (``signoff sim
+signoff/flocco.toml leak --corner fast_hot --schematic``), against 0.0215 and
+0.0156 uA before. The current is flat from the operating point with pd high
+to the end of the record, so it is a leakage and not a slow discharge. An
+operating point of the same deck with every device current saved puts 86 nA
+in stage 2's trip inverter: its lvt pull-up, off with n2 held at vdd, leaks
+through its shorter channel into the inverter's nfet, which is on. Apart
+from the pin clamp, which carries the applied 32 uA from vss, no other
+device carries more than 2 nA.
+
+The macro stays within the 300 nA leakage budget and the specification's
+500 nA. The shorter pull-up was kept for its smaller stage delay at 32 uA. If
+the margin is needed back, the pull-up of stage 2 alone can be lengthened, or
+pd can park n2 low and n3 high instead, at the cost of a new start-up state.

@@ -309,3 +309,12 @@ The rewake and wake_1u rows come from the benches ``rewake`` and
 8 with 2 pF on the control-current source, where the reset margin is
 5.18 ns at ``typical``, 18.37 ns at ``slow_cold`` and 1.09 ns at
 ``fast_hot``.
+
+These figures were run on the output-stage branch, before the wake-up
+charge path joined the core. With it, the window holds the ring after pd
+falls, so the reset is released well before the first ring edge: in the
+sign-off run of the whole macro (``make signoff``, extracted stage and
+core), ``reset_release`` is 38.7, 45.4 and 32.4 ns, power 187.9 uW and
+leakage 0.096 uA (see the note on the core's share of the power-down
+current), while the other rows of the table differ from it by at most
+0.1 mV, 0.01 ns and 0.001 V. The datasheet gives the rows of that run.

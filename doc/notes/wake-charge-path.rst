@@ -46,3 +46,40 @@ cascode bias sized for 32 uA does not suit 1 uA.
 The latency at 1 uA is long because eight ring periods of about 1 us come
 before the first ``clk`` edge. A larger source shortens it, because the pin
 charge runs the masked periods fast.
+
+On the drawn core
+-----------------
+
+The figures above were made on the schematic with the first timer. After the
+drawn timer was made stronger (the note on the wake-up window), the window
+on the schematic is about half as long as drawn, so ``make
+wake-1u-csource`` now runs on the extracted core, with the output stage
+extracted too. Its run on the sources of this note gives:
+
+========= ======= ======= =========== =========== ========== ============
+Corner    Source  csource first_clk   pd to clk   pd to      Shortest ck
+                          error                   ready      period
+========= ======= ======= =========== =========== ========== ============
+typical   ideal   5 pF    0.0046%     7.21 us     6.30 us    656 ns
+typical   ideal   10 pF   0.0060%     6.01 us     5.10 us    185 ns
+typical   sink    5 pF    0.0025%     8.45 us     7.37 us    738 ns
+typical   sink    10 pF   0.0031%     6.98 us     5.90 us    189 ns
+slow_cold ideal   5 pF    0.0014%     9.31 us     8.19 us    1051 ns
+slow_cold ideal   10 pF   0.0013%     8.48 us     7.35 us    574 ns
+slow_cold sink    5 pF    (0.0013%)   (11.35 us)  (9.97 us)  (1271 ns)
+slow_cold sink    10 pF   (0.0034%)   (10.27 us)  (8.89 us)  (636 ns)
+fast_hot  ideal   5 pF    0.0012%     5.14 us     4.44 us    277 ns
+fast_hot  ideal   10 pF   0.218%      3.49 us     2.79 us    56 ns
+fast_hot  sink    5 pF    0.0045%     5.78 us     4.98 us    288 ns
+fast_hot  sink    10 pF   0.227%      3.86 us     3.06 us    56 ns
+========= ======= ======= =========== =========== ========== ============
+
+Every run that gave figures masks exactly eight cycles and has no ``ck``
+edge inside the window. The two runs with the sink at ``slow_cold`` gave no
+figure and fail the target: the ring runs at 0.72 MHz there, because the
+sink delivers about 19% less than its set current, and the bench's 14 us
+record holds only 9 periods after the first edge with 5 pF, and with 10 pF
+its last 8 periods still spread by 1.3%. The figures in brackets come from a
+copy of each run with a 20 us record, run by hand with ngspice and measured
+by the bench's own script. The bench keeps its 14 us record, sized for the
+ideal source, because the rows of CI run it at 1 uA with that source.

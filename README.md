@@ -27,7 +27,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | regulated rail of 1.71 to 1.89 V, and ground |
-| `ictl` | current sink | control current, 1 to 32 uA drawn out of the pin, from a source of at most 10 pF that settles within the eight masked ring periods and keeps its current down to the pin voltage (0.44 V at 32 uA and `slow_cold`). The pin is held at vss in pd, and at every wake a charge path beside the input device fills the source's capacitance, so the first `clk` periods are within 2% of settled. With more than 5 pF the masked periods can still run short at `fast_hot` |
+| `ictl` | current sink | control current, 1 to 32 uA drawn out of the pin, from a source of at most 10 pF that settles within the eight masked ring periods and keeps its current down to the pin voltage (0.45 V at 32 uA and `slow_cold`). The pin is held at vss in pd, and at every wake a charge path beside the input device fills the source's capacitance, so the first `clk` periods are within 2% of settled. With more than 5 pF the masked periods can still run short at `fast_hot` |
 | `pd` | input | high stops the oscillator to leakage. It must be high while `vdd` ramps and whenever the control current is below 1 uA. It may rise only while `clk` is low, as it does from a flop on the falling edge of `clk`. A rise in the high phase ends the `clk` pulse about 1 ns later. At typical, pd 0.74 ns after `clk` crosses vdd/2 leaves a 1.69 ns pulse against a settled high phase of 11.6 ns, and pd 0.5 ns before that crossing leaves a 0.94 V runt (`design/sleep_high_phase.sp`, schematic). From a flop on the rising edge of `clk` every sleep leaves a 2.07 ns pulse at typical and a 1.85 ns pulse at `fast_hot`, against 13.7 and 10.4 ns (rewake bench with `sleep_on_rise=1`, extracted core) |
 | `clk` | output | gated clock for 100 fF, low in pd and for eight ring cycles after pd falls, high for about a third of its period. The first edge comes several microseconds after pd falls at 1 uA and a few hundred nanoseconds at 16 and 32 uA (the datasheet gives each corner) |
 | `ready` | output | rises with the eighth ring edge, one ring period before the first `clk` edge |
@@ -36,62 +36,74 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 
 ![Layout of flocco_core](doc/layout.png)
 
-The core is drawn by `layout/flocco_core.tcl`, a Magic script that places the kit's device generators and paints the wires at written coordinates. `make layout` writes `build/layout/flocco_core.gds`, and `make doc/layout.png` draws the plot above from it. The core measures 84.2 by 99.0 um (8337 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. `signoff run signoff/flocco_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, and holds `range_high` on the extracted core alone (22.5 MHz at `slow_cold`). The results below are those of the first drawn core and were not rerun after the redraw (`doc/notes/core-redraw.rst` has the tune bench figures of the redrawn core).
+![Layout of flocco_out](doc/layout_out.png)
+
+Both analog cells are drawn by Magic scripts that place the kit's device generators and paint the wires at written coordinates, with no router: `layout/flocco_core.tcl` and `layout/flocco_out.tcl`. `make layout` writes `build/layout/flocco_core.gds` and `build/layout/flocco_out.gds`, and `make doc/layout.png doc/layout_out.png` draws the plots above from them.
+
+The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6263.6 um2: the `vddl` decoupling at the bottom, then a row of nfets and a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`), with metal2 buses between the rows and metal3 spines at the left.
+
+`signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. The routed block of the ready logic is not placed, and there is no drawn top level, so the macro has no GDS or LEF of its own yet.
 
 ## Results
 
-Every row of `signoff/flocco.toml` runs on the extracted core, with the output stage and the logic on their schematics. The first figure in each cell comes from `signoff run signoff/flocco.toml` on this commit, and the figure in brackets from `signoff sim signoff/flocco.toml BENCH --schematic` on the core's schematic, which has no wire loads, so the layout's cost shows. signoff labels the first figures "on the schematic" too, because the output stage and the logic have no layout. Typical is tt, 1.8 V, 27 C; `slow_cold` is ss, 1.71 V, -40 C with high R and C; `fast_hot` is ff, 1.89 V, 125 C with low R and C. The limits are the specification's.
+Every row of `signoff/flocco.toml` runs on the extracted netlists of the drawn core and output stage, with the logic as its Yosys netlist. The figures come from `signoff run signoff/flocco.toml` as `make signoff` ran it on the sources of this commit, the same run that the datasheet's tables come from. signoff labels them "on the schematic", because the logic has no layout in the macro. Typical is tt, 1.8 V, 27 C; `slow_cold` is ss, 1.71 V, -40 C with high R and C; `fast_hot` is ff, 1.89 V, 125 C with low R and C. The limits are the specification's.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Frequency at 1 uA (`range_low`) | at most 4 MHz | 1.08 (1.23) | 0.87 (0.98) | 1.43 (1.66) |
-| Frequency at 32 uA (`range_high`) | at least 20 MHz | 26.6 (31.0) | 21.0 (24.0) | 34.9 (41.3) |
-| Smallest step from 1 to 32 uA (`monotonic`) | at least 0% | 12.2 (12.4) | 12.0 (12.1) | 12.2 (12.5) |
-| Linearity over 4 to 32 uA (`linearity`) | at most 5% (stretch 2%) | 1.73 (1.55) | 1.95 (1.82) | 1.68 (1.46) |
-| Start-up at 1 uA (`startup_1u`) | at most 2 periods | 0.11 (0.08) | 0.38 (0.32) | 0.02 (0.02) |
-| Start-up at 32 uA (`startup_32u`) | at most 2 periods | 0.53 (0.50) | 0.68 (0.63) | 0.40 (0.37) |
-| Settling from the third period at 16 uA (`settle`) | at most 2% | 0.012 (0.013) | 0.019 (0.022) | 0.007 (0.008) |
-| Masked ring cycles at 16 uA (`function`) | exactly 8 | 8 (8) | 8 (8) | 8 (8) |
-| Power at 16 uA (`power`) | at most 400 uW | 172.2 (176.9) |  |  |
-| Supply shift at 16 uA, worst of -40, 27 and 125 C (`supply`) | at most 10% | 0.87 (1.04) | 0.64 (0.76) | 1.02 (1.19) |
-| Frequency sigma over mean, 40 samples (`mismatch`) | at most 0.02 | 0.0149 (0.0122) |  |  |
-| Supply current in pd after a burst at 32 uA (`leakage`) | at most 0.5 uA |  |  | 0.0215 (0.0151) |
+| Frequency at 1 uA (`range_low`) | at most 4 MHz | 1.09 | 0.89 | 1.42 |
+| Frequency at 32 uA (`range_high`) | at least 20 MHz | 27.80 | 22.39 | 35.74 |
+| Smallest step from 1 to 32 uA (`monotonic`) | at least 0% | 12.53 | 12.38 | 12.62 |
+| Linearity over 4 to 32 uA (`linearity`) | at most 5% (stretch 2%) | 1.42 | 1.59 | 1.31 |
+| Start-up at 1 uA (`startup_1u`) | at most 2 periods | 0.72 | 0.795 | 0.664 |
+| Start-up at 32 uA (`startup_32u`) | at most 2 periods | 1.39 | 1.33 | 1.52 |
+| Settling from the third period at 16 uA (`settle`) | at most 2% | 0.014 | 0.011 | 0.007 |
+| Masked ring cycles at 16 uA (`function`) | exactly 8 cycles | 8 | 8 | 8 |
+| Power at 16 uA (`power`) | at most 400 uW | 187.9 |  |  |
+| Supply shift at 16 uA, worst of -40, 27 and 125 C (`supply`) | at most 10% | 1.27 | 1.09 | 1.34 |
+| Frequency sigma over mean, 40 samples (`mismatch`) | at most 0.02 | 0.013 |  |  |
+| Supply current in pd after a burst at 32 uA (`leakage`) | at most 0.5 uA |  |  | 0.096 |
 
-The specification asks for leakage and mismatch on the schematic. Both run on the extracted core here, which is stricter. The mismatch sigma reads 0.0149 there against 0.0122 on the schematic, but a 200-sample run gives 0.0136 on both (`make mismatch-long`), so the difference is sampling spread.
+The specification asks for leakage and mismatch on the schematic. Both run on the extracted cells here, which is stricter. The mismatch sigma of 40 samples moves with every change of the extracted netlist, from 0.0149 on the first drawn core to 0.0145 on the redrawn one and 0.0126 once its wake-up timer changed, and a 200-sample run on the first drawn core gave 0.0136 on both the schematic and the extracted core (`make mismatch-long`). The leakage rose from 0.0215 uA on the first drawn core, because the trip pull-up of stage 2, off but not cut in pd, is shorter now (`doc/notes/leakage-share.rst`). Start-up takes longer than before the wake-up charge path, whose window holds the ring for 12.8 to 23.1 ns after pd falls.
 
-The project's own rows keep the counter's reset right after any sleep, the logic's clock sharp at 1 uA, the settling with the largest allowed source capacitance, and every `clk` pulse whole at sleep entry. The settling row at 2 pF holds on the extracted core but misses on the bare schematic at `fast_hot` (2.14%), so the source limit has little margin.
-
-| Row | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Masked cycles after a 10 ns sleep at 32 uA (`rewake_short`) | exactly 8 | 8 (8) | 8 (8) | 8 (8) |
-| Masked cycles after a 1 us sleep at 32 uA (`rewake_long`) | exactly 8 | 8 (8) | 8 (8) | 8 (8) |
-| Reset release before the first ring edge at 32 uA (`reset_release`) | at least 0 ns | 11.6 (8.6) | 21.0 (16.3) | 6.9 (5.0) |
-| vddl at the reset release (`reset_rail`) | at least 1.5 V | 1.80 (1.80) | 1.71 (1.71) | 1.89 (1.89) |
-| Masked ring cycles at 1 uA (`function_1u`) | exactly 8 | 8 (8) | 8 (8) | 8 (8) |
-| Logic clock rise at 1 uA (`clock_rise_1u`) | at most 1.5 ns | 0.21 (0.19) | 0.23 (0.21) | 0.25 (0.23) |
-| Logic clock fall at 1 uA (`clock_fall_1u`) | at most 1.5 ns | 0.08 (0.07) | 0.08 (0.08) | 0.08 (0.07) |
-| Settling at 16 uA with a 2 pF source (`settle_csource`) | at most 2% | 0.007 (0.017) | 0.016 (0.019) | 0.512 (2.142) |
-| Partial or short clk pulses in three wakes (`clean_sleep`) | at most 0 | 0 (0) | 0 (0) | 0 (0) |
-
-The tune bench also prints the `ictl` pin voltage at 32 uA (0.64, 0.45 and 0.87 V, against a budget of 0.4 V at `slow_cold`), the wake bench prints the delay from `ready` to the first `clk` edge (one ring period at every corner), and the 1 uA wake bench prints the rise of the core's own `ck` (3.4, 4.1 and 5.4 ns), all extracted.
-
-The Verilog-A model, the logic and its routed block have rows of their own. The model row compares the model, fitted to the extracted core at 2, 8 and 24 uA at each corner, with the transistors at 4, 16 and 32 uA. The logic row counts the failures of the RTL around the model and of the Icarus reset test. The routing and slack rows come from the stock OpenROAD flow of `flocco_ready`, timed at the slow and fast Liberty corners with a 5% derate, so they have one figure each.
+The project's own rows judge the first `clk` periods that the converter sees after a wake, with up to the 10 pF that the pin table allows on the source, count `ck` edges inside the wake-up window, keep the counter's reset right after any sleep with the ideal source and with a sink of kit transistors, bound the droop of the logic's rail, keep the logic's clock sharp at 1 uA, and keep every `clk` pulse whole at sleep entry.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Worst model error at 4, 16 and 32 uA (`model`) | at most 3% | 0.51 | 0.77 | 0.31 |
-| Failures of the logic bench and reset test, RTL (`logic`) | at most 0 | 0 |  |  |
-| Routing and DRC violations, routed block (`route`) | at most 0 | 0 |  |  |
-| Worst setup slack, slow and fast, routed block (`setup_slack`) | at least 0 ns | 3.49 |  |  |
-| Worst hold slack, slow and fast, routed block (`hold_slack`) | at least 0 ns | 0.23 |  |  |
+| First two clk periods against settled, 16 and 32 uA, 2 and 10 pF (`first_clk`) | at most 2% | 0.012 | 0.0087 | 0.084 |
+| Settling from the third period at 16 uA with 5 pF (`settle_csource`) | at most 2% | 0.024 | 0.011 | 0.138 |
+| ck edges inside the wake-up window, 16 and 32 uA, 1, 2 and 10 pF (`hold_edges`) | at most 0 edges | 0 | 0 | 0 |
+| ck edges inside the wake-up window at 1 uA (`hold_edges_1u`) | at most 0 edges | 0 | 0 | 0 |
+| Masked cycles after a 10 ns sleep at 32 uA, both sources (`rewake_short`) | exactly 8 cycles | 8 | 8 | 8 |
+| Masked cycles after a 100 ns sleep at 32 uA, both sources (`rewake_mid`) | exactly 8 cycles | 8 | 8 | 8 |
+| Masked cycles after a 1 us sleep at 32 uA, both sources (`rewake_long`) | exactly 8 cycles | 8 | 8 | 8 |
+| Reset release before the first ring edge at 32 uA (`reset_release`) | at least 0 ns | 38.74 | 45.41 | 32.37 |
+| vddl at the reset release (`reset_rail`) | at least 1.5 V | 1.79 | 1.7 | 1.87 |
+| vddl droop at the clk edges at 1 uA (`droop_1u`) | at most 50 mV | 31.33 | 27.02 | 37.80 |
+| vddl droop at the clk edges at 32 uA, both sources (`droop_32u`) | at most 50 mV | 31.40 | 27.07 | 36.08 |
+| Masked ring cycles at 1 uA (`function_1u`) | exactly 8 cycles | 8 | 8 | 8 |
+| Logic clock rise at 1 uA (`clock_rise_1u`) | at most 1.5 ns | 0.503 | 0.5 | 0.546 |
+| Logic clock fall at 1 uA (`clock_fall_1u`) | at most 1.5 ns | 0.298 | 0.347 | 0.271 |
+| Partial or short clk pulses in three wakes, both sources (`clean_sleep`) | at most 0 pulses | 0 | 0 | 0 |
 
-The model's fitted parameters at each corner, the tuning curves and a wake-up are in the datasheet, `doc/datasheet.rst`. `signoff run` ends `SIGNOFF PASS` on both `signoff/flocco.toml` and `signoff/flocco_core.toml`, and `signoff/pending` is empty but for its header.
+The tune bench also prints the `ictl` pin voltage at 32 uA (0.64, 0.45 and 0.87 V, against a budget of 0.4 V at `slow_cold`) and the margin over vdsat of a stage's main device and cascode through the timed ramp at 32 uA (154, 124 and 190 mV, and 671, 580 and 757 mV). The wake benches print the wake-up window, the delays from pd falling to `ready` and to the first `clk` edge at 1, 16 and 32 uA, and the shortest `ck` period of any wake (26.0 ns with a 9.2 ns high phase, at 32 uA, 10 pF and `fast_hot`), and the 1 uA wake bench prints the rise of the core's own `ck` (4.5, 5.1 and 5.6 ns). The datasheet gives them at each corner.
+
+The Verilog-A model, the logic and its routed block have rows of their own. The model row compares the model, fitted to the macro with its extracted core at 2, 8 and 24 uA at each corner, with the transistors at 4, 16 and 32 uA. The logic row counts the failures of the RTL around the model and of the Icarus reset test. The routing and slack rows come from the stock OpenROAD flow of `flocco_ready`, timed at the slow and fast Liberty corners with a 5% derate and a 16 ns clock with a 5.6 ns high phase, so they have one figure each.
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Worst model error at 4, 16 and 32 uA (`model`) | at most 3% | 0.359 | 0.69 | 0.251 |
+| Failures of the logic bench and reset test, RTL (`logic`) | at most 0 failures | 0 |  |  |
+| Routing and DRC violations, routed block (`route`) | at most 0 violations | 0 |  |  |
+| Worst setup slack, slow and fast, routed block (`setup_slack`) | at least 0 ns | 4.61 |  |  |
+| Worst hold slack, slow and fast, routed block (`hold_slack`) | at least 0 ns | 0.239 |  |  |
+
+The model's fitted parameters at each corner, the tuning curves and a wake-up are in the datasheet, `doc/datasheet.rst`. `signoff run` ends `SIGNOFF PASS` on `signoff/flocco.toml`, `signoff/flocco_core.toml` and `signoff/flocco_out.toml`, and `signoff/pending` is empty but for its header.
 
 ## Running it
 
 The project needs the `signoff` command (the project's sign-off tool), ngspice with its Icarus plug-in, Yosys, Magic, KLayout, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`, as this kind of machine carries them. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
 
-On a fresh machine, this command does all the set-up (a Python environment with numpy, scipy, pytest, matplotlib and klayout, the synthesised logic netlist and the core's layout) and runs the main job, the wake bench of the whole macro at the typical corner, which prints the clock figures:
+On a fresh machine, this command does all the set-up (a Python environment with numpy, scipy, pytest, matplotlib and klayout, the synthesised logic netlist and the layouts of the core and the output stage) and runs the main job, the wake bench of the whole macro at the typical corner, which prints the clock figures:
 
     make wake
 
@@ -99,11 +111,11 @@ This command does the same set-up and passes the tests: the extractor's tests, t
 
     make check
 
-While designing, one bench runs at one corner with `signoff sim signoff/flocco.toml BENCH --corner typical` (the corners are `typical`, `slow_cold` and `fast_hot`), and `signoff extract signoff/flocco_core.toml flocco_core` checks the layout against the schematic in seconds. `make flow` runs the OpenROAD flow of the ready logic into `build/flow`, and `make datasheet` redraws the datasheet's curves and tables from the last `signoff run`. Longer runs outside CI are make targets: `crossings` (the benches at the crossings of the specification's ranges), `mismatch-long` (200 samples), `csource-sweep` (the source capacitance) and `design-decks` (the kit includes of the decks under `design/`, which run by hand from `build/design`).
+While designing, one bench runs at one corner with `signoff sim signoff/flocco.toml BENCH --corner typical` (the corners are `typical`, `slow_cold` and `fast_hot`), and `signoff extract signoff/flocco_core.toml flocco_core` (or `signoff/flocco_out.toml flocco_out`) checks a layout against its schematic in seconds. `make flow` runs the OpenROAD flow of the ready logic into `build/flow`, and `make datasheet` redraws the datasheet's curves and tables from the last `signoff run`. Longer runs outside CI are make targets: `crossings` (the benches at the crossings of the specification's ranges), `mismatch-long` (200 samples), `csource-sweep` (the source capacitance), `wake-1u-csource` (the first `clk` periods at 1 uA with 5 and 10 pF, with the ideal source and the sink of kit transistors), `source-recovery` (how long that sink takes to recover after a wake) and `design-decks` (the kit includes of the decks under `design/`, which run by hand from `build/design`).
 
 ## Documents
 
 - `doc/datasheet.rst` is the datasheet: pins and their rules, operating conditions, the main curves, every row at every corner, the model's parameters and the layout.
 - `doc/design.rst` describes the design: blocks, sizes and their reasons, pin rules, start-up and stop, budgets and the layout.
-- `doc/design_review.rst` holds the review of the plan and of the first circuit, with the run that covers each case and its result.
+- `doc/design_review.rst` holds the reviews of the plan, of the first circuit and of the drawn core, with the run that covers each case and its result.
 - `doc/notes/` holds the design notes, one for each failure met on the way, with its cause and fix.
