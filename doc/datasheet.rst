@@ -28,9 +28,12 @@ pd      input        high stops the oscillator to leakage      high while vdd ra
                                                                current is below 1 uA, rises only while
                                                                ``clk`` is low, high for 10 ns or more
 clk     output       gated clock, high for about a third of    100 fF load, low in pd and for eight ring
-                     its period                                cycles after pd falls
-ready   output       high from the eighth ring edge after a    low in pd
-                     wake-up
+                     its period                                cycles after pd falls; first edge 6.1 to
+                                                               9.9 us after pd falls at 1 uA, 268 to
+                                                               758 ns at 16 and 32 uA with 2 pF
+ready   output       high from the eighth ring edge after a    low in pd; rises 5.4 to 8.8 us after pd
+                     wake-up                                   falls at 1 uA, 240 to 675 ns at 16 and
+                                                               32 uA with 2 pF, one period before clk
 ======= ============ ========================================= ===============================================
 
 Pin rules
