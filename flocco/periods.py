@@ -259,6 +259,35 @@ def hold_window(time, ck, join, vdd, release):
     return closed - release, inside
 
 
+def wake_figures(time, columns, vdd, release, tone):
+    """Figures that both wake benches print, with the first ready and clk edges.
+
+    The delays from pd falling to ready and to the first clk edge, the wake-up window and the
+    ck edges inside it, the shortest ck period and high phase, and the control source's
+    recovery, sample by sample and as its mean over a settled ring period."""
+    clk_edge = first_crossing(time, columns["v(clk)"], vdd / 2, after=release, what="clk")
+    ready_edge = first_crossing(time, columns["v(ready)"], vdd / 2, after=release, what="ready")
+    hold, hold_edges = hold_window(time, columns["v(xdut.ck)"], columns["v(xdut.xcore.join)"], vdd,
+                                   release)
+    highs = high_phases(time, columns["v(xdut.ck)"], vdd, release)
+
+    # current drawn out of the pin by the control source, through its meter
+    source = columns["i(vsource)"]
+    start, stop = tone.settled_window
+    figures = [
+        ("pd_to_ready_ns", 1e9 * (ready_edge - release)),
+        ("pd_to_clk_ns", 1e9 * (clk_edge - release)),
+        ("hold_ns", 1e9 * hold),
+        ("hold_ck_edges", hold_edges),
+        ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
+        ("min_ck_high_ns", 1e9 * float(np.min(highs))),
+        ("source_recovery_ns", 1e9 * recovery_time(time, source, release, start, stop)),
+        ("source_mean_recovery_ns",
+         1e9 * mean_recovery_time(time, source, release, start, stop, tone.period)),
+    ]
+    return figures, ready_edge, clk_edge
+
+
 def first_clk_error_pct(time, clk, vdd, after, period, count=2):
     """Largest error of the first count clk periods against the settled ring period."""
     edges = crossings(time, clk, vdd / 2, rising=True)

@@ -15,24 +15,14 @@ def measure(folder):
 
     masked, reset_release = periods.wake_sequence(time, columns["v(clk)"], columns["v(xdut.rst_n)"],
                                                   vdd, release, tone)
-    clk_edge = periods.first_crossing(time, columns["v(clk)"], vdd / 2, after=release, what="clk")
-    ready_edge = periods.first_crossing(time, columns["v(ready)"], vdd / 2, after=release,
-                                        what="ready")
-    hold, hold_edges = periods.hold_window(time, columns["v(xdut.ck)"], columns["v(xdut.xcore.join)"], vdd,
-                                           release)
+    timing, ready_edge, clk_edge = periods.wake_figures(time, columns, vdd, release, tone)
     first_clk = periods.first_clk_error_pct(time, columns["v(clk)"], vdd, release, tone.period)
-    highs = periods.high_phases(time, columns["v(xdut.ck)"], vdd, release)
     clk_highs = periods.high_phases(time, columns["v(clk)"], vdd, release)
     duty = float(np.median(clk_highs[-periods.SETTLED_PERIODS:])) / tone.period
 
     start, stop = tone.settled_window
     current = periods.supply_current(columns["i(vvdd)"])
     power = periods.average(time, columns["v(vdd)"] * current, start, stop)
-
-    # current drawn out of the pin by the control source, through its meter
-    source = columns["i(vsource)"]
-    recovery = periods.recovery_time(time, source, release, start, stop)
-    mean_recovery = periods.mean_recovery_time(time, source, release, start, stop, tone.period)
 
     return [
         ("f_16u_mhz", tone.frequency / 1e6),
@@ -42,15 +32,8 @@ def measure(folder):
         ("power_uw", 1e6 * power),
         ("reset_margin_ns", 1e9 * (tone.first_edge - reset_release)),
         ("ready_to_clk_ns", 1e9 * (clk_edge - ready_edge)),
-        ("pd_to_ready_ns", 1e9 * (ready_edge - release)),
-        ("pd_to_clk_ns", 1e9 * (clk_edge - release)),
-        ("hold_ns", 1e9 * hold),
-        ("hold_ck_edges", hold_edges),
-        ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
-        ("min_ck_high_ns", 1e9 * float(np.min(highs))),
+        *timing,
         ("clk_duty_pct", 100 * duty),
-        ("source_recovery_ns", 1e9 * recovery),
-        ("source_mean_recovery_ns", 1e9 * mean_recovery),
     ]
 
 

@@ -57,18 +57,8 @@ def measure(folder):
     clock = columns["v(xdut.ckbuf)"][running]
     core = columns["v(xdut.ck)"][running]
 
-    clk_edge = periods.first_crossing(time, columns["v(clk)"], vdd / 2, after=release, what="clk")
-    ready_edge = periods.first_crossing(time, columns["v(ready)"], vdd / 2, after=release,
-                                        what="ready")
+    timing, _, _ = periods.wake_figures(time, columns, vdd, release, tone)
     first_clk = periods.first_clk_error_pct(time, columns["v(clk)"], vdd, release, tone.period)
-    hold, hold_edges = periods.hold_window(time, columns["v(xdut.ck)"], columns["v(xdut.xcore.join)"], vdd,
-                                           release)
-    highs = periods.high_phases(time, columns["v(xdut.ck)"], vdd, release)
-
-    start, stop = tone.settled_window
-    recovery = periods.recovery_time(time, columns["i(vsource)"], release, start, stop)
-    mean_recovery = periods.mean_recovery_time(time, columns["i(vsource)"], release, start, stop,
-                                               tone.period)
 
     asleep = time < release
     if not np.any(asleep):
@@ -83,14 +73,7 @@ def measure(folder):
         ("ckbuf_pd_mv", 1e3 * float(np.max(columns["v(xdut.ckbuf)"][asleep]))),
         ("f_1u_mhz", tone.frequency / 1e6),
         ("first_clk_err_pct", first_clk),
-        ("pd_to_ready_ns", 1e9 * (ready_edge - release)),
-        ("pd_to_clk_ns", 1e9 * (clk_edge - release)),
-        ("hold_ns", 1e9 * hold),
-        ("hold_ck_edges", hold_edges),
-        ("min_ck_period_ns", 1e9 * float(np.min(tone.periods))),
-        ("min_ck_high_ns", 1e9 * float(np.min(highs))),
-        ("source_recovery_ns", 1e9 * recovery),
-        ("source_mean_recovery_ns", 1e9 * mean_recovery),
+        *timing,
         ("vddl_droop_mv", 1e3 * periods.rail_droop(time, columns["v(xdut.vddl)"], columns["v(clk)"], vdd,
                                                     reset, float(time[-1]), tone.period)),
     ]

@@ -552,7 +552,7 @@ set yw2 [expr {-83.6 - $top_w2}]
 channel wstrip2 [expr {$yw2 + $bottom_w2 - 0.7}] \
     {vdd timer vss hold join chargemid charge charge_b helpgate ictl vbp} 0.7
 
-# hold timer, charge window and switches, pfets
+# hold timer, charge window and switches: pfets, then nfets, each group with a tap at both ends
 foreach {cell x l strips gate} {
     wake_charge 22.6 3 {vdd timer} pd
     wake_cap 28.0 2 {vdd vdd} timer
@@ -564,17 +564,6 @@ foreach {cell x l strips gate} {
     wake_pgate 40.15 0.5 {helpgate ictl} charge_b
     core_pswitch 42.05 0.5 {vdd helpgate} charge
     core_pswitch 43.95 0.5 {helpgate vbp} charge_b
-} {
-    transistor $cell $x $yw2 $l $strips $gate wstrip2 wgate2
-}
-foreach x {17.8 45.8} {
-    tap nsc [expr {$x - 0.25}] [expr {$yw2 - 0.5}] [expr {$x + 0.25}] [expr {$yw2 + 0.5}]
-    strip $x $yw2 vdd wstrip2
-}
-rect nwell 17.0 [expr {$yw2 + $bottom_w2 - 0.3}] 46.6 [expr {$yw2 + $top_w2 + 0.3}]
-
-# nfets
-foreach {cell x l strips gate} {
     wake_nlong 49.5 0.5 {vss timer} pd
     wake_nweak 51.1 0.15 {vss hold} timer
     core_ninv 52.6 0.15 {vss join} hold
@@ -586,10 +575,11 @@ foreach {cell x l strips gate} {
 } {
     transistor $cell $x $yw2 $l $strips $gate wstrip2 wgate2
 }
-foreach x {48.0 61.8} {
-    tap psc [expr {$x - 0.25}] [expr {$yw2 - 0.5}] [expr {$x + 0.25}] [expr {$yw2 + 0.5}]
-    strip $x $yw2 vss wstrip2
+foreach {kind net x} {nsc vdd 17.8 nsc vdd 45.8 psc vss 48.0 psc vss 61.8} {
+    tap $kind [expr {$x - 0.25}] [expr {$yw2 - 0.5}] [expr {$x + 0.25}] [expr {$yw2 + 0.5}]
+    strip $x $yw2 $net wstrip2
 }
+rect nwell 17.0 [expr {$yw2 + $bottom_w2 - 0.3}] 46.6 [expr {$yw2 + $top_w2 + 0.3}]
 finish wgate2
 finish wstrip2
 
