@@ -263,33 +263,37 @@ def bench_figures(run):
         rows["vpin"].append(f"{printed(tune.measure(folder), 'vpin_32u_v', folder):.3f}")
         labels.add(bench_label([folder]))
 
-        folder = corner_folder(run, "wake", corner)
-        figures = wake.measure(folder)
+        # every wake-up run at this corner, whatever its current and source, measured once
+        measured = {}
+        for bench, post in (("wake", wake), ("wake_1u", wake_1u)):
+            for folder in sorted(glob.glob(os.path.join(run, "spec", bench, f"{corner}*", ""))):
+                measured[os.path.normpath(folder)] = post.measure(folder)
+
+        def wake_run(bench, name):
+            folder = os.path.normpath(corner_folder(run, bench, name))
+            if folder not in measured:
+                raise DatasheetError(f"{folder}: no figures of this run folder")
+            return folder, measured[folder]
+
+        folder, figures = wake_run("wake", corner)
         rows["ready"].append(f"{printed(figures, 'ready_to_clk_ns', folder):.1f}")
         rows["period"].append(f"{1e3 / printed(figures, 'f_16u_mhz', folder):.1f}")
         rows["duty"].append(f"{printed(figures, 'clk_duty_pct', folder):.1f}")
         rows["hold"].append(f"{printed(figures, 'hold_ns', folder):.1f}")
         labels.add(bench_label([folder]))
 
-        # every wake-up run at this corner, whatever its current and source
-        shortest = []
-        for bench, post in (("wake", wake), ("wake_1u", wake_1u)):
-            for folder in sorted(glob.glob(os.path.join(run, "spec", bench, f"{corner}*", ""))):
-                figures = post.measure(folder)
-                shortest.append((printed(figures, "min_ck_period_ns", folder),
-                                 printed(figures, "min_ck_high_ns", folder)))
+        shortest = [(printed(figures, "min_ck_period_ns", folder), printed(figures, "min_ck_high_ns", folder))
+                    for folder, figures in measured.items()]
         rows["short_period"].append(f"{min(period for period, _ in shortest):.1f}")
         rows["short_high"].append(f"{min(high for _, high in shortest):.1f}")
 
-        folder = corner_folder(run, "wake_1u", corner)
-        figures = wake_1u.measure(folder)
+        folder, figures = wake_run("wake_1u", corner)
         rows["ready_1u"].append(f"{printed(figures, 'pd_to_ready_ns', folder) / 1e3:.2f}")
         rows["clk_1u"].append(f"{printed(figures, 'pd_to_clk_ns', folder) / 1e3:.2f}")
         labels.add(bench_label([folder]))
 
         for current in ("16u", "32u"):
-            folder = corner_folder(run, "wake", f"{corner}_control_{current}_csource_2p")
-            figures = wake.measure(folder)
+            folder, figures = wake_run("wake", f"{corner}_control_{current}_csource_2p")
             rows[f"ready_{current}"].append(f"{printed(figures, 'pd_to_ready_ns', folder):.0f}")
             rows[f"clk_{current}"].append(f"{printed(figures, 'pd_to_clk_ns', folder):.0f}")
 
