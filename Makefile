@@ -62,12 +62,13 @@ doc/layout_out.png: build/layout/flocco_out.gds scripts/layout_plot.py | venv
 # model bench, for example: make datasheet MODEL_RUN=build/signoff/dev-model/spec/model
 DATASHEET_RUN ?= build/signoff/flocco
 MODEL_RUN ?= $(DATASHEET_RUN)/spec/model
+PINS_RUN ?= build/signoff/pins
 .PHONY: datasheet
 datasheet: model venv
 	mkdir -p build/datasheet
 	$(PY) -m flocco.model_curve $(MODEL_RUN) build/datasheet/model_curve.csv.new
 	mv build/datasheet/model_curve.csv.new build/datasheet/model_curve.csv
-	$(PY) scripts/datasheet.py --run $(DATASHEET_RUN) --model-run $(MODEL_RUN) \
+	$(PY) scripts/datasheet.py --run $(DATASHEET_RUN) --model-run $(MODEL_RUN) --pins-run $(PINS_RUN) \
 	  --model-curve build/datasheet/model_curve.csv
 
 test: venv
@@ -113,6 +114,11 @@ source-recovery: all venv
 	  signoff sim signoff/flocco.toml wake_1u -j 4 --out build/signoff/source-recovery-1u \
 	    --corner typical,slow_cold,fast_hot --at tsource=1; } \
 	  > build/source-recovery.txt 2>&1; status=$$?; cat build/source-recovery.txt; exit $$status
+
+# Thresholds and capacitance of the pd input at every corner, for the datasheet's pin table
+.PHONY: pins
+pins: all venv
+	signoff sim signoff/flocco.toml pins -j 3 --corner typical,slow_cold,fast_hot --out $(PINS_RUN)
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI.
 # The figures are recorded in doc/notes/crossings.rst, failures too.

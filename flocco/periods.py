@@ -88,6 +88,39 @@ def first_crossing(time, voltage, level, rising=True, after=None, what="signal")
     return float(times[0])
 
 
+# Edges
+
+LOW = 0.1
+HIGH = 0.9
+
+
+def transition_times(time, voltage, swing, rising=True):
+    """10 to 90% time of every full edge in one direction, on a signal swinging 0 to swing.
+
+    Each edge runs from the last crossing of its starting level to the next crossing of its
+    final level, so a dip that never reaches the starting level is no edge.
+    """
+    first, last = (LOW, HIGH) if rising else (HIGH, LOW)
+    starts = crossings(time, voltage, first * swing, rising)
+    ends = crossings(time, voltage, last * swing, rising)
+    times = []
+    previous = -np.inf
+    for end in ends:
+        before = starts[(starts < end) & (starts > previous)]
+        if before.size:
+            times.append(end - before[-1])
+        previous = end
+    return np.array(times)
+
+
+def worst_transition(time, voltage, swing, rising, what):
+    times = transition_times(time, voltage, swing, rising)
+    if times.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasurementError(f"no full {direction} edge on {what}")
+    return float(times.max())
+
+
 # Settled period
 
 class Tone:

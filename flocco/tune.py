@@ -17,14 +17,14 @@ def measure(folder):
         columns, vdd, release, tone = periods.ring_record(path, ["v(ictl)", "v(xdut.xcore.n1)"])
         frequencies[current] = tone.frequency
         figures.append((f"f_{current}u_mhz", tone.frequency / 1e6))
+        start, stop = tone.settled_window
+        figures.append((f"vpin_{current}u_v", periods.average(columns["time"], columns["v(ictl)"], start, stop)))
 
         if current in (1, 32):
             figures.append((f"start_{current}u_periods", periods.start_periods(tone, release)))
 
         if current == 32:
             time = columns["time"]
-            start, stop = tone.settled_window
-            figures.append(("vpin_32u_v", periods.average(time, columns["v(ictl)"], start, stop)))
 
             # n1 is taken at vdd/3, about the first buffer's trip point, so that the delay
             # shows the bias slew and not most of a ramp.

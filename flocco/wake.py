@@ -19,6 +19,9 @@ def measure(folder):
     first_clk = periods.first_clk_error_pct(time, columns["v(clk)"], vdd, release, tone.period)
     clk_highs = periods.high_phases(time, columns["v(clk)"], vdd, release)
     duty = float(np.median(clk_highs[-periods.SETTLED_PERIODS:])) / tone.period
+    running = time > clk_edge - 0.5 * tone.period
+    clk_rise = periods.worst_transition(time[running], columns["v(clk)"][running], vdd, True, "clk")
+    clk_fall = periods.worst_transition(time[running], columns["v(clk)"][running], vdd, False, "clk")
 
     start, stop = tone.settled_window
     current = periods.supply_current(columns["i(vvdd)"])
@@ -34,6 +37,8 @@ def measure(folder):
         ("ready_to_clk_ns", 1e9 * (clk_edge - ready_edge)),
         *timing,
         ("clk_duty_pct", 100 * duty),
+        ("clk_rise_ns", 1e9 * clk_rise),
+        ("clk_fall_ns", 1e9 * clk_fall),
     ]
 
 

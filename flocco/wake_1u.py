@@ -6,36 +6,6 @@ import numpy as np
 
 from flocco import periods
 
-LOW = 0.1
-HIGH = 0.9
-
-
-def transition_times(time, voltage, swing, rising=True):
-    """10 to 90% time of every full edge in one direction, on a signal swinging 0 to swing.
-
-    Each edge runs from the last crossing of its starting level to the next crossing of its
-    final level, so a dip that never reaches the starting level is no edge.
-    """
-    first, last = (LOW, HIGH) if rising else (HIGH, LOW)
-    starts = periods.crossings(time, voltage, first * swing, rising)
-    ends = periods.crossings(time, voltage, last * swing, rising)
-    times = []
-    previous = -np.inf
-    for end in ends:
-        before = starts[(starts < end) & (starts > previous)]
-        if before.size:
-            times.append(end - before[-1])
-        previous = end
-    return np.array(times)
-
-
-def worst_transition(time, voltage, swing, rising, what):
-    times = transition_times(time, voltage, swing, rising)
-    if times.size == 0:
-        direction = "rising" if rising else "falling"
-        raise periods.MeasurementError(f"no full {direction} edge on {what}")
-    return float(times.max())
-
 
 def measure(folder):
     path = os.path.join(folder, "wake_1u.txt")
@@ -66,10 +36,10 @@ def measure(folder):
 
     return [
         ("masked_cycles", masked),
-        ("ck_rise_ns", 1e9 * worst_transition(time[running], clock, swing, True, "ckbuf")),
-        ("ck_fall_ns", 1e9 * worst_transition(time[running], clock, swing, False, "ckbuf")),
-        ("core_rise_ns", 1e9 * worst_transition(time[running], core, vdd, True, "ck")),
-        ("core_fall_ns", 1e9 * worst_transition(time[running], core, vdd, False, "ck")),
+        ("ck_rise_ns", 1e9 * periods.worst_transition(time[running], clock, swing, True, "ckbuf")),
+        ("ck_fall_ns", 1e9 * periods.worst_transition(time[running], clock, swing, False, "ckbuf")),
+        ("core_rise_ns", 1e9 * periods.worst_transition(time[running], core, vdd, True, "ck")),
+        ("core_fall_ns", 1e9 * periods.worst_transition(time[running], core, vdd, False, "ck")),
         ("ckbuf_pd_mv", 1e3 * float(np.max(columns["v(xdut.ckbuf)"][asleep]))),
         ("f_1u_mhz", tone.frequency / 1e6),
         ("first_clk_err_pct", first_clk),

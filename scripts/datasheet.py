@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from flocco import model, periods, supply, tune, wake, wake_1u  # noqa: E402
+from flocco import model, periods, pins, supply, tune, wake, wake_1u  # noqa: E402
 
 CONFIG = "signoff/flocco.toml"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -252,15 +252,29 @@ def results_tables(run, config, values):
     return lines
 
 
-def bench_figures(run):
-    """Figures that the tune and wake benches print beside their rows."""
-    rows = {name: [] for name in ("vpin", "ready", "period", "duty", "ready_1u", "clk_1u",
-                                   "ready_16u", "clk_16u", "ready_32u", "clk_32u", "hold",
-                                   "short_period", "short_high")}
+TUNE_PIN_UA = [1, 2, 4, 8, 16, 32]
+
+
+def pin_table(run, pins_run):
+    """The pin table: figures that the benches print beside their rows, and the pin bench's."""
+    rows = {}
     labels = set()
+
+    def add(key, text):
+        rows.setdefault(key, []).append(text)
+
     for corner in CORNERS:
+        folder = corner_folder(pins_run, "pins", corner)
+        figures = pins.measure(folder)
+        add("pd_low", f"{printed(figures, 'pd_low_v', folder):.2f}")
+        add("pd_high", f"{printed(figures, 'pd_high_v', folder):.2f}")
+        add("pd_cap", f"{printed(figures, 'pd_cap_ff', folder):.0f}")
+        pins_label = bench_label([folder])
+
         folder = corner_folder(run, "tune", corner)
-        rows["vpin"].append(f"{printed(tune.measure(folder), 'vpin_32u_v', folder):.3f}")
+        figures = tune.measure(folder)
+        for current in TUNE_PIN_UA:
+            add(f"vpin_{current}", f"{printed(figures, f'vpin_{current}u_v', folder):.3f}")
         labels.add(bench_label([folder]))
 
         # every wake-up run at this corner, whatever its current and source, measured once
@@ -276,49 +290,62 @@ def bench_figures(run):
             return folder, measured[folder]
 
         folder, figures = wake_run("wake", corner)
-        rows["ready"].append(f"{printed(figures, 'ready_to_clk_ns', folder):.1f}")
-        rows["period"].append(f"{1e3 / printed(figures, 'f_16u_mhz', folder):.1f}")
-        rows["duty"].append(f"{printed(figures, 'clk_duty_pct', folder):.1f}")
-        rows["hold"].append(f"{printed(figures, 'hold_ns', folder):.1f}")
+        add("rise", f"{printed(figures, 'clk_rise_ns', folder):.2f}")
+        add("fall", f"{printed(figures, 'clk_fall_ns', folder):.2f}")
+        add("duty", f"{printed(figures, 'clk_duty_pct', folder):.1f}")
+        add("period", f"{1e3 / printed(figures, 'f_16u_mhz', folder):.1f}")
+        add("ready", f"{printed(figures, 'ready_to_clk_ns', folder):.1f}")
+        add("hold", f"{printed(figures, 'hold_ns', folder):.1f}")
         labels.add(bench_label([folder]))
 
         shortest = [(printed(figures, "min_ck_period_ns", folder), printed(figures, "min_ck_high_ns", folder))
                     for folder, figures in measured.items()]
-        rows["short_period"].append(f"{min(period for period, _ in shortest):.1f}")
-        rows["short_high"].append(f"{min(high for _, high in shortest):.1f}")
+        add("short_period", f"{min(period for period, _ in shortest):.1f}")
+        add("short_high", f"{min(high for _, high in shortest):.1f}")
 
         folder, figures = wake_run("wake_1u", corner)
-        rows["ready_1u"].append(f"{printed(figures, 'pd_to_ready_ns', folder) / 1e3:.2f}")
-        rows["clk_1u"].append(f"{printed(figures, 'pd_to_clk_ns', folder) / 1e3:.2f}")
+        add("ready_1u", f"{printed(figures, 'pd_to_ready_ns', folder) / 1e3:.2f} us")
+        add("clk_1u", f"{printed(figures, 'pd_to_clk_ns', folder) / 1e3:.2f} us")
         labels.add(bench_label([folder]))
 
         for current in ("16u", "32u"):
             folder, figures = wake_run("wake", f"{corner}_control_{current}_csource_2p")
-            rows[f"ready_{current}"].append(f"{printed(figures, 'pd_to_ready_ns', folder):.0f}")
-            rows[f"clk_{current}"].append(f"{printed(figures, 'pd_to_clk_ns', folder):.0f}")
+            add(f"ready_{current}", f"{printed(figures, 'pd_to_ready_ns', folder):.0f} ns")
+            add(f"clk_{current}", f"{printed(figures, 'pd_to_clk_ns', folder):.0f} ns")
 
-    header = ["Figure", *CORNERS, "Netlist"]
     label = "; ".join(sorted(labels))
+    header = ["Pin", "Figure", *CORNERS, "Netlist"]
     table = [
-        ["``ictl`` pin voltage at 32 uA, V (tune bench, ``vpin_32u_v``)", *rows["vpin"], label],
-        ["Delay from ``ready`` to the first ``clk`` edge at 16 uA, ns (wake bench)", *rows["ready"], label],
-        ["Settled ring period at 16 uA, ns (wake bench)", *rows["period"], label],
-        ["Settled ``clk`` duty cycle at 16 uA, % (wake bench)", *rows["duty"], label],
-        ["Wake-up window from pd falling until the series switch closes at 16 uA, ns (wake bench)",
+        ["``pd``", "Level below which every receiver has woken, falling slowly, V (pin bench)",
+         *rows["pd_low"], pins_label],
+        ["``pd``", "Level above which every receiver sleeps, rising slowly, V (pin bench)",
+         *rows["pd_high"], pins_label],
+        ["``pd``", "Input capacitance, gate charge of a full swing over vdd, fF (pin bench)",
+         *rows["pd_cap"], pins_label],
+        ["``clk``", "10 to 90% rise into 100 fF at 16 uA, ns (wake bench)", *rows["rise"], label],
+        ["``clk``", "90 to 10% fall into 100 fF at 16 uA, ns (wake bench)", *rows["fall"], label],
+        ["``clk``", "Settled duty cycle at 16 uA, % (wake bench)", *rows["duty"], label],
+        ["``clk``", "Settled period at 16 uA, ns (wake bench)", *rows["period"], label],
+        ["``clk``", "Shortest ``ck`` period in any wake bench run at 1, 16 and 32 uA, ns",
+         *rows["short_period"], label],
+        ["``clk``", "Shortest ``ck`` high phase in any wake bench run at 1, 16 and 32 uA, ns",
+         *rows["short_high"], label],
+        ["``ready``", "Delay from ``ready`` to the first ``clk`` edge at 16 uA, ns (wake bench)",
+         *rows["ready"], label],
+        ["``pd``", "Wake-up window from pd falling until the series switch closes at 16 uA, ns (wake bench)",
          *rows["hold"], label],
-        ["Shortest ``ck`` period in any wake bench run at 1, 16 and 32 uA, ns", *rows["short_period"], label],
-        ["Shortest ``ck`` high phase in any wake bench run at 1, 16 and 32 uA, ns", *rows["short_high"], label],
-        ["Delay from pd falling to ``ready`` at 1 uA, us (1 uA wake bench)", *rows["ready_1u"], label],
-        ["Delay from pd falling to the first ``clk`` edge at 1 uA, us (1 uA wake bench)",
-         *rows["clk_1u"], label],
-        ["Delay from pd falling to ``ready`` at 16 uA with 2 pF, ns (wake bench)", *rows["ready_16u"], label],
-        ["Delay from pd falling to the first ``clk`` edge at 16 uA with 2 pF, ns (wake bench)",
+        ["``ready``", "Delay from pd falling at 1 uA (1 uA wake bench)", *rows["ready_1u"], label],
+        ["``ready``", "Delay from pd falling at 16 uA with 2 pF (wake bench)", *rows["ready_16u"], label],
+        ["``ready``", "Delay from pd falling at 32 uA with 2 pF (wake bench)", *rows["ready_32u"], label],
+        ["``clk``", "Delay from pd falling to the first edge at 1 uA (1 uA wake bench)", *rows["clk_1u"], label],
+        ["``clk``", "Delay from pd falling to the first edge at 16 uA with 2 pF (wake bench)",
          *rows["clk_16u"], label],
-        ["Delay from pd falling to ``ready`` at 32 uA with 2 pF, ns (wake bench)", *rows["ready_32u"], label],
-        ["Delay from pd falling to the first ``clk`` edge at 32 uA with 2 pF, ns (wake bench)",
+        ["``clk``", "Delay from pd falling to the first edge at 32 uA with 2 pF (wake bench)",
          *rows["clk_32u"], label],
+        *[["``ictl``", f"Pin voltage at {current} uA, V (tune bench)", *rows[f"vpin_{current}"], label]
+          for current in TUNE_PIN_UA],
     ]
-    return list_table("Bench figures outside the rows", header, table, [46, 10, 10, 10, 24])
+    return list_table("Pin table", header, table, [8, 40, 10, 10, 10, 22])
 
 
 def model_parameters(model_run):
@@ -363,7 +390,7 @@ def model_table(model_run):
     return label, list_table("Fitted parameters of the model", ["Parameter", *CORNERS], rows, [46, 18, 18, 18])
 
 
-def write_results(path, run, model_run, config):
+def write_results(path, run, model_run, pins_run, config):
     with open(os.path.join(run, "report.json")) as handle:
         report = json.load(handle)
     values = read_values(os.path.join(run, "spec", "values.csv"))
@@ -378,7 +405,10 @@ def write_results(path, run, model_run, config):
         "that the row needs but this run did not judge, and an empty cell a corner that the row does not use.",
         "",
         *results_tables(run, config, values),
-        *bench_figures(run),
+        f"The pin table takes the ``pd`` figures from ``signoff sim {CONFIG} pins`` at each corner "
+        f"(``make pins``, run folder {rst_folder(pins_run)}) and the rest from the sign-off run above.",
+        "",
+        *pin_table(run, pins_run),
         ".. model-parameters",
         "",
         f"The model bench fitted these parameters at 2, 8 and 24 uA and compared the model with the "
@@ -525,6 +555,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/flocco", help="sign-off run folder")
     parser.add_argument("--model-run", help="model bench run folder, by default the sign-off run's")
+    parser.add_argument("--pins-run", default="build/signoff/pins", help="run folder of make pins")
     parser.add_argument("--model-curve", required=True, help="CSV from python -m flocco.model_curve")
     parser.add_argument("--out", default="doc", help="folder for the plots and the results include")
     args = parser.parse_args()
@@ -536,7 +567,7 @@ def main():
         lambda path: plot_tuning(args.run, model_run, args.model_curve, path),
         lambda path: plot_wakeup(args.run, path),
         lambda path: plot_supply(args.run, config, path),
-        lambda path: write_results(path, args.run, model_run, config),
+        lambda path: write_results(path, args.run, model_run, args.pins_run, config),
     ]
 
     # Every output is made beside its old copy first, so a failing run leaves the old set whole.

@@ -118,6 +118,7 @@ def test_tune_figures(tmp_path):
     assert figures["min_step_pct"] == pytest.approx(100 * 4 / 28, rel=1e-4)
     assert figures["lin_err_pct"] == pytest.approx(0.0, abs=1e-3)
     assert figures["vpin_32u_v"] == pytest.approx(0.6)
+    assert figures["vpin_1u_v"] == pytest.approx(0.6)
     # n1 crosses vdd/3 = 0.6 V halfway up its 40 ns ramp.
     assert figures["n1_start_32u_ns"] == pytest.approx(20.0, rel=1e-3)
     # 1.8 - 1.55 - 0.15 V at the start of each ramp, and 1.55 - 0.6 - 0.2 V at its end
@@ -199,6 +200,9 @@ def test_wake_figures(tmp_path):
     assert figures["min_ck_period_ns"] == pytest.approx(1e9 * PERIOD, rel=1e-4)
     assert figures["min_ck_high_ns"] == pytest.approx(1e9 * PERIOD / 2, rel=1e-3)
     assert figures["clk_duty_pct"] == pytest.approx(50.0, abs=0.5)
+    # 1 ns linear edges of the test wave, so 0.8 ns from 10 to 90%
+    assert figures["clk_rise_ns"] == pytest.approx(0.8, abs=0.01)
+    assert figures["clk_fall_ns"] == pytest.approx(0.8, abs=0.01)
     assert figures["source_recovery_ns"] == pytest.approx(0.0, abs=0.1)
     assert figures["hold_ns"] == pytest.approx(15.0, abs=0.1)
     assert figures["hold_ck_edges"] == 0

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flocco import wake_1u
+from flocco import periods, wake_1u
 from test_periods import PERIOD, VDD, edges_from_periods, ring_columns, square, write_wrdata
 from test_posts import post, rail_dips
 
@@ -106,8 +106,8 @@ def test_a_dip_is_no_edge():
     time = np.linspace(0, 10e-9, 1001)
     voltage = np.interp(time, [0, 1e-9, 2e-9, 4e-9, 5e-9, 6e-9, 7e-9, 10e-9],
                         [0, 0, VDD, VDD, 0.9, VDD, VDD, VDD])
-    rises = wake_1u.transition_times(time, voltage, VDD, rising=True)
-    falls = wake_1u.transition_times(time, voltage, VDD, rising=False)
+    rises = periods.transition_times(time, voltage, VDD, rising=True)
+    falls = periods.transition_times(time, voltage, VDD, rising=False)
     assert rises == pytest.approx([0.8e-9], abs=1e-12)
     assert falls.size == 0
 
