@@ -115,6 +115,14 @@ source-recovery: all venv
 	    --corner typical,slow_cold,fast_hot --at tsource=1; } \
 	  > build/source-recovery.txt 2>&1; status=$$?; cat build/source-recovery.txt; exit $$status
 
+# The controller example at 1 uA, outside CI because its sequence takes about 100 us there
+.PHONY: controller-1u
+controller-1u: all venv
+	mkdir -p build
+	signoff sim signoff/flocco.toml controller -j 3 --out build/signoff/controller-1u \
+	  --corner typical,slow_cold,fast_hot --at control=1u \
+	  > build/controller-1u.txt 2>&1; status=$$?; cat build/controller-1u.txt; exit $$status
+
 # Thresholds and capacitance of the pd input at every corner, for the datasheet's pin table
 .PHONY: pins
 pins: all venv
