@@ -70,6 +70,14 @@ datasheet: model venv
 	$(PY) scripts/datasheet.py --run $(DATASHEET_RUN) --model-run $(MODEL_RUN) \
 	  --model-curve build/datasheet/model_curve.csv
 
+# Per-corner wrappers of the whole-macro model from a run of the macro_model bench, for example:
+# make macro-model-corners MACRO_MODEL_RUN=build/signoff/flocco.sim.macro_model
+MACRO_MODEL_RUN ?= $(DATASHEET_RUN)
+.PHONY: macro-model-corners
+macro-model-corners: venv
+	$(PY) -m flocco.macro_model_corners $(MACRO_MODEL_RUN) model/flocco_macro_corners.spice.new
+	mv model/flocco_macro_corners.spice.new model/flocco_macro_corners.spice
+
 test: venv
 	$(PY) -m pytest -q tests
 

@@ -265,6 +265,99 @@ limit but errs twice as much (doc/notes/model-fit.rst). The model's
 defaults are the fit at typical. ``make datasheet`` draws its tuning curve
 at 0.5 uA steps at each corner from the parameters of the last run.
 
+Model of the whole macro
+------------------------
+
+For chip-level runs we give the whole macro as one subcircuit,
+``flocco_behav`` in ``model/flocco_macro.spice``, with the six pins of
+``flocco`` in the same order. It holds the ring model, the ready logic as
+XSPICE digital primitives and two output drivers, so an integrator needs
+only the compiled ring model, with no Icarus and no kit models. The logic
+reads ``ck`` and ``pd`` as shares of the rail, with the threshold at one
+half. A shift register of eight flops, fed with a constant one, counts the
+rising edges of ``ck`` and raises ``rdy`` on the eighth. A latch that is
+transparent while ``ck`` is low passes ``rdy`` to the clock gate, so the
+ninth edge is the first that reaches ``clk``, as in the RTL. pd clears the
+flops and the latch. Each output is a resistor switched to vdd or to vss,
+so its edges slow with the integrator's load as the drivers' do, and both
+outputs sit at vss in pd.
+
+The ring model takes a ``duty`` parameter for the high share of ``ck``.
+Its default of 0.5 leaves the ``model`` and ``logic`` benches as they were,
+and the whole-macro model sets it to the ring's own share of about 0.34.
+
+The ``macro_model`` bench fits the ring model with the ``model`` bench's
+own functions, on the macro with its extracted core and output stage at 2,
+8 and 24 uA. From the same records it takes the duty, the delay from a
+``ck`` edge to its ``clk`` edge less the driver's own half-swing time, and
+the driver resistances from the 10 to 90% edges on the bench's loads
+(100 fF on ``clk``, 10 fF on ``ready``). The edges come from the 24 uA
+record, whose time step is the finest. The bench then runs the model and
+the transistors from pd falling to the first ``clk`` edge at 1, 16 and
+32 uA, and the row ``macro_model`` allows an error of 5% in that delay at
+each current. Each transistor record ends at 1.1 times the model's delay,
+so a model that is more than 10% early fails for want of an edge, and the
+bench checks that exactly nine ``ck`` edges come before that ``clk`` edge.
+At 1 uA the delay is about nine ring periods, so this row also checks the
+ring model's tuning curve below the currents that the ``model`` row
+compares.
+
+The fit and the comparison at each corner came from ``signoff sim
+signoff/flocco.toml macro_model``, run once at each corner on the extracted
+core and output stage. A run takes about 3.5 minutes on one core at
+``slow_cold``, 1.8 minutes of it for the three fit runs and 73 s for the
+transistor wake at 1 uA.
+
+================================ =========== =========== ===========
+Delay from pd to the first clk   typical     slow_cold   fast_hot
+================================ =========== =========== ===========
+1 uA, transistors (ns)           7970        9889        6113
+1 uA, model (ns)                 8107        10112       6199
+16 uA, transistors (ns)          617.6       758.3       486.8
+16 uA, model (ns)                617.5       756.7       487.5
+32 uA, transistors (ns)          339.4       419.4       267.5
+32 uA, model (ns)                345.9       425.4       274.2
+Worst error (%)                  1.92        2.25        2.52
+================================ =========== =========== ===========
+
+The model is late at 32 uA by 6 to 7 ns at every corner, because the start
+time and start periods are a two-term fit of a lag that is not quite a fixed
+time plus a share of a period (doc/notes/model-start-time.rst). At 1 uA it
+is late by 1.4 to 2.3%, where the tuning curve runs below its fit currents.
+
+The fitted parameters below are the defaults of ``flocco_behav`` at
+typical, and ``model/flocco_macro_corners.spice`` wraps them as
+``flocco_behav_typical``, ``flocco_behav_slow_cold`` and
+``flocco_behav_fast_hot`` (``make macro-model-corners`` writes it from a
+run).
+
+================================= =========== =========== ===========
+Parameter                         typical     slow_cold   fast_hot
+================================= =========== =========== ===========
+``cycle_charge`` (pC)             1.000       1.211       0.788
+``cycle_delay`` (ns)              4.92        7.19        3.48
+``start_time`` (ns)               27.2        26.0        27.2
+``start_periods``                 0.762       0.809       0.747
+``beta`` (uA/V2)                  420         648         287
+``vdrop`` (V)                     0.896       1.048       0.701
+``duty``                          0.343       0.345       0.343
+``clk_delay`` (ns)                1.79        2.63        1.38
+``clk_rise_ohms`` (kohm)          3.02        3.73        2.69
+``clk_fall_ohms`` (kohm)          2.16        2.44        2.01
+``ready_ohms`` (kohm)             17.2        20.6        15.6
+================================= =========== =========== ===========
+
+The ``clk`` resistances give the drivers' 10 to 90% edges on 100 fF (0.66
+and 0.48 ns at typical). The ``ready`` edge on 10 fF is set mostly by the
+slow input of its last stage, so its resistance of 15 to 21 kohm overstates
+how much that edge slows on a larger load.
+
+The logic samples ``ck`` at the simulator's time points, so the model's
+``clk`` edge can come up to one time step late. The bench steps at
+0.5 ns at most. The XSPICE flops also keep their state from one analysis to
+the next, so a deck that runs several transient analyses must ``reset``
+between them (doc/notes/xspice-state-between-runs.rst).
+
 Verification of the logic
 -------------------------
 

@@ -17,6 +17,8 @@ START_GUESS = 0.5
 START_TIME_GUESS = 30e-9
 MODEL_SOURCE = "model/flocco.va"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEAVES = ("ip/flocco_out.spice", "build/flocco_ready.spice")
+CORE_COLUMNS = "v(vdd) v(pd) v(xdut.ck) v(ictl)"
 
 
 class ModelError(periods.MeasurementError):
@@ -34,18 +36,16 @@ def record_plan(current_ua):
     return period / 300, 50e-9 + 24 * period
 
 
-def macro_surroundings(root, netlist):
-    """The bench surroundings of benches/macro.inc, with the core taken from the given netlist."""
+def macro_surroundings(root, netlist, leaves=LEAVES):
+    """The bench surroundings of benches/macro.inc, with the cells of the given netlist and the
+    other leaves from their sources."""
     with open(os.path.join(root, "ip", "flocco.spice")) as handle:
         top = re.search(r"^\.subckt flocco .*?^\.ends flocco\s*$", handle.read(), re.M | re.S)
     if top is None:
         raise ModelError("ip/flocco.spice: no subcircuit flocco")
-    pieces = [
-        f".include {netlist}",
-        f".include {os.path.join(root, 'ip', 'flocco_out.spice')}",
-        f".include {os.path.join(root, 'build', 'flocco_ready.spice')}",
-        top.group(0),
-    ]
+    pieces = [f".include {netlist}"]
+    pieces += [f".include {os.path.join(root, leaf)}" for leaf in leaves]
+    pieces.append(top.group(0))
     with open(os.path.join(root, "benches", "macro.inc")) as handle:
         surroundings = handle.read()
     if ".include ../ip/flocco.spice" not in surroundings:
@@ -66,18 +66,18 @@ def sweep_control(currents_ua, prefix, columns):
     return lines + [".endc"]
 
 
-def transistor_deck(root, header, netlist, pdk_root, currents_ua):
+def transistor_deck(root, header, netlist, pdk_root, currents_ua, leaves=LEAVES, columns=CORE_COLUMNS):
     lines = [
-        "* FLOCCO model bench: the macro with its core as configured",
+        "* FLOCCO macro from pd, with its cells as configured",
         f".include {header}",
         f".include {os.path.join(pdk_root, KIT_CELLS)}",
         ".param rail = {vdd}",
         ".param control = 1u",
-        macro_surroundings(root, netlist),
+        macro_surroundings(root, netlist, leaves),
         "vpdin pdin vss pulse({vdd} 0 50n 1n 1n 1 2)",
         ".options reltol=1e-4",
     ]
-    lines += sweep_control(currents_ua, "core", "v(vdd) v(pd) v(xdut.ck) v(ictl)")
+    lines += sweep_control(currents_ua, "core", columns)
     return "\n".join(lines + [".end", ""])
 
 
@@ -204,11 +204,10 @@ def error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
-def fit_and_compare(folder, root, header, netlist, pdk_root, vdd):
-    currents = FIT_UA + COMPARE_UA
-    run_deck(folder, "core.sp", transistor_deck(root, header, netlist, pdk_root, currents))
-    core = {current: measure_run(os.path.join(folder, f"core_{current}u.txt")) for current in currents}
+def fit_ring(folder, core, vdd):
+    """The ring model's parameters from the transistors' runs at FIT_UA, and its compiled model.
 
+    core holds measure_run's result at each fit current."""
     pins = [pin_current(current, core[current]["vpin"]) for current in FIT_UA]
     charge, delay = fit_tuning(pins, [core[current]["f"] for current in FIT_UA])
     beta, vdrop = fit_pin(pins, [core[current]["vpin"] for current in FIT_UA], vdd)
@@ -229,6 +228,14 @@ def fit_and_compare(folder, root, header, netlist, pdk_root, vdd):
         least_time=-START_TIME_GUESS, least_periods=-START_GUESS)
     parameters["start_time"] = START_TIME_GUESS + more_time
     parameters["start_periods"] = START_GUESS + more_periods
+    return parameters, osdi
+
+
+def fit_and_compare(folder, root, header, netlist, pdk_root, vdd):
+    currents = FIT_UA + COMPARE_UA
+    run_deck(folder, "core.sp", transistor_deck(root, header, netlist, pdk_root, currents))
+    core = {current: measure_run(os.path.join(folder, f"core_{current}u.txt")) for current in currents}
+    parameters, osdi = fit_ring(folder, core, vdd)
 
     run_deck(folder, "model.sp", model_deck(parameters, vdd, currents, osdi))
     model = {current: measure_run(os.path.join(folder, f"model_{current}u.txt"), ck="v(ck)")

@@ -21,9 +21,10 @@ module flocco_model(vdd, vss, ictl, pd, ck);
     parameter real beta = 420e-6 from (0:inf);
     parameter real vdrop = 0.896 from [0:2];
 
-    // pd threshold and output sharpness
+    // pd threshold, output sharpness and the high share of a ck period
     parameter real pd_slope = 40.0 from (0:inf);
     parameter real sharpness = 20.0 from (0:inf);
+    parameter real duty = 0.5 from (0:1);
 
     // phase node, 1 V a cycle, and wake node, 1 V a start_time, each parked in 100 ps
     localparam real cphase = 1e-12;
@@ -35,7 +36,7 @@ module flocco_model(vdd, vss, ictl, pd, ck);
     localparam real gleak = 1e-12;
 
     real rail, asleep, blank, headroom, current, frequency;
-    real wave, started, timed, running;
+    real wave, started, timed, running, level, offset;
 
     analog begin
         rail = V(vdd, vss);
@@ -63,8 +64,12 @@ module flocco_model(vdd, vss, ictl, pd, ck);
         // rising edges at whole cycles, low before the first
         // The output is blanked at a lower pd level than the phase is parked at, so that
         // ck stays low while the phase runs back through its cycles at sleep entry.
+        // The sine is compared with a level for the duty, and shifted so that it still
+        // crosses that level rising at whole cycles.
         blank = 0.5 * (1.0 + tanh(pd_slope * (V(pd, vss) - 0.3 * rail)));
-        wave = 0.5 * (1.0 + tanh(sharpness * sin(`M_TWO_PI * V(phase))));
+        level = cos(`M_PI * duty);
+        offset = asin(level);
+        wave = 0.5 * (1.0 + tanh(sharpness * (sin(`M_TWO_PI * V(phase) + offset) - level)));
         started = 0.5 * (1.0 + tanh(sharpness * (V(phase) + 0.25)));
         V(ck, vss) <+ rail * wave * started * (1.0 - blank);
     end
