@@ -306,7 +306,10 @@ The fit and the comparison at each corner came from ``signoff sim
 signoff/flocco.toml macro_model``, run once at each corner on the extracted
 core and output stage. A run takes about 3.5 minutes on one core at
 ``slow_cold``, 1.8 minutes of it for the three fit runs and 73 s for the
-transistor wake at 1 uA.
+transistor wake at 1 uA. The transistor wakes step at 0.5 ns. At 1 uA and
+typical a step of 0.2 ns moved the delay by 0.16 ns of 7970 ns and took
+132 s instead of 60 s, and the count of nine ``ck`` edges before the
+first ``clk`` edge would catch a counter that lost an edge to the step.
 
 ================================ =========== =========== ===========
 Delay from pd to the first clk   typical     slow_cold   fast_hot
@@ -348,9 +351,11 @@ Parameter                         typical     slow_cold   fast_hot
 ================================= =========== =========== ===========
 
 The ``clk`` resistances give the drivers' 10 to 90% edges on 100 fF (0.66
-and 0.48 ns at typical). The ``ready`` edge on 10 fF is set mostly by the
-slow input of its last stage, so its resistance of 15 to 21 kohm overstates
-how much that edge slows on a larger load.
+and 0.48 ns at typical). The ``ready`` resistance of 15 to 21 kohm was
+fitted on 10 fF only. It is well above the on-resistance of the last
+stage's 2/1 pfet, so the edge there likely comes mostly from the minimum
+first stage, and on a larger load the model's ``ready`` edge will slow more
+than the macro's. No run with a larger load was made.
 
 The logic samples ``ck`` at the simulator's time points, so the model's
 ``clk`` edge can come up to one time step late. The bench steps at
