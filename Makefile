@@ -20,12 +20,19 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Synthesised clock-ready logic
+# Routed clock-ready logic. The stock OpenROAD flow runs once into build/flow, and the
+# benches simulate its final netlist, fill and taps included.
+FLOW_RESULTS := build/flow/results/sky130hd/flocco_ready/base
+FLOW_INPUTS := rtl/flocco_ready.sv $(wildcard flow/*) flocco/flow.py
+
 netlists: build/flocco_ready.spice
 
-build/flocco_ready.spice: rtl/flocco_ready.sv scripts/synth_ready.tcl scripts/ready_spice.py | venv
+build/flow/flocco_ready.v: $(FLOW_INPUTS)
+	sh flow/run.sh build/flow
+
+build/flocco_ready.spice: build/flow/flocco_ready.v scripts/ready_spice.py | venv
 	mkdir -p build/ready
-	TMPDIR=/tmp yosys -q -l build/ready/synth.log -c scripts/synth_ready.tcl
+	yosys -q -l build/ready/final.log -p "read_verilog $<; write_json build/ready/flocco_ready.json"
 	$(PY) scripts/ready_spice.py build/ready/flocco_ready.json $@
 
 # Verilog-A model of the ring
@@ -35,8 +42,13 @@ build/model/flocco.osdi: model/flocco.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Drawn core and output stage, each from its own folder so that their device cells stay apart
-layout: build/layout/flocco_core.gds build/layout/flocco_out.gds
+# Drawn core and output stage, each from its own folder so that their device cells stay apart,
+# and the routed ready logic
+layout: build/layout/flocco_core.gds build/layout/flocco_out.gds build/layout/flocco_ready.gds
+
+build/layout/flocco_ready.gds: build/flow/flocco_ready.v
+	mkdir -p build/layout
+	cp $(FLOW_RESULTS)/6_final.gds $@
 
 build/layout/flocco_core.gds: layout/flocco_core.tcl
 	rm -rf build/layout/core build/layout/flocco_core.gds
@@ -77,7 +89,7 @@ test: venv
 wake: all venv
 	signoff sim signoff/flocco.toml wake --corner typical
 
-# Stock OpenROAD flow of the ready logic, then its timing at the slow and fast corners
+# The flow again, whether or not its sources changed
 .PHONY: flow
 flow:
 	sh flow/run.sh build/flow

@@ -5,8 +5,10 @@ import json
 import math
 import re
 import sys
+from pathlib import Path
 
 SLACKS = ("setup_slack_ns", "hold_slack_ns")
+BLOCK = "sky130hd/flocco_ready/base"
 
 
 class ReportError(Exception):
@@ -127,14 +129,32 @@ def figures(drc_path, metrics_path, timing_paths):
     return result
 
 
+def run_reports(folder):
+    """Reports of one run of flow/run.sh: DRC report, route metrics and both corners' timing."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ReportError(f"no flow run in {folder}")
+    return (folder / "reports" / BLOCK / "5_route_drc.rpt", folder / "logs" / BLOCK / "5_2_route.json",
+            [folder / "sta_slow.txt", folder / "sta_fast.txt"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--drc", required=True, help="detailed router's DRC report")
-    parser.add_argument("--metrics", required=True, help="metrics of the detailed route stage")
-    parser.add_argument("timing", nargs="+", help="timing report of each corner")
+    parser.add_argument("--run", help="work folder of flow/run.sh, instead of the three report options")
+    parser.add_argument("--drc", help="detailed router's DRC report")
+    parser.add_argument("--metrics", help="metrics of the detailed route stage")
+    parser.add_argument("timing", nargs="*", help="timing report of each corner")
     arguments = parser.parse_args(argv)
+    if arguments.run and (arguments.drc or arguments.metrics or arguments.timing):
+        parser.error("--run takes no other reports")
+    if not arguments.run and not (arguments.drc and arguments.metrics):
+        parser.error("give --run, or --drc and --metrics with the timing reports")
     try:
-        result = figures(arguments.drc, arguments.metrics, arguments.timing)
+        if arguments.run:
+            drc, metrics, timing = run_reports(arguments.run)
+        else:
+            drc, metrics, timing = arguments.drc, arguments.metrics, arguments.timing
+        result = figures(drc, metrics, timing)
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

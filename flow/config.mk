@@ -20,11 +20,22 @@ export SLOW_LIB_FILES = $(FLOCCO_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(FLOCCO_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# The core is larger than the cells need, because the platform's power grid needs
-# 28.8 um for one pair of straps on met4 and on met5.
-export DIE_AREA  = 0 0 50 50
-export CORE_AREA = 5 5 45 45
-export PLACE_DENSITY = 0.35
+# Six rows of 38 sites, about 92% filled with the clock tree and hold buffer. At 36 sites
+# the legaliser fails after the tree. The core's lower edge snaps to the row grid, so the
+# signal pins on the bottom edge get one empty row below the core.
+export DIE_AREA  = 0 0 18.4 19.72
+export CORE_AREA = 0.46 2.72 17.94 19.04
+export PLACE_DENSITY = 0.75
+
+# Pins and power grid
+# Signals route on met1 to met3 and the grid stops at met4, so that the macro's own wiring
+# on met2 and met3 and its supply feeds on met4 can reach the block.
+export IO_CONSTRAINTS        = $(FLOCCO_FLOW)/pins.tcl
+export PDN_TCL               = $(FLOCCO_FLOW)/pdn.tcl
+export MAX_ROUTING_LAYER     = met3
+export MIN_CLK_ROUTING_LAYER = met1
+export PWR_NETS_VOLTAGES     = vddl 1.8
+export GND_NETS_VOLTAGES     = vss 0.0
 
 # Delay buffers
 # Port buffering picks the kit's delay buffer by default, which would put about 0.6 ns
@@ -38,5 +49,10 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*
 export HOLD_SLACK_MARGIN      = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOCCO_FLOW)/post_cts.tcl
+
+# Fill
+# Gaps in the rows take decap cells where they fit, which add to the decoupling of vddl.
+export FILL_CELLS = sky130_fd_sc_hd__decap_12 sky130_fd_sc_hd__decap_8 sky130_fd_sc_hd__decap_6 \
+    sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__decap_3 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1
 
 export NUM_CORES = 2

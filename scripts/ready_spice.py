@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Write the SPICE netlist of the synthesised flocco_ready from its Yosys JSON netlist."""
+"""Write the SPICE netlist of flocco_ready from a Yosys JSON netlist of kit cells.
+
+The netlist is either a synthesised one with signal ports only, or the routed block's final one,
+whose supply ports vddl and vss reach every cell's supply pins, fill and taps included.
+"""
 
 import argparse
 import json
@@ -102,8 +106,16 @@ def build(json_path, orders, directions):
     if TOP not in design["modules"]:
         sys.exit(f"ready_spice: module {TOP} is missing from {json_path}")
     module = design["modules"][TOP]
-    if sorted(module["ports"]) != sorted(SUBCKT_PORTS[2:]):
-        sys.exit(f"ready_spice: ports {sorted(module['ports'])} differ from {SUBCKT_PORTS[2:]}")
+    ports = sorted(module["ports"])
+    if ports not in (sorted(SUBCKT_PORTS[2:]), sorted(SUBCKT_PORTS)):
+        sys.exit(f"ready_spice: ports {ports} differ from {SUBCKT_PORTS[2:]} and {SUBCKT_PORTS}")
+    supply_bits = {}
+    for supply in SUBCKT_PORTS[:2]:
+        if supply in module["ports"]:
+            bits = module["ports"][supply]["bits"]
+            if len(bits) != 1:
+                sys.exit(f"ready_spice: port {supply} is a bus")
+            supply_bits[supply] = bits[0]
     names = net_names(module)
     spare = 0
 
@@ -119,7 +131,8 @@ def build(json_path, orders, directions):
         kind = cell["type"]
         if not kind.startswith(KIT_PREFIX) or kind not in orders:
             sys.exit(f"ready_spice: cell {cell_name} of type {kind} is no kit cell")
-        if kind not in directions:
+        # fill and tap cells have supply pins only, and no Liberty entry
+        if kind not in directions and any(pin not in SUPPLY for pin in orders[kind]):
             sys.exit(f"ready_spice: cell type {kind} is missing from the Liberty file")
         connections = cell["connections"]
         unknown = set(connections) - set(orders[kind])
@@ -128,7 +141,10 @@ def build(json_path, orders, directions):
         nodes = []
         for pin in orders[kind]:
             if pin in SUPPLY:
-                nodes.append(SUPPLY[pin])
+                supply = SUPPLY[pin]
+                if supply_bits and connections.get(pin) != [supply_bits[supply]]:
+                    sys.exit(f"ready_spice: supply pin {pin} of {cell_name} ({kind}) is not on {supply}")
+                nodes.append(supply)
             elif pin in connections:
                 bits = connections[pin]
                 if len(bits) != 1:
@@ -162,7 +178,8 @@ def main():
     instances = build(args.json, orders, pin_directions(liberty))
 
     text = [
-        f"* {TOP}, synthesised by Yosys to sky130_fd_sc_hd cells. Generated, do not edit.",
+        f"* {TOP} in sky130_fd_sc_hd cells, written by scripts/ready_spice.py from "
+        f"{Path(args.json).name}. Generated, do not edit.",
         f".subckt {TOP} {' '.join(SUBCKT_PORTS)}",
         *instances,
         f".ends {TOP}",
