@@ -191,14 +191,17 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on
 each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
 ``slow_cold``), and the bench ``out`` wakes the macro at 16 uA through the
 extracted output stage and masks eight cycles at every corner. The ready
-logic's routed block from the OpenROAD flow is not placed, and the macro has
-no drawn top level, GDS or LEF of its own.
+logic is the routed block of the OpenROAD flow, 18.40 by 19.72 um, which is
+extracted with the other two leaf cells but not placed yet, and the macro
+has no drawn top level, GDS or LEF of its own.
 
 What was not run
 ----------------
 
-- The ready logic is simulated as its Yosys netlist, not as the routed
-  block, which the OpenROAD flow times but which is not simulated or placed.
+- The curves and tables come from a run with the ready logic as its own
+  Yosys netlist, before its routed block was drawn in. The benches now
+  simulate the routed block's extraction, and the rows rerun on it so far
+  are given in doc/notes/flow.rst.
 - The specification asks for leakage and mismatch on the schematic. Both
   run on the extracted core and output stage, which is stricter. Mismatch
   runs at typical only, with 40 samples in the row. A 200-sample run

@@ -20,7 +20,8 @@ Cell             Source                                     Contents
 ``flocco_out``   ``ip/flocco_out.spice``, drawn by          ``vddl`` header and decoupling, reset
                  ``layout/flocco_out.tcl``                  generator, clock buffer, pull-downs, ``clk``
                                                             and ``ready`` drivers
-``flocco_ready`` ``rtl/flocco_ready.sv``                    clock-ready counter and clock gate on ``vddl``
+``flocco_ready`` ``rtl/flocco_ready.sv``, routed by the     clock-ready counter and clock gate on ``vddl``
+                 stock OpenROAD flow (``flow/``)
 ================ ========================================== ===============================================
 
 Ring
@@ -289,8 +290,9 @@ with about a third of margin: a 16 ns period with a 5.6 ns high phase,
 against 24.1 ns and 8.7 ns at 32 uA, 10 pF and ``fast_hot`` on the core's
 schematic. The datasheet gives the shortest period and high phase of the
 sign-off run at each corner. The ``flow`` bench
-judges the routed block alone. The transistor benches keep simulating the
-Yosys netlist, and the routed block is not placed in the macro
+judges the routed block's timing and routing, and the transistor benches
+simulate its extracted layout, whose schematic is the flow's final netlist
+with the clock tree, hold buffer, taps, decaps and fill
 (doc/notes/flow.rst).
 
 Budgets
@@ -377,5 +379,16 @@ and masks eight cycles at every corner. The wiring adds about 25 to 40 fF
 to each inner net of the reset generator, which set the sizes of its
 comparator (doc/notes/output-stage.rst).
 
-The ready logic's routed block from the OpenROAD flow is not placed, and
-there is no drawn top level yet, so the macro has no GDS or LEF of its own.
+Layout of the ready logic
+-------------------------
+
+The ready logic is the routed block of the stock OpenROAD flow, 18.40 by
+19.72 um, with a power grid of our own. Its signals are routed on metal1 to
+metal3, and one metal4 strap of ``vddl`` and one of ``vss`` cross the whole
+die as its supply pins, so the macro can reach it with its own wires on
+metal2 and metal3 and its supply feeds on metal4. The four signal pins sit
+at fixed points on metal2 at the bottom edge. doc/notes/flow.rst gives the
+pin rectangles. The block is extracted in ``signoff/flocco.toml`` like the
+other two leaf cells, so every row there runs on extracted leaves. It is not
+placed yet, and there is no drawn top level, so the macro has no GDS or LEF
+of its own.

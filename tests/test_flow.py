@@ -9,7 +9,11 @@ CLEAN_METRICS = '{"detailedroute__route__drc_errors": 0, "detailedroute__antenna
 
 
 def run(capsys, drc, metrics, *timing):
-    code = flow.main(["--drc", str(drc), "--metrics", str(metrics), *map(str, timing)])
+    return figures_of(capsys, ["--drc", str(drc), "--metrics", str(metrics), *map(str, timing)])
+
+
+def figures_of(capsys, arguments):
+    code = flow.main(arguments)
     output = capsys.readouterr()
     figures = dict(line.split(" = ") for line in output.out.splitlines())
     return code, {name: float(value) for name, value in figures.items()}, output.err
@@ -98,5 +102,42 @@ def test_damaged_timing_report_fails(capsys, clean_route, tmp_path, damage):
     report = tmp_path / "sta_fast.txt"
     report.write_text((CASES / "flow_sta_fast.txt").read_text().replace(*damage))
     code, figures, _ = run(capsys, *clean_route, report)
+    assert code != 0
+    assert figures == {}
+
+
+# Work folder of flow/run.sh
+
+@pytest.fixture
+def flow_run(tmp_path):
+    reports = tmp_path / "reports" / flow.BLOCK
+    logs = tmp_path / "logs" / flow.BLOCK
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    (reports / "5_route_drc.rpt").write_text((CASES / "flow_drc_two.rpt").read_text())
+    (logs / "5_2_route.json").write_text((CASES / "flow_route.json").read_text())
+    (tmp_path / "sta_slow.txt").write_text((CASES / "flow_sta_slow.txt").read_text())
+    (tmp_path / "sta_fast.txt").write_text((CASES / "flow_sta_fast.txt").read_text())
+    return tmp_path
+
+
+def test_run_folder_reads_both_corners(capsys, flow_run):
+    code, figures, error = figures_of(capsys, ["--run", str(flow_run)])
+    assert code == 0, error
+    assert figures == {"violations": 3, "setup_slack_ns": -0.125, "hold_slack_ns": 0.2516}
+
+
+@pytest.mark.parametrize("report", ["sta_fast.txt", "sta_slow.txt", f"logs/{flow.BLOCK}/5_2_route.json",
+                                    f"reports/{flow.BLOCK}/5_route_drc.rpt"])
+def test_run_folder_without_a_report_fails(capsys, flow_run, report):
+    (flow_run / report).unlink()
+    code, figures, error = figures_of(capsys, ["--run", str(flow_run)])
+    assert code != 0
+    assert figures == {}
+    assert report.split("/")[-1] in error
+
+
+def test_missing_run_folder_fails(capsys, tmp_path):
+    code, figures, error = figures_of(capsys, ["--run", str(tmp_path / "flow")])
     assert code != 0
     assert figures == {}

@@ -1,22 +1,92 @@
 OpenROAD flow of the ready logic
 ================================
 
-``flocco_ready`` is also taken through the stock OpenROAD flow for
-sky130hd, so that its routing and timing are judged on a layout. The
-transistor benches still simulate the Yosys netlist from ``make netlists``,
-and the routed block is not simulated. ``make flow`` runs ``flow/run.sh``
-into ``build/flow``, and the ``flow`` bench runs the same script in its own
-run folder. The script runs the flow up to ``finish`` with
-``flow/config.mk`` and ``flow/flocco_ready.sdc``, then times the final
-database with the flow's extracted parasitics (OpenRCX) in one openroad
-session per corner, with the 5% derate in force. ``flocco/flow.py`` reads
-the reports and prints the three figures.
+``flocco_ready`` is a routed block of the stock OpenROAD flow for sky130hd,
+and it is drawn into the macro as a leaf cell like the core and the output
+stage. ``make`` runs the flow once into ``build/flow`` with
+``flow/run.sh``, as part of ``all``, and again whenever the RTL or a file
+under ``flow/`` changes. ``make flow`` reruns it unconditionally. The
+script runs the flow up to ``finish`` with ``flow/config.mk`` and
+``flow/flocco_ready.sdc``, times the final database with the flow's
+extracted parasitics (OpenRCX) in one openroad session per corner, with
+the 5% derate in force, and writes the final netlist with every instance
+and its supply pins (``flow/netlist.tcl``). ``make`` then copies the final
+GDS to ``build/layout/flocco_ready.gds``, and ``scripts/ready_spice.py``
+turns the final netlist, read into JSON by Yosys, into
+``build/flocco_ready.spice``. So the transistor benches simulate the routed
+block with its clock tree, hold buffer, taps, decaps and fill, and with the
+layout key in ``signoff/flocco.toml`` they simulate its extraction.
+
+The ``flow`` bench runs ``python3 -m flocco.flow --run build/flow``, which
+reads the detailed router's DRC report, the route metrics and both timing
+reports of that run and prints the three figures. It fails when a report is
+missing, garbled or has no timed path. The path is relative to the
+project's root, so a planted fault reads the copy's own run.
+
+Floorplan, grid and pins
+------------------------
+
+The die is 18.40 by 19.72 um (362.8 um2). Its core holds six rows of 38
+sites (17.48 by 16.32 um) from (0.46, 2.72), and the cells fill 96% of it
+after fill. At 36 sites the legaliser failed after the clock tree. The core's
+lower edge snaps to the row grid, so the bottom edge keeps one empty row
+under the core for the signal pins. Signals are routed on met1 to met3.
+
+The power grid is our own (``flow/pdn.tcl``), because the platform's grid
+puts straps on met4 and met5 and its pins on met5, which the macro cannot
+reach under its layer plan (its own signals on met2 and met3 outside the
+MIM array, supply feeds on met4). The cells' rails on met1 are joined by
+one met4 strap of each net, 1.6 um wide, running over the whole height of
+the die, and each strap is that net's pin. The nets are named ``vddl`` and
+``vss``. A ``VDD`` label would merge with the macro's ``vdd`` in an
+extracted netlist, because ngspice reads names without case.
+
+The four signal pins are fixed on the bottom edge on met2 tracks
+(``flow/pins.tcl``, read by the flow as its IO constraints), so the top
+level can wire to written coordinates. Every pin is met2 or met4 drawing
+(datatype 20) with its label on the pin purpose (datatype 16) at the given
+point. Coordinates are in um from the die's lower left corner, as read from
+``build/layout/flocco_ready.gds``:
+
+========= ===== ========================= ==============
+Pin       Layer Rectangle                 Label at
+========= ===== ========================= ==============
+``ck``    met2  (5.15, 0) to (5.43, 1.00)   (5.29, 0.50)
+``rst_n`` met2  (7.45, 0) to (7.73, 1.00)   (7.59, 0.50)
+``gck``   met2  (9.75, 0) to (10.03, 1.00)  (9.89, 0.50)
+``rdy``   met2  (12.05, 0) to (12.33, 1.00) (12.19, 0.50)
+``vss``   met4  (1.66, 0) to (3.26, 19.72)  (2.46, 9.86)
+``vddl``  met4  (15.14, 0) to (16.74, 19.72) (15.94, 9.86)
+========= ===== ========================= ==============
+
+Pin labels in the GDS
+---------------------
+
+KLayout's stream-out in the stock flow draws a DEF pin on the pin purpose
+(datatype 16) and its label on the label purpose (datatype 5). Magic reads
+a label on datatype 5 as plain text, not as a port, so the extraction of the
+routed block found no signal ports, and neither purpose is metal. With the
+labels moved to the pin purpose, ``ck`` still failed to match, because its route leaves the pin sideways and
+no drawn met2 lay under its label. The same gap would have left the macro's
+wire to ``ck`` on no metal at the edge. ``flow/run.sh`` now hands the flow
+a copy of the platform's technology file in which the pins are drawn as
+metal and the labels sit on the pin purpose, and ``signoff extract
+signoff/flocco.toml flocco_ready`` matches the layout, ports included.
+
+Cells
+-----
 
 The flow's own synthesis keeps the structure of the RTL: four ``dfrtp_1``,
 one ``dlrtn_1`` with ``ck`` on its gate, and the clock gate as an
-``and2_1``. The flow adds a clock tree (two ``clkbuf_8`` ahead of the AND
-gate, four behind it to the registers), a ``buf_1`` at each port and one
-delay cell on ``rst_n`` for removal.
+``and2_1``. The flow adds a clock tree of six ``clkbuf_4`` (two ahead of
+the AND gate, four to the registers) with a ``clkbuf_1`` as a balancing
+load, a ``buf_1`` at ``rst_n``, ``gck`` and ``rdy``, and one
+``dlygate4sd3_1`` on ``rst_n`` for removal. Four tap cells, a ``decap_6``,
+a ``decap_4`` and seven fill cells fill the rows. Gaps take decap cells
+first, so they add a little to the decoupling of ``vddl``.
+
+Timing
+------
 
 The clock ``ck`` is constrained to a 16 ns period with a 5.6 ns high phase.
 The shortest period and high phase that any wake-up run shows are 24.1 and
@@ -29,40 +99,31 @@ device. A trial at 6 ns with a 2.4 ns high phase failed setup by 0.09 ns,
 on the path that starts when the latch opens at the falling edge of ``ck``,
 so it is the low phase that bounds the logic.
 
-Results of ``signoff sim signoff/flocco.toml flow --corner typical``, routed
-layout with OpenRCX parasitics, worst of the slow and fast corners:
+Results of ``signoff sim signoff/flocco.toml flow``, routed layout with
+OpenRCX parasitics, worst of the slow and fast corners:
 
 ================================== ========= ========
 Figure                             Value     Limit
 ================================== ========= ========
-Worst setup slack                  4.61 ns   >= 0
+Worst setup slack                  4.55 ns   >= 0
 Worst hold slack                   0.24 ns   >= 0
 Violations after detailed routing  0         0
 ================================== ========= ========
 
-Setup is set by the path from the gate latch through the AND gate to
-``gck`` against its output budget, and hold by the counter's bit 0 at the
-fast corner. OpenSTA infers no clock-gating check on the AND gate, because
-``gck`` drives only a port, so the latch's path to ``gck`` is timed as an
-output path instead.
-
-Power grid on a small core
---------------------------
-
-The first run stopped in the floorplan with PDN-0185 (insufficient width to
-add straps on met5). The platform's grid puts a power and a ground strap
-on met4 and met5 at an offset of 13.6 um, which needs 28.8 um of core, and
-a 30 by 30 um core (25% utilisation) was too small. The core is now
-40 by 40 um on a 50 by 50 um die.
+The block on the platform's grid, 50 by 50 um with routing up to met5, gave
+4.61 and 0.24 ns. Setup is set by the path from the gate latch through the
+AND gate to ``gck`` against its output budget, and hold by the counter's
+bit 0 at the fast corner. OpenSTA infers no clock-gating check on the AND
+gate, because ``gck`` drives only a port, so the latch's path to ``gck`` is
+timed as an output path instead.
 
 Delay buffers at the ports
 --------------------------
 
 With the stock cell list, port buffering placed ``clkdlybuf4s15_1`` at every
 port, including ``gck``, which adds about 0.6 ns and a slow edge to the
-gated clock. ``flow/config.mk`` now keeps ``clkdlybuf4s*`` out of the flow,
-as the project's own synthesis does, and the ports get ``buf_1``. The
-worst setup slack moved from 3.30 to 3.49 ns.
+gated clock. ``flow/config.mk`` keeps ``clkdlybuf4s*`` out of the flow, and
+the ports get ``buf_1``. The worst setup slack moved from 3.30 to 3.49 ns.
 
 Settings from the tool traps
 ----------------------------
@@ -74,10 +135,9 @@ corners, and the SDC is passed to the post-CTS hook under a name of its own
 (``FLOCCO_SDC``), because the flow unsets ``SDC_FILE`` by then.
 ``HOLD_SLACK_MARGIN``, ``SKIP_CTS_REPAIR_TIMING`` and the hook that reads
 the SDC again and repairs timing on the built tree made no difference on
-this block: a run without all three gave the same final slacks (3.298 and
-0.2516 ns on the layout of that time). They are kept, because the only
-hold repair (on ``rst_n``) started from -0.06 ns after the tree, within
-reach of the margin. The port budgets count from the ``ck`` port, so the
-SDC read again only turns the clock propagated. The items on SRAMs,
-antennas of macros, tie cells, generated clocks, scan and VHDL do not
-apply.
+the first layout: a run without all three gave the same final slacks (3.298
+and 0.2516 ns on the layout of that time). They are kept, because the only
+hold repair (on ``rst_n``) starts from -0.27 ns after the tree on the
+small die. The port budgets count from the ``ck`` port, so the SDC read
+again only turns the clock propagated. The items on SRAMs, antennas of
+macros, tie cells, generated clocks, scan and VHDL do not apply.

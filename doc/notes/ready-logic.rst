@@ -40,26 +40,24 @@ high phase of edge 8. It opens in the low phase, and edge 9 is the first to
 reach ``gck``. ``ready`` therefore rises one ring period before the first
 ``clk`` edge.
 
-Synthesis
----------
+Netlist
+-------
 
-``make netlists`` runs ``scripts/synth_ready.tcl`` in Yosys against the
-``sky130_fd_sc_hd`` typical Liberty and then ``scripts/ready_spice.py``,
-which writes ``build/flocco_ready.spice`` with every cell's ports in the
-order of the kit's SPICE subcircuit, VPWR and VPB on ``vddl`` and VGND and
-VNB on ``vss``. The script reads every cell pin's direction from the same
-Liberty and stops on an input that synthesis left unconnected, which would
+The benches simulate the routed block of the stock OpenROAD flow
+(doc/notes/flow.rst). ``make netlists`` reads the flow's final netlist,
+which holds every placed instance with its supply pins, into JSON with
+Yosys, and ``scripts/ready_spice.py`` writes ``build/flocco_ready.spice``
+from it with every cell's ports in the order of the kit's SPICE subcircuit.
+The script stops when a cell's VPWR or VPB is not on ``vddl``, or its VGND
+or VNB not on ``vss``. It reads every cell pin's direction from the kit's
+typical Liberty and stops on an input left unconnected, which would
 otherwise float in the transistor netlist. An unconnected output, such as a
-flop's ``Q_N``, gets a net of its own. The netlist holds kit cells only (four ``dfrtp_1``, one
-``dlrtn_1`` and eight gates, the gate of ``gck`` an ``and2_0``) and needs no
-tie cell.
+flop's ``Q_N``, gets a net of its own. Fill and tap cells have supply pins
+only and no Liberty entry, so they need none. The netlist holds 36 kit
+cells: four ``dfrtp_1``, one ``dlrtn_1``, seven gates (the gate of ``gck``
+an ``and2_1``), the clock tree, port and hold buffers, taps, decaps and
+fill, and no tie cell.
 
-The script checks the source with ``read_slang`` and builds the design with
-``read_verilog -sv``. We do that because ``read_slang`` folds the reset of
-the gate latch into its enable (a plain latch opened by ``ck`` NAND
-``rst_n``), which puts a gate in the latch's clock path. ``read_verilog``
-keeps the reset, so the latch becomes one ``dlrtn_1`` with ``ck`` on its
-gate.
-
-Yosys needs ``TMPDIR=/tmp`` for its ``abc`` step, which the Makefile rule
-sets, and ``PDK_ROOT`` for the Liberty and the kit's SPICE file.
+Until the routed block was drawn into the macro, the project synthesised
+the logic with its own Yosys script, and the benches simulated that
+netlist. It was dropped once nothing used it.

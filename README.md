@@ -21,7 +21,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 |---|---|---|
 | `flocco` | `ip/flocco.spice` | top level, instances only |
 | `flocco_core` | `ip/flocco_core.spice`, `ip/flocco_bias.spice`, `ip/flocco_stage.spice`, `ip/flocco_wake.spice`, drawn by `layout/flocco_core.tcl` | pd switch, input mirror and replica bias, wake-up charge path of the pin, three ring stages, pd clamp |
-| `flocco_ready` | `rtl/flocco_ready.sv`, synthesised by `make` to `build/flocco_ready.spice` | clock-ready counter and clock gate on `vddl` |
+| `flocco_ready` | `rtl/flocco_ready.sv`, routed by the stock OpenROAD flow (`flow/`), which `make` runs into `build/flow` | clock-ready counter and clock gate on `vddl` |
 | `flocco_out` | `ip/flocco_out.spice`, drawn by `layout/flocco_out.tcl` | `vddl` header and MOS decoupling, reset generator with its comparator, clock buffer for the logic, pd pull-downs, `clk` and `ready` drivers |
 
 | Pin | Direction | Function |
@@ -42,11 +42,11 @@ Both analog cells are drawn by Magic scripts that place the kit's device generat
 
 The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6263.6 um2: the `vddl` decoupling at the bottom, then a row of nfets and a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`), with metal2 buses between the rows and metal3 spines at the left.
 
-`signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. The routed block of the ready logic is not placed, and there is no drawn top level, so the macro has no GDS or LEF of its own yet.
+`signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. The ready logic is the routed block of the stock OpenROAD flow, 18.40 by 19.72 um, with a power grid of our own: signals on metal1 to metal3, one metal4 strap of `vddl` and one of `vss` as its supply pins, and its signal pins at fixed points on metal2 at the bottom edge (`doc/notes/flow.rst`). `signoff extract signoff/flocco.toml flocco_ready` matches its layout against the flow's final netlist. It is not placed yet, and there is no drawn top level, so the macro has no GDS or LEF of its own yet.
 
 ## Results
 
-Every row of `signoff/flocco.toml` runs on the extracted netlists of the drawn core and output stage, with the logic as its Yosys netlist. The figures come from `signoff run signoff/flocco.toml` as `make signoff` ran it on the sources of this commit, the same run that the datasheet's tables come from. signoff labels them "on the schematic", because the logic has no layout in the macro. Typical is tt, 1.8 V, 27 C; `slow_cold` is ss, 1.71 V, -40 C with high R and C; `fast_hot` is ff, 1.89 V, 125 C with low R and C. The limits are the specification's.
+Every row of `signoff/flocco.toml` now runs on the extracted netlists of all three leaf cells, the ready logic being its routed block. The figures below come from `signoff run signoff/flocco.toml` as `make signoff` ran it before the routed block was drawn in, on the drawn core and output stage with the logic as its own Yosys netlist, the same run that the datasheet's tables come from. signoff labelled them "on the schematic", because the logic had no layout then. The rows rerun since on the routed block are listed with their figures in `doc/notes/flow.rst`. Typical is tt, 1.8 V, 27 C; `slow_cold` is ss, 1.71 V, -40 C with high R and C; `fast_hot` is ff, 1.89 V, 125 C with low R and C. The limits are the specification's.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ The model's fitted parameters at each corner, the tuning curves and a wake-up ar
 
 The project needs the `signoff` command (the project's sign-off tool), ngspice with its Icarus plug-in, Yosys, Magic, KLayout, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`, as this kind of machine carries them. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
 
-On a fresh machine, this command does all the set-up (a Python environment with numpy, scipy, pytest, matplotlib and klayout, the synthesised logic netlist and the layouts of the core and the output stage) and runs the main job, the wake bench of the whole macro at the typical corner, which prints the clock figures:
+On a fresh machine, this command does all the set-up (a Python environment with numpy, scipy, pytest, matplotlib and klayout, the routed ready logic with its netlist, and the layouts of the core and the output stage) and runs the main job, the wake bench of the whole macro at the typical corner, which prints the clock figures:
 
     make wake
 
