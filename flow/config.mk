@@ -42,6 +42,12 @@ export GND_NETS_VOLTAGES     = vss 0.0
 # of slow edge on gck, so it is kept out as in the project's own synthesis.
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*
 
+# Clock tree
+# The tree has six buffers whatever the settings, two ahead of the clock gate and four to the
+# registers. It runs on vddl, and its edge current adds to the rail's droop at the clk edges,
+# so it gets the smaller clock buffers.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+
 # Timing repair
 # Hold is repaired with a margin, because the flow repairs on estimated parasitics and is
 # judged on extracted ones. Repair after the tree runs in the hook, once the SDC has been
