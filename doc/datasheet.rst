@@ -191,7 +191,7 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on
 each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
 ``slow_cold``), and the bench ``out`` wakes the macro at 16 uA through the
 extracted output stage and masks eight cycles at every corner. The ready
-logic is the routed block of the OpenROAD flow, 18.40 by 19.72 um, which is
+logic is the routed block of the OpenROAD flow, 17.48 by 19.72 um, which is
 extracted with the other two leaf cells but not placed yet, and the macro
 has no drawn top level, GDS or LEF of its own.
 

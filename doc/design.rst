@@ -382,7 +382,7 @@ comparator (doc/notes/output-stage.rst).
 Layout of the ready logic
 -------------------------
 
-The ready logic is the routed block of the stock OpenROAD flow, 18.40 by
+The ready logic is the routed block of the stock OpenROAD flow, 17.48 by
 19.72 um, with a power grid of our own. Its signals are routed on metal1 to
 metal3, and one metal4 strap of ``vddl`` and one of ``vss`` cross the whole
 die as its supply pins, so the macro can reach it with its own wires on

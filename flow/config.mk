@@ -20,11 +20,11 @@ export SLOW_LIB_FILES = $(FLOCCO_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(FLOCCO_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# Six rows of 38 sites, about 92% filled with the clock tree and hold buffer. At 36 sites
-# the legaliser fails after the tree. The core's lower edge snaps to the row grid, so the
-# signal pins on the bottom edge get one empty row below the core.
-export DIE_AREA  = 0 0 18.4 19.72
-export CORE_AREA = 0.46 2.72 17.94 19.04
+# Six rows of 36 sites, about 96% filled. At 34 sites the legaliser fails after the clock
+# tree. The core's lower edge snaps to the row grid, so the signal pins on the bottom edge
+# get one empty row below the core.
+export DIE_AREA  = 0 0 17.48 19.72
+export CORE_AREA = 0.46 2.72 17.02 19.04
 export PLACE_DENSITY = 0.75
 
 # Pins and power grid

@@ -17,6 +17,6 @@ set_voltage_domain -name {CORE} -power {vddl} -ground {vss}
 # wider than the core, so there is exactly one pair.
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met4}
 add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -followpins
-add_pdn_stripe -grid {grid} -layer {met4} -width {1.60} -offset {2.00} -spacing {11.88} \
+add_pdn_stripe -grid {grid} -layer {met4} -width {1.60} -offset {2.00} -spacing {10.96} \
     -pitch {40.00} -extend_to_boundary
 add_pdn_connect -grid {grid} -layers {met1 met4}

@@ -26,9 +26,9 @@ project's root, so a planted fault reads the copy's own run.
 Floorplan, grid and pins
 ------------------------
 
-The die is 18.40 by 19.72 um (362.8 um2). Its core holds six rows of 38
-sites (17.48 by 16.32 um) from (0.46, 2.72), and the cells fill 96% of it
-after fill. At 36 sites the legaliser failed after the clock tree. The core's
+The die is 17.48 by 19.72 um (344.7 um2). Its core holds six rows of 36
+sites (16.56 by 16.32 um) from (0.46, 2.72), and the flow reports 96% of it
+filled. At 34 sites the legaliser failed after the clock tree. The core's
 lower edge snaps to the row grid, so the bottom edge keeps one empty row
 under the core for the signal pins. Signals are routed on met1 to met3.
 
@@ -56,7 +56,7 @@ Pin       Layer Rectangle                 Label at
 ``gck``   met2  (9.75, 0) to (10.03, 1.00)  (9.89, 0.50)
 ``rdy``   met2  (12.05, 0) to (12.33, 1.00) (12.19, 0.50)
 ``vss``   met4  (1.66, 0) to (3.26, 19.72)  (2.46, 9.86)
-``vddl``  met4  (15.14, 0) to (16.74, 19.72) (15.94, 9.86)
+``vddl``  met4  (14.22, 0) to (15.82, 19.72) (15.02, 9.86)
 ========= ===== ========================= ==============
 
 Pin labels in the GDS
@@ -78,12 +78,20 @@ Cells
 
 The flow's own synthesis keeps the structure of the RTL: four ``dfrtp_1``,
 one ``dlrtn_1`` with ``ck`` on its gate, and the clock gate as an
-``and2_1``. The flow adds a clock tree of six ``clkbuf_4`` (two ahead of
+``and2_1``. The flow adds a clock tree of six ``clkbuf_2`` (two ahead of
 the AND gate, four to the registers) with a ``clkbuf_1`` as a balancing
 load, a ``buf_1`` at ``rst_n``, ``gck`` and ``rdy``, and one
-``dlygate4sd3_1`` on ``rst_n`` for removal. Four tap cells, a ``decap_6``,
-a ``decap_4`` and seven fill cells fill the rows. Gaps take decap cells
-first, so they add a little to the decoupling of ``vddl``.
+``dlygate4sd3_1`` on ``rst_n`` for removal. Four tap cells, a
+``decap_4``, two ``decap_3`` and seven fill cells fill the rows, 37
+instances in all. Gaps take decap cells first, so they add a little to the decoupling
+of ``vddl``.
+
+The tree has six buffers whatever the clustering settings, and it switches
+on ``vddl`` at every ``ck`` edge. With the flow's default ``clkbuf_4`` the
+droop of ``vddl`` at the ``clk`` edges at ``fast_hot`` was 45.60 mV at 1 uA
+and 44.18 mV at 32 uA, against 37.80 and 36.08 mV on the Yosys netlist,
+which had no tree. ``CTS_BUF_LIST`` now offers ``clkbuf_1`` and
+``clkbuf_2`` only, and the droop is 43.11 and 41.80 mV (limit 50 mV).
 
 Timing
 ------
@@ -105,15 +113,16 @@ OpenRCX parasitics, worst of the slow and fast corners:
 ================================== ========= ========
 Figure                             Value     Limit
 ================================== ========= ========
-Worst setup slack                  4.55 ns   >= 0
-Worst hold slack                   0.24 ns   >= 0
+Worst setup slack                  4.40 ns   >= 0
+Worst hold slack                   0.25 ns   >= 0
 Violations after detailed routing  0         0
 ================================== ========= ========
 
 The block on the platform's grid, 50 by 50 um with routing up to met5, gave
-4.61 and 0.24 ns. Setup is set by the path from the gate latch through the
-AND gate to ``gck`` against its output budget, and hold by the counter's
-bit 0 at the fast corner. OpenSTA infers no clock-gating check on the AND
+4.61 and 0.24 ns. Setup is set at the slow corner by the path from the
+``rdy`` flop to the gate latch, which opens at the falling edge of ``ck``,
+and hold at the fast corner by the path from ``ck`` through the tree and
+the AND gate to ``gck`` against its zero output budget. OpenSTA infers no clock-gating check on the AND
 gate, because ``gck`` drives only a port, so the latch's path to ``gck`` is
 timed as an output path instead.
 
@@ -137,7 +146,7 @@ corners, and the SDC is passed to the post-CTS hook under a name of its own
 the SDC again and repairs timing on the built tree made no difference on
 the first layout: a run without all three gave the same final slacks (3.298
 and 0.2516 ns on the layout of that time). They are kept, because the only
-hold repair (on ``rst_n``) starts from -0.27 ns after the tree on the
+hold repair (on ``rst_n``) starts from -0.28 ns after the tree on the
 small die. The port budgets count from the ``ck`` port, so the SDC read
 again only turns the clock propagated. The items on SRAMs, antennas of
 macros, tie cells, generated clocks, scan and VHDL do not apply.

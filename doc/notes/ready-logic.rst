@@ -53,7 +53,7 @@ or VNB not on ``vss``. It reads every cell pin's direction from the kit's
 typical Liberty and stops on an input left unconnected, which would
 otherwise float in the transistor netlist. An unconnected output, such as a
 flop's ``Q_N``, gets a net of its own. Fill and tap cells have supply pins
-only and no Liberty entry, so they need none. The netlist holds 36 kit
+only and no Liberty entry, so they need none. The netlist holds 37 kit
 cells: four ``dfrtp_1``, one ``dlrtn_1``, seven gates (the gate of ``gck``
 an ``and2_1``), the clock tree, port and hold buffers, taps, decaps and
 fill, and no tie cell.

@@ -42,7 +42,7 @@ Both analog cells are drawn by Magic scripts that place the kit's device generat
 
 The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6263.6 um2: the `vddl` decoupling at the bottom, then a row of nfets and a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`), with metal2 buses between the rows and metal3 spines at the left.
 
-`signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. The ready logic is the routed block of the stock OpenROAD flow, 18.40 by 19.72 um, with a power grid of our own: signals on metal1 to metal3, one metal4 strap of `vddl` and one of `vss` as its supply pins, and its signal pins at fixed points on metal2 at the bottom edge (`doc/notes/flow.rst`). `signoff extract signoff/flocco.toml flocco_ready` matches its layout against the flow's final netlist. It is not placed yet, and there is no drawn top level, so the macro has no GDS or LEF of its own yet.
+`signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. The ready logic is the routed block of the stock OpenROAD flow, 17.48 by 19.72 um, with a power grid of our own: signals on metal1 to metal3, one metal4 strap of `vddl` and one of `vss` as its supply pins, and its signal pins at fixed points on metal2 at the bottom edge (`doc/notes/flow.rst`). `signoff extract signoff/flocco.toml flocco_ready` matches its layout against the flow's final netlist. It is not placed yet, and there is no drawn top level, so the macro has no GDS or LEF of its own yet.
 
 ## Results
 
