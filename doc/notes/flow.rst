@@ -48,16 +48,16 @@ level can wire to written coordinates. Every pin is met2 or met4 drawing
 point. Coordinates are in um from the die's lower left corner, as read from
 ``build/layout/flocco_ready.gds``:
 
-========= ===== ========================= ==============
-Pin       Layer Rectangle                 Label at
-========= ===== ========================= ==============
-``ck``    met2  (5.15, 0) to (5.43, 1.00)   (5.29, 0.50)
-``rst_n`` met2  (7.45, 0) to (7.73, 1.00)   (7.59, 0.50)
-``gck``   met2  (9.75, 0) to (10.03, 1.00)  (9.89, 0.50)
-``rdy``   met2  (12.05, 0) to (12.33, 1.00) (12.19, 0.50)
-``vss``   met4  (1.66, 0) to (3.26, 19.72)  (2.46, 9.86)
-``vddl``  met4  (14.22, 0) to (15.82, 19.72) (15.02, 9.86)
-========= ===== ========================= ==============
+========= ===== ============================== ==============
+Pin       Layer Rectangle                      Label at
+========= ===== ============================== ==============
+``ck``    met2  (5.15, 0) to (5.43, 1.00)      (5.29, 0.50)
+``rst_n`` met2  (7.45, 0) to (7.73, 1.00)      (7.59, 0.50)
+``gck``   met2  (9.75, 0) to (10.03, 1.00)     (9.89, 0.50)
+``rdy``   met2  (12.05, 0) to (12.33, 1.00)    (12.19, 0.50)
+``vss``   met4  (1.66, 0) to (3.26, 19.72)     (2.46, 9.86)
+``vddl``  met4  (14.22, 0) to (15.82, 19.72)   (15.02, 9.86)
+========= ===== ============================== ==============
 
 Pin labels in the GDS
 ---------------------
@@ -87,11 +87,12 @@ instances in all. Gaps take decap cells first, so they add a little to the decou
 of ``vddl``.
 
 The tree has six buffers whatever the clustering settings, and it switches
-on ``vddl`` at every ``ck`` edge. With the flow's default ``clkbuf_4`` the
-droop of ``vddl`` at the ``clk`` edges at ``fast_hot`` was 45.60 mV at 1 uA
-and 44.18 mV at 32 uA, against 37.80 and 36.08 mV on the Yosys netlist,
-which had no tree. ``CTS_BUF_LIST`` now offers ``clkbuf_1`` and
-``clkbuf_2`` only, and the droop is 43.11 and 41.80 mV (limit 50 mV).
+on ``vddl`` at every ``ck`` edge. With the flow's default ``clkbuf_4``, on
+a core of 38 sites, the droop of ``vddl`` at the ``clk`` edges at
+``fast_hot`` was 45.60 mV at 1 uA and 44.18 mV at 32 uA, against 37.80 and
+36.08 mV on the Yosys netlist, which had no tree. ``CTS_BUF_LIST`` now
+offers ``clkbuf_1`` and ``clkbuf_2`` only, which brought the droop down by
+about 2.5 mV and let the core shrink to 36 sites.
 
 Timing
 ------
@@ -125,6 +126,45 @@ and hold at the fast corner by the path from ``ck`` through the tree and
 the AND gate to ``gck`` against its zero output budget. OpenSTA infers no clock-gating check on the AND
 gate, because ``gck`` drives only a port, so the latch's path to ``gck`` is
 timed as an output path instead.
+
+Figures on the routed block
+---------------------------
+
+Once the benches simulated the extracted routed block, the rows below were
+rerun with ``signoff sim`` at one corner each. The earlier figures are those
+of the sign-off run on the Yosys netlist in the README. The clock tree,
+port buffers and decaps on ``vddl`` raise the droop at the ``clk`` edges
+by 5.5 to 6 mV and the power at 16 uA by 7.8 uW. The other rows move by
+little and stay far from their limits. signoff still labels the transistor rows "on the
+schematic", because the benches' own kit cells around the macro (the pd
+buffer, and the sleep flop of the rewake bench) have no layout.
+
+==================================================== ======== =========== ========= ===========
+Row                                                  Corner   Yosys       Routed    Limit
+==================================================== ======== =========== ========= ===========
+``power`` (uW)                                       typical  187.9       195.70    at most 400
+``settle`` (%)                                       typical  0.014       0.0178    at most 2
+``settle_csource`` (%)                               typical  0.024       0.0141    at most 2
+``first_clk`` (%)                                    typical  0.012       0.0177    at most 2
+``function``, ``function_tt`` (cycles)               typical  8           8         exactly 8
+``hold_edges`` (edges)                               typical  0           0         at most 0
+``rewake_short``, ``rewake_mid``, ``rewake_long``    fast_hot 8           8         exactly 8
+``reset_release`` (ns)                               fast_hot 32.37       32.43     at least 0
+``reset_rail`` (V)                                   fast_hot 1.87        1.869     at least 1.5
+``droop_32u`` (mV)                                   fast_hot 36.08       42.08     at most 50
+``clean_sleep`` (pulses)                             fast_hot 0           0         at most 0
+``droop_1u`` (mV)                                    fast_hot 37.80       43.27     at most 50
+``function_1u`` (cycles)                             fast_hot 8           8         exactly 8
+``clock_rise_1u`` (ns)                               fast_hot 0.546       0.534     at most 1.5
+``clock_fall_1u`` (ns)                               fast_hot 0.271       0.273     at most 1.5
+``hold_edges_1u`` (edges)                            fast_hot 0           0         at most 0
+``logic`` (failures)                                 RTL      0           0         at most 0
+==================================================== ======== =========== ========= ===========
+
+The ``wake`` bench ran at typical, ``rewake`` and ``wake_1u`` at
+``fast_hot``, where the droop is largest, each with both sources where the
+row asks for them. The other corners and benches have not been rerun on
+the routed block.
 
 Delay buffers at the ports
 --------------------------
