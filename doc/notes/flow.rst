@@ -72,6 +72,8 @@ wire to ``ck`` on no metal at the edge. ``flow/run.sh`` now hands the flow
 a copy of the platform's technology file in which the pins are drawn as
 metal and the labels sit on the pin purpose, and ``signoff extract
 signoff/flocco.toml flocco_ready`` matches the layout, ports included.
+signoff's DRC (``signoff run --only drc`` on a configuration of kind
+analog with this cell alone, kept outside the project) passes on it.
 
 Cells
 -----
