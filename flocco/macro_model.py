@@ -7,11 +7,10 @@ import re
 
 import numpy as np
 
-from flocco import model, periods, wake_1u
+from flocco import model, periods
 
 COMPARE_UA = [1, 16, 32]
 MACRO_SOURCE = "model/flocco_macro.spice"
-LEAVES = ("build/flocco_ready.spice",)
 FIT_COLUMNS = "v(vdd) v(pd) v(xdut.ck) v(ictl) v(clk) v(ready)"
 WAKE_COLUMNS = "v(vdd) v(pd) v(xdut.ck) v(clk)"
 MODEL_COLUMNS = "v(vdd) v(pd) v(clk)"
@@ -72,7 +71,7 @@ def edge_delay(time, ck, clk, vdd, period):
 
 def driver_ohms(time, voltage, vdd, load, rising):
     """Resistance that gives the median 10 to 90% edge into the load, as an RC edge would."""
-    times = wake_1u.transition_times(time, voltage, vdd, rising)
+    times = periods.transition_times(time, voltage, vdd, rising)
     if times.size == 0:
         raise MacroModelError(f"no full {'rising' if rising else 'falling'} edge to fit a driver to")
     return float(np.median(times) / (math.log(9) * load))
@@ -194,7 +193,7 @@ def model_deck(root, header, pdk_root, parameters, osdi, stops):
 
 
 def transistor_wake_deck(root, header, netlist, pdk_root, stops):
-    body = model.macro_surroundings(root, netlist, LEAVES)
+    body = model.macro_surroundings(root, netlist)
     lines = bench_lines("* FLOCCO macro from pd to its first clk edge", header, pdk_root, body)
     return "\n".join(lines + wake_control(stops, "wake", WAKE_COLUMNS) + [".end", ""])
 
@@ -203,7 +202,7 @@ def transistor_wake_deck(root, header, netlist, pdk_root, stops):
 
 def fit(folder, root, header, netlist, pdk_root, vdd):
     model.run_deck(folder, "fit.sp", model.transistor_deck(root, header, netlist, pdk_root, model.FIT_UA,
-                                                           leaves=LEAVES, columns=FIT_COLUMNS))
+                                                           columns=FIT_COLUMNS))
     records = {current: os.path.join(folder, f"core_{current}u.txt") for current in model.FIT_UA}
     core = {current: model.measure_run(path) for current, path in records.items()}
     parameters, osdi = model.fit_ring(folder, core, vdd)

@@ -24,8 +24,8 @@ CONFIG = "signoff/flocco.toml"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 TEMPERATURES = [-40, 27, 125]
 MODEL_CURRENTS_UA = model.COMPARE_UA
-CORE_LABEL = "extracted core, schematic output stage and logic"
-ANALOG_LABEL = "extracted core and output stage, schematic logic"
+LEAVES = ["flocco_core", "flocco_out", "flocco_ready"]
+LEAVES_LABEL = "extracted core, output stage and routed logic"
 OWN_LABELS = {"logic": "RTL", "flow": "routed block"}
 NO_FIGURE = "no figure"
 GENERATED_BY = "make datasheet (scripts/datasheet.py)"
@@ -73,10 +73,8 @@ def netlist_label(headers):
     extracted = sorted(name for name, how in headers.items() if how)
     if not extracted:
         return "schematic"
-    if extracted == ["flocco_core"]:
-        return CORE_LABEL
-    if extracted == ["flocco_core", "flocco_out"]:
-        return ANALOG_LABEL
+    if extracted == LEAVES:
+        return LEAVES_LABEL
     return f"extracted {', '.join(extracted)}, the rest schematic"
 
 

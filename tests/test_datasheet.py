@@ -30,11 +30,13 @@ def test_corner_figure_outside_the_rows_corners_is_empty():
 def test_netlist_label_reads_the_cell_headers(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text("* The cells of bench tune\n* flocco_core, extracted by Magic\n.subckt flocco_core a\n"
-                     ".ends\n* flocco_out\n* flocco_ready\n")
-    assert datasheet.netlist_label(datasheet.cell_headers(cells)) == datasheet.CORE_LABEL
+                     ".ends\n* flocco_out, extracted by Magic\n* flocco_ready, extracted by Magic\n"
+                     "* sky130_fd_sc_hd__buf_2\n")
+    assert datasheet.netlist_label(datasheet.cell_headers(cells)) == datasheet.LEAVES_LABEL
     cells.write_text("* The cells of bench tune\n* flocco_core, extracted by Magic\n* flocco_out, extracted by Magic\n"
                      "* flocco_ready\n")
-    assert datasheet.netlist_label(datasheet.cell_headers(cells)) == datasheet.ANALOG_LABEL
+    assert datasheet.netlist_label(datasheet.cell_headers(cells)) == (
+        "extracted flocco_core, flocco_out, the rest schematic")
     cells.write_text("* The cells of bench tune\n* flocco_core\n* flocco_out\n")
     assert datasheet.netlist_label(datasheet.cell_headers(cells)) == "schematic"
 
