@@ -1,12 +1,13 @@
-"""Figure of the output stage bench: ring cycles masked at a wake at 16 uA."""
+"""Figure of the output stage and macro benches: ring cycles masked at a wake at 16 uA."""
 
 import os
+import sys
 
 from flocco import periods
 
 
-def measure(folder):
-    path = os.path.join(folder, "out.txt")
+def measure(folder, record="out.txt"):
+    path = os.path.join(folder, record)
     columns, vdd, release, tone = periods.ring_record(path, ["v(clk)", "v(xdut.rst_n)"])
     masked, _ = periods.wake_sequence(columns["time"], columns["v(clk)"], columns["v(xdut.rst_n)"],
                                       vdd, release, tone)
@@ -14,4 +15,5 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    periods.main(measure)
+    record = sys.argv[1] if len(sys.argv) > 1 else "out.txt"
+    periods.main(lambda folder: measure(folder, record))

@@ -408,3 +408,34 @@ def test_rewake_with_a_wake_missing_fails(tmp_path):
     code, figures, error = post("rewake", tmp_path)
     assert code != 0
     assert figures == {}
+
+
+def gated_wake_columns(masked):
+    """A wake whose clk follows ck from the ring edge after the given number of masked ones."""
+    lengths = [PERIOD] * 14
+    edges = edges_from_periods(150e-9, lengths)
+    columns = ring_columns(lengths)
+    time = columns["time"]
+    gate = time >= edges[masked] - 0.2 * PERIOD
+    columns["v(clk)"] = np.where(gate, columns["v(xdut.ck)"], 0.0)
+    columns["v(xdut.rst_n)"] = np.interp(time, [0, 110e-9, 111e-9, time[-1]], [0, 0, VDD, VDD])
+    return columns
+
+
+@pytest.mark.parametrize("masked", [8, 4])
+def test_macro_counts_the_masked_cycles(tmp_path, masked):
+    write_wrdata(tmp_path / "macro.txt", gated_wake_columns(masked))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "flocco.out", "macro.txt"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == f"masked_cycles = {masked}\n"
+
+
+def test_macro_without_its_record_fails(tmp_path):
+    write_wrdata(tmp_path / "out.txt", gated_wake_columns(8))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "flocco.out", "macro.txt"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -1,0 +1,251 @@
+# FLOCCO macro layout: the core, the output stage and the routed ready logic, wired by hand
+# Run by make in batch Magic from build/layout/macro, next to copies of the three leaf GDS files.
+
+# Routed logic block, in its own coordinates as the flow draws it
+# Its signal pins face the channel once the block is flipped upside down. A supply is a
+# metal4 strap or pin that the top level extends, given as net, x centre, width, y1, y2.
+# Pin and strap coordinates are taken from the die's lower left corner, ready_origin.
+set ready_origin {0.0 0.0}
+set ready_width 50.0
+set ready_height 50.0
+set ready_pins {
+    ck    metal2 21.39 0.0   bottom
+    gck   metal2 27.83 0.0   bottom
+    rst_n metal3 50.0  16.66 right
+    rdy   metal3 50.0  18.02 right
+}
+set ready_supplies {
+    vddl 32.2  1.6 7.92 41.04
+    vss  18.63 1.6 5.2  43.76
+}
+array set ready_net {ck ckbuf gck gck rst_n rst_n rdy rdy vddl vddl vss vss}
+
+# Leaf cells, as make builds them: origin offsets of their bounding boxes and port spines
+set core_box {0.8 -94.31 85.0 4.7}
+set out_box {0.8 0.5 77.0 82.7}
+array set core_port {ck 1.0 pd 2.0 ictl 4.0 vdd 9.0 vss 10.0}
+array set out_port {vss 1.0 vdd 1.8 vddl 2.6 pd 3.4 ck 4.2 gck 5.0 rdy 5.8 rst_n 6.6 ckbuf 7.4 clk 8.2 ready 9.0}
+
+# drawing helpers
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc hline {layer y x1 x2 {width 0.4}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+proc vline {layer x y1 y2 {width 0.4}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
+proc place {name x y {orient 0}} {
+    box position ${x}um ${y}um
+    getcell $name $orient child 0 0
+}
+
+# metal3 riser of a net at x, from y up to its channel track
+proc riser {net x y} {
+    vline metal3 $x $y [expr {$::track($net) + 0.2}]
+    via2 $x $::track($net)
+    lappend ::taps($net) $x
+}
+
+# via3 column down from a ring side onto a metal3 wire
+proc ring_drop {x y1 y2} {
+    for {set y [expr {$y1 + 0.5}]} {$y < $y2 - 0.4} {set y [expr {$y + 0.8}]} {
+        via3 $x $y
+    }
+}
+
+# read the leaves
+# readonly keeps the flow's standard cells exactly as routed when the macro is written.
+gds readonly true
+foreach file {flocco_core.gds flocco_out.gds flocco_ready.gds} {
+    gds read $file
+}
+
+load flocco -silent
+select top cell
+edit
+
+# Floorplan
+# From the left: core, output stage, logic block. The vss ring lies inside the vdd ring,
+# and a channel of metal2 tracks runs above the cells under the top side of both rings.
+set ring_width 2.0
+set ring_gap 1.0
+set outer [expr {1.0}]
+set inner [expr {$outer + $ring_width + $ring_gap}]
+set margin [expr {$inner + $ring_width + 1.5}]
+set gap 3.0
+
+lassign $core_box left bottom right top
+set core_x [expr {$margin - $left}]
+set core_y [expr {$margin - $bottom}]
+set core_top [expr {$core_y + $top}]
+set core_right [expr {$core_x + $right}]
+
+lassign $out_box left bottom right top
+set out_x [expr {$core_right + $gap - $left}]
+set out_y [expr {$margin - $bottom}]
+set out_top [expr {$out_y + $top}]
+set out_right [expr {$out_x + $right}]
+
+# The block is flipped upside down, so its origin is its top left corner.
+set ready_x [expr {$out_right + $gap}]
+set ready_top [expr {$core_top}]
+set ready_bottom [expr {$ready_top - $ready_height}]
+set ready_right [expr {$ready_x + $ready_width}]
+
+place flocco_core $core_x $core_y
+place flocco_out $out_x $out_y
+lassign $ready_origin origin_x origin_y
+place flocco_ready [expr {$ready_x - $origin_x}] [expr {$ready_top + $origin_y}] v
+
+# Channel tracks, bottom to top
+set channel [expr {$ready_top + 1.5}]
+set k 0
+foreach net {ck pd vddl ckbuf rst_n gck rdy} {
+    set track($net) [expr {$channel + 1.0 * $k}]
+    incr k
+}
+set channel_top [expr {$channel + 1.0 * ($k - 1)}]
+
+# Outline
+set inner_top [expr {$channel_top + 1.5}]
+set height [expr {$inner_top + $ring_width + $ring_gap + $ring_width + $outer}]
+set column [expr {$ready_right + 1.1}]
+set width [expr {$column + 1.0 + 1.5 + $ring_width + $ring_gap + $ring_width + $outer}]
+
+# Rings, on metal4
+foreach {net offset} [list vdd $outer vss $inner] {
+    set x1 $offset
+    set y1 $offset
+    set x2 [expr {$width - $offset}]
+    set y2 [expr {$height - $offset}]
+    set ring_top($net) [list [expr {$y2 - $ring_width}] $y2]
+    rect metal4 $x1 $y1 $x2 [expr {$y1 + $ring_width}]
+    rect metal4 $x1 [expr {$y2 - $ring_width}] $x2 $y2
+    rect metal4 $x1 $y1 [expr {$x1 + $ring_width}] $y2
+    rect metal4 [expr {$x2 - $ring_width}] $y1 $x2 $y2
+}
+
+# Core and output stage nets
+foreach net {ck pd} {
+    riser $net [expr {$core_x + $core_port($net)}] $core_top
+}
+foreach net {pd ck vddl ckbuf rst_n gck rdy} {
+    riser $net [expr {$out_x + $out_port($net)}] $out_top
+}
+
+# Logic block signal pins
+# A bottom pin rises on metal2 past the block edge and turns to metal3. A pin on the
+# right edge runs out on metal3 to a column of its own, the lower pin to the outer column.
+# Each stub reaches 1 um into the block, because the flow's pin shapes are on the pin
+# layer alone and the drawn wire behind them starts a little inside.
+set columns 0
+foreach {pin layer x y edge} $ready_pins {
+    set net $ready_net($pin)
+    if {$edge eq "bottom"} {
+        set xm [expr {$ready_x + $x}]
+        set ystub [expr {$ready_top + 0.8}]
+        vline metal2 $xm [expr {$ready_top - 1.0}] [expr {$ystub + 0.2}] 0.14
+        rect metal2 [expr {$xm - 0.2}] [expr {$ystub - 0.2}] [expr {$xm + 0.2}] [expr {$ystub + 0.2}]
+        via2 $xm $ystub
+        riser $net $xm [expr {$ystub - 0.2}]
+    } else {
+        lappend right_pins [list [expr {$ready_top - $y}] $net]
+    }
+}
+set k 0
+foreach entry [lsort -real -decreasing -index 0 $right_pins] {
+    lassign $entry ym net
+    set xc [expr {$column + 1.0 * $k}]
+    hline metal3 $ym [expr {$ready_right - 1.0}] [expr {$xc + 0.2}]
+    riser $net $xc [expr {$ym - 0.2}]
+    incr k
+}
+
+# Logic block supplies
+# vddl climbs on metal4 to its track, vss drops on metal4 to the bottom of the vss ring.
+foreach {pin x strap y1 y2} $ready_supplies {
+    set net $ready_net($pin)
+    set xm [expr {$ready_x + $x}]
+    set top_end [expr {$ready_top - $y1}]
+    set bottom_end [expr {$ready_top - $y2}]
+    if {$net eq "vddl"} {
+        vline metal4 $xm $bottom_end [expr {$track(vddl) + 0.3}] $strap
+        rect metal3 [expr {$xm - 0.3}] [expr {$track(vddl) - 0.3}] [expr {$xm + 0.3}] [expr {$track(vddl) + 0.3}]
+        via3 $xm $track(vddl)
+        via2 $xm $track(vddl)
+        lappend taps(vddl) $xm
+    } else {
+        vline metal4 $xm $inner $top_end $strap
+    }
+}
+
+# Tracks, each from its first riser to its last
+foreach net [array names track] {
+    set xs [lsort -real $taps($net)]
+    hline metal2 $track($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+}
+
+# Supply feeds, from the leaf ports up to the top side of their ring
+foreach {net x y} [list \
+    vdd [expr {$core_x + $core_port(vdd)}] $core_top \
+    vss [expr {$core_x + $core_port(vss)}] $core_top \
+    vdd [expr {$out_x + $out_port(vdd)}] $out_top \
+    vss [expr {$out_x + $out_port(vss)}] $out_top] {
+    lassign $ring_top($net) y1 y2
+    vline metal3 $x $y $y2
+    ring_drop $x $y1 $y2
+}
+
+# Pins on metal3 at the top edge
+proc pin {net x1 x2} {
+    box ${x1}um [expr {$::height - 0.5}]um ${x2}um ${::height}um
+    paint metal3
+    label $net c metal3
+    port make
+}
+
+set x [expr {$outer + $ring_width / 2}]
+lassign $ring_top(vdd) y1 y2
+rect metal3 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $height
+foreach dx {-0.4 0.4} { ring_drop [expr {$x + $dx}] $y1 $y2 }
+pin vdd [expr {$x - 0.8}] [expr {$x + 0.8}]
+
+set x [expr {$inner + $ring_width / 2}]
+lassign $ring_top(vss) y1 y2
+rect metal3 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $height
+foreach dx {-0.4 0.4} { ring_drop [expr {$x + $dx}] $y1 $y2 }
+pin vss [expr {$x - 0.8}] [expr {$x + 0.8}]
+
+foreach {net x y} [list \
+    ictl [expr {$core_x + $core_port(ictl)}] $core_top \
+    pd [expr {$core_x + $core_port(pd)}] $track(pd) \
+    clk [expr {$out_x + $out_port(clk)}] $out_top \
+    ready [expr {$out_x + $out_port(ready)}] $out_top] {
+    vline metal3 $x $y $height
+    pin $net [expr {$x - 0.2}] [expr {$x + 0.2}]
+}
+
+# Boundary
+# FIXED_BBOX is read in units of 10 nm, not in the box's internal units.
+property FIXED_BBOX [format "0 0 %d %d" [expr {round($width * 100)}] [expr {round($height * 100)}]]
+
+save flocco
+gds write flocco.gds
+lef write flocco.lef -hide
+quit -noprompt
