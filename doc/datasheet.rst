@@ -190,15 +190,25 @@ signoff/flocco_core.toml`` and ``signoff run signoff/flocco_out.toml`` pass
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on
 each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
 ``slow_cold``), and the bench ``out`` wakes the macro at 16 uA through the
-extracted output stage and masks eight cycles at every corner. The ready
-logic's routed block from the OpenROAD flow is not placed, and the macro has
-no drawn top level, GDS or LEF of its own.
+extracted output stage and masks eight cycles at every corner.
+
+.. figure:: layout_macro.png
+
+   The whole macro, 233.5 by 121.51 um (28373 um2).
+
+The macro places the core, the output stage and the routed block of the
+ready logic in a row, with vdd and vss rings on metal4 and the six pins on
+metal3 at its top edge. Its GDS and LEF abstract come from ``make macro``.
+``signoff run signoff/flocco_macro.toml`` passes DRC, LVS and the LEF check
+on the whole macro, and its bench ``macro`` wakes the whole extracted macro
+at 16 uA and masks eight cycles at every corner.
 
 What was not run
 ----------------
 
-- The ready logic is simulated as its Yosys netlist, not as the routed
-  block, which the OpenROAD flow times but which is not simulated or placed.
+- The ready logic is simulated as its Yosys netlist in the rows of the
+  tables above. Only the bench ``macro`` of the drawn macro simulates the
+  routed block, extracted with the rest of the macro, and only at 16 uA.
 - The specification asks for leakage and mismatch on the schematic. Both
   run on the extracted core and output stage, which is stricter. Mismatch
   runs at typical only, with 40 samples in the row. A 200-sample run

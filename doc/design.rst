@@ -377,5 +377,33 @@ and masks eight cycles at every corner. The wiring adds about 25 to 40 fF
 to each inner net of the reset generator, which set the sizes of its
 comparator (doc/notes/output-stage.rst).
 
-The ready logic's routed block from the OpenROAD flow is not placed, and
-there is no drawn top level yet, so the macro has no GDS or LEF of its own.
+Layout of the macro
+-------------------
+
+``layout/flocco.tcl`` places the core, the output stage and the routed block
+of the ready logic in a row, wires their few nets at written coordinates and
+writes the macro's GDS and LEF abstract (``make macro``). The block is
+flipped upside down, so that its pins face a channel of metal2 tracks above
+the core. Each net rises on metal3 from its port to its track, so no two
+wires on one layer cross, and nothing is drawn over the core's MIM array.
+The vdd and vss rings are on metal4, vss inside, and the block's metal4
+straps are extended to the vss ring and to the ``vddl`` track. The six pins
+are on metal3 at the top edge.
+
+=========== ======= =================================================
+Pin         Layer   Place
+=========== ======= =================================================
+``vdd``     metal3  top edge, over the outer ring's corner
+``vss``     metal3  top edge, over the inner ring's corner
+``pd``      metal3  top edge, above the core's ``pd`` spine
+``ictl``    metal3  top edge, above the core's ``ictl`` spine
+``clk``     metal3  top edge, above the output stage's ``clk`` spine
+``ready``   metal3  top edge, above the output stage's ``ready`` spine
+=========== ======= =================================================
+
+The macro measures 233.5 um by 121.51 um (28373 um2). Its configuration
+``signoff/flocco_macro.toml`` judges it as one drawn cell against a flat
+schematic of the top level with the flow's final netlist of the logic
+(clock tree, hold buffers, taps and fill), checks the LEF, and wakes the
+whole extracted macro at 16 uA in the bench ``macro``. The note on the top
+level gives the routes of each net.

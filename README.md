@@ -19,7 +19,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 
 | Cell | Source | Contents |
 |---|---|---|
-| `flocco` | `ip/flocco.spice` | top level, instances only |
+| `flocco` | `ip/flocco.spice`, drawn by `layout/flocco.tcl` | top level, instances only, with the supply rings and pins |
 | `flocco_core` | `ip/flocco_core.spice`, `ip/flocco_bias.spice`, `ip/flocco_stage.spice`, `ip/flocco_wake.spice`, drawn by `layout/flocco_core.tcl` | pd switch, input mirror and replica bias, wake-up charge path of the pin, three ring stages, pd clamp |
 | `flocco_ready` | `rtl/flocco_ready.sv`, synthesised by `make` to `build/flocco_ready.spice` | clock-ready counter and clock gate on `vddl` |
 | `flocco_out` | `ip/flocco_out.spice`, drawn by `layout/flocco_out.tcl` | `vddl` header and MOS decoupling, reset generator with its comparator, clock buffer for the logic, pd pull-downs, `clk` and `ready` drivers |
@@ -42,7 +42,9 @@ Both analog cells are drawn by Magic scripts that place the kit's device generat
 
 The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6263.6 um2: the `vddl` decoupling at the bottom, then a row of nfets and a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`), with metal2 buses between the rows and metal3 spines at the left.
 
-`signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. The routed block of the ready logic is not placed, and there is no drawn top level, so the macro has no GDS or LEF of its own yet.
+`signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. ![Layout of the whole macro](doc/layout_macro.png)
+
+`layout/flocco.tcl` assembles the macro from the two drawn cells and the routed block of the ready logic, which is flipped upside down so that its pins face the wiring channel above the core. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`. The macro measures 233.5 by 121.51 um (28373 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
 
 ## Results
 
