@@ -105,7 +105,6 @@ set out_right [expr {$out_x + $right}]
 # The block is flipped upside down, so its origin is its top left corner.
 set ready_x [expr {$out_right + $gap}]
 set ready_top [expr {$core_top}]
-set ready_bottom [expr {$ready_top - $ready_height}]
 set ready_right [expr {$ready_x + $ready_width}]
 
 place flocco_core $core_x $core_y
@@ -126,7 +125,9 @@ set channel_top [expr {$channel + 1.0 * ($k - 1)}]
 set inner_top [expr {$channel_top + 1.5}]
 set height [expr {$inner_top + $ring_width + $ring_gap + $ring_width + $outer}]
 set column [expr {$ready_right + 1.1}]
-set width [expr {$column + 1.0 + 1.5 + $ring_width + $ring_gap + $ring_width + $outer}]
+set right_count [llength [lsearch -all -exact $ready_pins right]]
+set inner_right [expr {$column + 1.0 * $right_count + 0.5}]
+set width [expr {$inner_right + $ring_width + $ring_gap + $ring_width + $outer}]
 
 # Rings, on metal4
 foreach {net offset} [list vdd $outer vss $inner] {
@@ -154,7 +155,7 @@ foreach net {pd ck vddl ckbuf rst_n gck rdy} {
 # right edge runs out on metal3 to a column of its own, the lower pin to the outer column.
 # Each stub reaches 1 um into the block, because the flow's pin shapes are on the pin
 # layer alone and the drawn wire behind them starts a little inside.
-set columns 0
+set right_pins {}
 foreach {pin layer x y edge} $ready_pins {
     set net $ready_net($pin)
     if {$edge eq "bottom"} {
