@@ -87,7 +87,7 @@ schematic come from the design decks or make targets named beside them.
      - minor
      - One macro at three supplies in a ``.control`` loop. CI budgets 40 core-minutes for faults.
      - The CI run time
-     - Recorded with each landing. Five faults are planted: on the leakage, model and logic rows of the macro, and one on the LVS of each drawn cell.
+     - Recorded with each landing. Six faults are planted: on the leakage, model and logic rows of the macro, one on the LVS of each drawn leaf cell, and one on the LVS of the whole drawn macro.
    * - R11
      - The replica branch that sets ``vbc`` is fed through the input cascode, whose gate is ``vbc``. With ``vbc`` parked at vdd no current reaches the replica and the mirror can rest at zero current.
      - serious
