@@ -215,7 +215,7 @@ foreach {net x y} [list \
 
 # Pins on metal3 at the top edge
 proc pin {net x1 x2} {
-    box ${x1}um [expr {$::height - 0.5}]um ${x2}um ${::height}um
+    box ${x1}um [expr {$::height - 1.0}]um ${x2}um ${::height}um
     paint metal3
     label $net c metal3
     port make
@@ -248,5 +248,5 @@ property FIXED_BBOX [format "0 0 %d %d" [expr {round($width * 100)}] [expr {roun
 
 save flocco
 gds write flocco.gds
-lef write flocco.lef -hide
+lef write flocco.lef -hide -pinonly
 quit -noprompt
