@@ -85,7 +85,7 @@ edit
 # and a channel of metal2 tracks runs above the cells under the top side of both rings.
 set ring_width 2.0
 set ring_gap 1.0
-set outer [expr {1.0}]
+set outer 1.0
 set inner [expr {$outer + $ring_width + $ring_gap}]
 set margin [expr {$inner + $ring_width + 1.5}]
 set gap 3.0
