@@ -190,25 +190,28 @@ signoff/flocco_core.toml`` and ``signoff run signoff/flocco_out.toml`` pass
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on
 each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
 ``slow_cold``), and the bench ``out`` wakes the macro at 16 uA through the
-extracted output stage and masks eight cycles at every corner.
+extracted output stage and masks eight cycles at every corner. The ready
+logic is the routed block of the OpenROAD flow, 17.48 by 19.72 um, which is
+extracted with the other two leaf cells.
 
 .. figure:: layout_macro.png
 
-   The whole macro, 233.5 by 121.51 um (28373 um2).
+   The whole macro, 178.4 by 125.92 um (22464 um2).
 
-The macro places the core, the output stage and the routed block of the
-ready logic in a row, with vdd and vss rings on metal4 and the six pins on
-metal3 at its top edge. Its GDS and LEF abstract come from ``make macro``.
-``signoff run signoff/flocco_macro.toml`` passes DRC, LVS and the LEF check
-on the whole macro, and its bench ``macro`` wakes the whole extracted macro
-at 16 uA and masks eight cycles at every corner.
+The macro places the core and the output stage side by side and the routed
+block of the ready logic over the output stage, with vdd and vss rings on
+metal4 and the six pins on metal3 at its top edge. Its GDS and LEF abstract
+come from ``make macro``. ``signoff run signoff/flocco_macro.toml`` passes
+DRC, LVS and the LEF check on the whole macro, and its bench ``macro`` wakes
+the whole extracted macro at 16 uA and masks eight cycles at every corner.
 
 What was not run
 ----------------
 
-- The ready logic is simulated as its Yosys netlist in the rows of the
-  tables above. Only the bench ``macro`` of the drawn macro simulates the
-  routed block, extracted with the rest of the macro, and only at 16 uA.
+- The curves and tables come from a run with the ready logic as its own
+  Yosys netlist, before its routed block was drawn in. The benches now
+  simulate the routed block's extraction, and the rows rerun on it so far
+  are given in doc/notes/flow.rst.
 - The specification asks for leakage and mismatch on the schematic. Both
   run on the extracted core and output stage, which is stricter. Mismatch
   runs at typical only, with 40 samples in the row. A 200-sample run

@@ -20,7 +20,8 @@ Cell             Source                                     Contents
 ``flocco_out``   ``ip/flocco_out.spice``, drawn by          ``vddl`` header and decoupling, reset
                  ``layout/flocco_out.tcl``                  generator, clock buffer, pull-downs, ``clk``
                                                             and ``ready`` drivers
-``flocco_ready`` ``rtl/flocco_ready.sv``                    clock-ready counter and clock gate on ``vddl``
+``flocco_ready`` ``rtl/flocco_ready.sv``, routed by the     clock-ready counter and clock gate on ``vddl``
+                 stock OpenROAD flow (``flow/``)
 ================ ========================================== ===============================================
 
 Ring
@@ -289,8 +290,9 @@ with about a third of margin: a 16 ns period with a 5.6 ns high phase,
 against 24.1 ns and 8.7 ns at 32 uA, 10 pF and ``fast_hot`` on the core's
 schematic. The datasheet gives the shortest period and high phase of the
 sign-off run at each corner. The ``flow`` bench
-judges the routed block alone. The transistor benches keep simulating the
-Yosys netlist, and the routed block is not placed in the macro
+judges the routed block's timing and routing, and the transistor benches
+simulate its extracted layout, whose schematic is the flow's final netlist
+with the clock tree, hold buffer, taps, decaps and fill
 (doc/notes/flow.rst).
 
 Budgets
@@ -377,18 +379,30 @@ and masks eight cycles at every corner. The wiring adds about 25 to 40 fF
 to each inner net of the reset generator, which set the sizes of its
 comparator (doc/notes/output-stage.rst).
 
+Layout of the ready logic
+-------------------------
+
+The ready logic is the routed block of the stock OpenROAD flow, 17.48 by
+19.72 um, with a power grid of our own. Its signals are routed on metal1 to
+metal3, and one metal4 strap of ``vddl`` and one of ``vss`` cross the whole
+die as its supply pins, so the macro can reach it with its own wires on
+metal2 and metal3 and its supply feeds on metal4. The four signal pins sit
+at fixed points on metal2 at the bottom edge. doc/notes/flow.rst gives the
+pin rectangles. The block is extracted in ``signoff/flocco.toml`` like the
+other two leaf cells, so every row there runs on extracted leaves.
+
 Layout of the macro
 -------------------
 
-``layout/flocco.tcl`` places the core, the output stage and the routed block
-of the ready logic in a row, wires their few nets at written coordinates and
-writes the macro's GDS and LEF abstract (``make macro``). The block is
-flipped upside down, so that its pins face a channel of metal2 tracks above
-the core. Each net rises on metal3 from its port to its track, so no two
-wires on one layer cross, and nothing is drawn over the core's MIM array.
-The vdd and vss rings are on metal4, vss inside, and the block's metal4
-straps are extended to the vss ring and to the ``vddl`` track. The six pins
-are on metal3 at the top edge.
+``layout/flocco.tcl`` places the core and the output stage side by side and
+the routed block of the ready logic over the output stage, wires their few
+nets at written coordinates and writes the macro's GDS and LEF abstract
+(``make macro``). The block is flipped upside down, so that its pins face a
+channel of metal2 tracks above the cells. Each net rises on metal3 from its
+port to its track, so no two wires on one layer cross, and nothing is drawn
+over the core's MIM array. The vdd and vss rings are on metal4, vss inside,
+and the block's metal4 straps are extended up to the vss ring and to the
+``vddl`` track. The six pins are on metal3 at the top edge.
 
 =========== ======= =================================================
 Pin         Layer   Place
@@ -401,7 +415,7 @@ Pin         Layer   Place
 ``ready``   metal3  top edge, above the output stage's ``ready`` spine
 =========== ======= =================================================
 
-The macro measures 233.5 um by 121.51 um (28373 um2). Its configuration
+The macro measures 178.4 um by 125.92 um (22464 um2). Its configuration
 ``signoff/flocco_macro.toml`` judges it as one drawn cell against a flat
 schematic of the top level with the flow's final netlist of the logic
 (clock tree, hold buffers, taps and fill), checks the LEF, and wakes the

@@ -2,21 +2,16 @@
 # Run by make in batch Magic from build/layout/macro, next to copies of the three leaf GDS files.
 
 # Routed logic block, in its own coordinates as the flow draws it
-# Its signal pins face the channel once the block is flipped upside down. A supply is a
-# metal4 strap or pin that the top level extends, given as net, x centre, width, y1, y2.
-# Pin and strap coordinates are taken from the die's lower left corner, ready_origin.
+# Its signal pins sit on the bottom edge and face the channel once the block is flipped
+# upside down. A supply is a metal4 strap that the top level extends, given as net, x centre,
+# width, y1, y2. Coordinates are taken from the die's lower left corner, ready_origin.
 set ready_origin {0.0 0.0}
-set ready_width 50.0
-set ready_height 50.0
-set ready_pins {
-    ck    metal2 21.39 0.0   bottom
-    gck   metal2 27.83 0.0   bottom
-    rst_n metal3 50.0  16.66 right
-    rdy   metal3 50.0  18.02 right
-}
+set ready_width 17.48
+set ready_height 19.72
+set ready_pins {ck 5.29 rst_n 7.59 gck 9.89 rdy 12.19}
 set ready_supplies {
-    vddl 32.2  1.6 7.92 41.04
-    vss  18.63 1.6 5.2  43.76
+    vss  2.46  1.6 0.0 19.72
+    vddl 15.02 1.6 0.0 19.72
 }
 array set ready_net {ck ckbuf gck gck rst_n rst_n rdy rdy vddl vddl vss vss}
 
@@ -81,8 +76,9 @@ select top cell
 edit
 
 # Floorplan
-# From the left: core, output stage, logic block. The vss ring lies inside the vdd ring,
-# and a channel of metal2 tracks runs above the cells under the top side of both rings.
+# The core at the left, the output stage at the right, and the logic block over the output
+# stage, right of its port spines. The vss ring lies inside the vdd ring, and a channel of
+# metal2 tracks runs above the cells under the top side of both rings.
 set ring_width 2.0
 set ring_gap 1.0
 set outer 1.0
@@ -103,8 +99,8 @@ set out_top [expr {$out_y + $top}]
 set out_right [expr {$out_x + $right}]
 
 # The block is flipped upside down, so its origin is its top left corner.
-set ready_x [expr {$out_right + $gap}]
-set ready_top [expr {$core_top}]
+set ready_x [expr {$out_x + $out_port(ready) + 2.0}]
+set ready_top [expr {$out_top + 1.5 + $ready_height}]
 set ready_right [expr {$ready_x + $ready_width}]
 
 place flocco_core $core_x $core_y
@@ -113,7 +109,7 @@ lassign $ready_origin origin_x origin_y
 place flocco_ready [expr {$ready_x - $origin_x}] [expr {$ready_top + $origin_y}] v
 
 # Channel tracks, bottom to top
-set channel [expr {$ready_top + 1.5}]
+set channel [expr {max($core_top, $ready_top) + 1.5}]
 set k 0
 foreach net {ck pd vddl ckbuf rst_n gck rdy} {
     set track($net) [expr {$channel + 1.0 * $k}]
@@ -124,9 +120,7 @@ set channel_top [expr {$channel + 1.0 * ($k - 1)}]
 # Outline
 set inner_top [expr {$channel_top + 1.5}]
 set height [expr {$inner_top + $ring_width + $ring_gap + $ring_width + $outer}]
-set column [expr {$ready_right + 1.1}]
-set right_count [llength [lsearch -all -exact $ready_pins right]]
-set inner_right [expr {$column + 1.0 * $right_count + 0.5}]
+set inner_right [expr {max($out_right, $ready_right) + 1.5}]
 set width [expr {$inner_right + $ring_width + $ring_gap + $ring_width + $outer}]
 
 # Rings, on metal4
@@ -151,35 +145,19 @@ foreach net {pd ck vddl ckbuf rst_n gck rdy} {
 }
 
 # Logic block signal pins
-# A bottom pin rises on metal2 past the block edge and turns to metal3. A pin on the
-# right edge runs out on metal3 to a column of its own, the lower pin to the outer column.
-# Each stub reaches 1 um into the block, because the flow's pin shapes are on the pin
-# layer alone and the drawn wire behind them starts a little inside.
-set right_pins {}
-foreach {pin layer x y edge} $ready_pins {
-    set net $ready_net($pin)
-    if {$edge eq "bottom"} {
-        set xm [expr {$ready_x + $x}]
-        set ystub [expr {$ready_top + 0.8}]
-        vline metal2 $xm [expr {$ready_top - 1.0}] [expr {$ystub + 0.2}] 0.14
-        rect metal2 [expr {$xm - 0.2}] [expr {$ystub - 0.2}] [expr {$xm + 0.2}] [expr {$ystub + 0.2}]
-        via2 $xm $ystub
-        riser $net $xm [expr {$ystub - 0.2}]
-    } else {
-        lappend right_pins [list [expr {$ready_top - $y}] $net]
-    }
-}
-set k 0
-foreach entry [lsort -real -decreasing -index 0 $right_pins] {
-    lassign $entry ym net
-    set xc [expr {$column + 1.0 * $k}]
-    hline metal3 $ym [expr {$ready_right - 1.0}] [expr {$xc + 0.2}]
-    riser $net $xc [expr {$ym - 0.2}]
-    incr k
+# Each pin rises on metal2 past the block edge and turns to metal3, because the channel's
+# lower tracks are on metal2 too. The stub covers the whole 1 um pin.
+foreach {pin x} $ready_pins {
+    set xm [expr {$ready_x + $x}]
+    set ystub [expr {$ready_top + 0.8}]
+    vline metal2 $xm [expr {$ready_top - 1.0}] [expr {$ystub + 0.2}] 0.28
+    rect metal2 [expr {$xm - 0.2}] [expr {$ystub - 0.2}] [expr {$xm + 0.2}] [expr {$ystub + 0.2}]
+    via2 $xm $ystub
+    riser $ready_net($pin) $xm [expr {$ystub - 0.2}]
 }
 
 # Logic block supplies
-# vddl climbs on metal4 to its track, vss drops on metal4 to the bottom of the vss ring.
+# vddl climbs on metal4 to its track, and vss on to the top of the vss ring.
 foreach {pin x strap y1 y2} $ready_supplies {
     set net $ready_net($pin)
     set xm [expr {$ready_x + $x}]
@@ -192,7 +170,7 @@ foreach {pin x strap y1 y2} $ready_supplies {
         via2 $xm $track(vddl)
         lappend taps(vddl) $xm
     } else {
-        vline metal4 $xm $inner $top_end $strap
+        vline metal4 $xm $bottom_end [lindex $ring_top(vss) 1] $strap
     }
 }
 
