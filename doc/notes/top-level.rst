@@ -9,32 +9,31 @@ with their bottoms level, and the routed ready logic (17.48 by 19.72 um)
 over the output stage, to the right of its port spines. Both leaf cells have
 their ports on metal3 spines at their top-left corner, so the wiring runs in
 one channel of metal2 tracks above the cells. The logic block is flipped
-upside down, so that the signal pins on its bottom edge face the channel. Every net rises on metal3 from its port to its own track,
-where a via2 joins it, so no two wires on one layer ever cross. The macro
-pins sit on metal3 at the top edge, above the channel.
+upside down, so that the signal pins on its bottom edge face the channel.
+Every net rises on metal3 from its port to its own track, where a via2 joins
+it, so no two wires on one layer ever cross. The macro pins sit on metal3 at
+the top edge, above the channel. The macro measures 178.4 by 125.92 um
+(22464 um2).
 
-======================= ============================================================
-Net                     Route
-======================= ============================================================
-``ck``, ``pd``          core to output stage on their tracks, and ``pd`` on up to its pin
-``ckbuf``, ``rst_n``,   output stage to the logic block on their tracks
-``gck``, ``rdy``
-``vddl``                output stage to the block's supply strap, which climbs on
-                        metal4 to its track
-``vss``                 the block's strap climbs on metal4 to the vss ring, and the
-                        leaf ports rise on metal3 and meet the ring with via3
-``vdd``                 the leaf ports rise on metal3 under both rings to the outer ring
-``ictl``, ``clk``,      straight up on metal3 from the port to the pin
-``ready``
-======================= ============================================================
+======================================== ==================================================================
+Net                                      Route
+======================================== ==================================================================
+``ck``, ``pd``                           core to output stage on their tracks, and ``pd`` on up to its pin
+``ckbuf``, ``rst_n``, ``gck``, ``rdy``   output stage to the logic block on their tracks
+``vddl``                                 output stage to the block's supply strap, which climbs on
+                                         metal4 to its track
+``vss``                                  the block's strap climbs on metal4 to the vss ring, and the
+                                         leaf ports rise on metal3 and meet the ring with via3
+``vdd``                                  the leaf ports rise on metal3 under both rings to the outer ring
+``ictl``, ``clk``, ``ready``             straight up on metal3 from the port to the pin
+======================================== ==================================================================
 
 Layer plan
 ----------
 
 The rings are on metal4, 2 um wide, vdd outside and vss inside. With vss
 inside, the block's vss strap reaches its ring on metal4 without crossing the
-vdd ring, and every other supply feed is a metal3 wire under the rings.
-The macro measures 178.4 by 125.92 um (22464 um2). The
+vdd ring, and every other supply feed is a metal3 wire under the rings. The
 signals use metal2 for the tracks and metal3 for the risers, all outside the
 core's bounding box, so nothing crosses the MIM array. The block keeps its
 own grid, and the top level only extends its metal4 straps to their ring or
@@ -65,7 +64,6 @@ reads names without case, so a ``VDD`` net on ``vddl`` would merge with
 ``vdd``. The block's own grid now names them ``vddl`` and ``vss``.
 
 The block's port ``ck`` lies on the macro's net ``ckbuf``, while the core's
-and the output stage's ports ``ck`` lie on the ring's ``ck``. signoff
-extracts the flattened macro with its own labels, so the two never merge,
-and ``signoff extract signoff/flocco_macro.toml flocco`` matches every
-device and the six ports.
+and the output stage's ports ``ck`` lie on the ring's ``ck``. The labels
+did not merge the two nets, and ``signoff extract
+signoff/flocco_macro.toml flocco`` matches every device and the six ports.
