@@ -55,7 +55,7 @@ grid is small enough to sit over the output stage, which adds 4.4 um of
 height and saves 55 um of width.
 
 Magic reads the ``FIXED_BBOX`` property in units of 10 nm, not in the
-internal units that ``box values`` returns (5 nm after the GDS read), so the
+internal units that ``box values`` returns (5 nm), so the
 first boundary and LEF size came out twice the drawn size. The script now
 writes the property from the size in um.
 
