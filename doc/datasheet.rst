@@ -192,8 +192,18 @@ each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
 ``slow_cold``), and the bench ``out`` wakes the macro at 16 uA through the
 extracted output stage and masks eight cycles at every corner. The ready
 logic is the routed block of the OpenROAD flow, 17.48 by 19.72 um, which is
-extracted with the other two leaf cells but not placed yet, and the macro
-has no drawn top level, GDS or LEF of its own.
+extracted with the other two leaf cells.
+
+.. figure:: layout_macro.png
+
+   The whole macro, 178.4 by 125.92 um (22464 um2).
+
+The macro places the core and the output stage side by side and the routed
+block of the ready logic over the output stage, with vdd and vss rings on
+metal4 and the six pins on metal3 at its top edge. Its GDS and LEF abstract
+come from ``make macro``. ``signoff run signoff/flocco_macro.toml`` passes
+DRC, LVS and the LEF check on the whole macro, and its bench ``macro`` wakes
+the whole extracted macro at 16 uA and masks eight cycles at every corner.
 
 What was not run
 ----------------

@@ -487,6 +487,35 @@ die as its supply pins, so the macro can reach it with its own wires on
 metal2 and metal3 and its supply feeds on metal4. The four signal pins sit
 at fixed points on metal2 at the bottom edge. doc/notes/flow.rst gives the
 pin rectangles. The block is extracted in ``signoff/flocco.toml`` like the
-other two leaf cells, so every row there runs on extracted leaves. It is not
-placed yet, and there is no drawn top level, so the macro has no GDS or LEF
-of its own.
+other two leaf cells, so every row there runs on extracted leaves.
+
+Layout of the macro
+-------------------
+
+``layout/flocco.tcl`` places the core and the output stage side by side and
+the routed block of the ready logic over the output stage, wires their few
+nets at written coordinates and writes the macro's GDS and LEF abstract
+(``make macro``). The block is flipped upside down, so that its pins face a
+channel of metal2 tracks above the cells. Each net rises on metal3 from its
+port to its track, so no two wires on one layer cross, and nothing is drawn
+over the core's MIM array. The vdd and vss rings are on metal4, vss inside,
+and the block's metal4 straps are extended up to the vss ring and to the
+``vddl`` track. The six pins are on metal3 at the top edge.
+
+=========== ======= =================================================
+Pin         Layer   Place
+=========== ======= =================================================
+``vdd``     metal3  top edge, over the outer ring's corner
+``vss``     metal3  top edge, over the inner ring's corner
+``pd``      metal3  top edge, above the core's ``pd`` spine
+``ictl``    metal3  top edge, above the core's ``ictl`` spine
+``clk``     metal3  top edge, above the output stage's ``clk`` spine
+``ready``   metal3  top edge, above the output stage's ``ready`` spine
+=========== ======= =================================================
+
+The macro measures 178.4 um by 125.92 um (22464 um2). Its configuration
+``signoff/flocco_macro.toml`` judges it as one drawn cell against a flat
+schematic of the top level with the flow's final netlist of the logic
+(clock tree, hold buffers, taps and fill), checks the LEF, and wakes the
+whole extracted macro at 16 uA in the bench ``macro``. The note on the top
+level gives the routes of each net.
