@@ -192,11 +192,19 @@ foreach {net x y} [list \
 }
 
 # Pins on metal3 at the top edge
+array set pin_kind {
+    vdd {inout power} vss {inout ground} ictl {inout analog}
+    pd {input signal} clk {output clock} ready {output signal}
+}
+
 proc pin {net x1 x2} {
     box ${x1}um [expr {$::height - 1.0}]um ${x2}um ${::height}um
     paint metal3
     label $net c metal3
     port make
+    lassign $::pin_kind($net) class use
+    port class $class
+    port use $use
 }
 
 set x [expr {$outer + $ring_width / 2}]
