@@ -108,6 +108,13 @@ place flocco_out $out_x $out_y
 lassign $ready_origin origin_x origin_y
 place flocco_ready [expr {$ready_x - $origin_x}] [expr {$ready_top + $origin_y}] v
 
+# Metal5 kept off the core
+# The LEF abstract carries this as an obstruction, so that chip-level routing never runs
+# over the ring nodes of the MIM array or the bias lines.
+tech unlock obsm5
+lassign $core_box left bottom right top
+rect obsm5 [expr {$core_x + $left}] [expr {$core_y + $bottom}] [expr {$core_x + $right}] [expr {$core_y + $top}]
+
 # Channel tracks, bottom to top
 set channel [expr {max($core_top, $ready_top) + 1.5}]
 set k 0
