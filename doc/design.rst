@@ -211,6 +211,30 @@ The pins come with these rules.
 - ``clk`` is high for about 34% of its period, the high phase of the ring's
   third buffer.
 
+The pd input drives the core's pd inverter, the pin clamp and the stage
+clamps, the header's 60/0.5 gate and the reset generator, about 0.3 pF in
+all, most of it the header. Each receiver switches at its own level. The pin
+bench ramps pd over 1 us each way at 16 uA and reads the level at which each
+one switches, so the datasheet gives the level below which every receiver
+has woken and the level above which every one sleeps. A kit buffer or flop
+drives pd far beyond both, and nothing in the macro depends on a slow edge.
+
+The controller example (``benches/controller.sp``) is the control that we
+expect a converter to use, built of kit cells on the converter's own supply.
+A sleep request is taken by a ``dfrtp`` on the rising edge of ``clk`` and
+then by a ``dfrtn`` on its falling edge, whose output raises pd through an
+OR gate with the power-on hold. pd therefore rises only while ``clk`` is
+low, at the falling edge after the rising edge that took the request, and a
+request that comes at any time has a high phase to settle in the first flop.
+A wake request clears both flops through their resets, so pd falls at once,
+because ``clk`` stands still in pd and no edge could clock it. Its bench
+drives the requests from a seeded sequence
+(``benches/controller_sequence.py`` writes
+``benches/controller_sequence.inc``) of bursts of 20 to 24 estimated ring
+periods and sleeps of 10 ns, 100 ns and 1 us, each sleep lasting about two
+periods more because the request waits for two ``clk`` edges. The control
+source is the sink of kit transistors.
+
 Start-up and stop
 -----------------
 
