@@ -183,22 +183,21 @@ mismatch-long: all venv
 	signoff sim signoff/flocco.toml mismatch -j 6 --corner typical --samples 200 \
 	  --out build/signoff/mismatch-long
 
-# Every configuration in signoff/. The drawn leaf cells are short, so they run beside the
-# whole macro's configuration on a core each, and their output follows its own.
+# Every configuration in signoff/. The drawn cells' configurations take a few minutes each,
+# so they run one after another on one core beside the main configuration, and their output
+# follows its own.
 SIGNOFF_MAIN := signoff/flocco.toml
 SIGNOFF_SIDE := $(filter-out $(SIGNOFF_MAIN) %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORES ?= $(shell nproc)
 signoff: all venv
 	@mkdir -p build/signoff-logs
-	@side_cores=$(words $(SIGNOFF_SIDE)); main_cores=$$(( $(SIGNOFF_CORES) - side_cores )); \
-	[ $$main_cores -ge 1 ] || main_cores=1; \
-	pids=""; for config in $(SIGNOFF_SIDE); do \
-	  log=build/signoff-logs/$$(basename $$config .toml).log; \
-	  signoff run $$config -j 1 > $$log 2>&1 & pids="$$pids $$!"; \
-	done; \
+	@main_cores=$$(( $(SIGNOFF_CORES) - 1 )); [ $$main_cores -ge 1 ] || main_cores=1; \
+	( side_status=0; for config in $(SIGNOFF_SIDE); do \
+	    signoff run $$config -j 1 > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || side_status=1; \
+	  done; exit $$side_status ) & side=$$!; \
 	status=0; echo "== signoff run $(SIGNOFF_MAIN)"; \
 	signoff run $(SIGNOFF_MAIN) -j $$main_cores || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
+	wait $$side || status=1; \
 	for config in $(SIGNOFF_SIDE); do \
 	  echo "== signoff run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
 	done; exit $$status

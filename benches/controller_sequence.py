@@ -11,7 +11,7 @@ PAIRS = 3
 # several clk cycles past its mask. A request must stand for about two periods before
 # pd rises, because it passes the rising and then the falling edge of clk, so each sleep
 # is that long plus its nominal length.
-BURSTS = (16, 20, 24)
+BURSTS = (16, 18, 20)
 SLEEPS_NS = (10, 100, 1000)
 FIRST_WAKE_NS = 50
 EDGE_NS = 1
@@ -19,9 +19,11 @@ EDGE_NS = 1
 
 def sequence(seed=SEED, pairs=PAIRS):
     chooser = random.Random(seed)
+    bursts = list(BURSTS)
     sleeps = list(SLEEPS_NS)
+    chooser.shuffle(bursts)
     chooser.shuffle(sleeps)
-    return [(chooser.choice(BURSTS), sleep) for sleep in sleeps[:pairs]]
+    return list(zip(bursts, sleeps))[:pairs]
 
 
 def pwl(pairs):

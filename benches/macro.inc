@@ -2,6 +2,10 @@
 
 .include ../ip/flocco.spice
 
+* The extracted leaves, the routed logic above all, hold about 1,500 small capacitors, and
+* the sparse solver runs every bench about a quarter faster on them.
+.options klu
+
 * supplies
 vvdd vdd 0 {rail}
 vvss vss 0 0

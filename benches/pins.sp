@@ -23,7 +23,7 @@ xdut vdd vss ictl pd clk ready flocco
 cclk clk vss 100f
 cready ready vss 10f
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 set wr_singlescale

@@ -230,7 +230,7 @@ A wake request clears both flops through their resets, so pd falls at once,
 because ``clk`` stands still in pd and no edge could clock it. Its bench
 drives the requests from a seeded sequence
 (``benches/controller_sequence.py`` writes
-``benches/controller_sequence.inc``) of bursts of 20 to 24 estimated ring
+``benches/controller_sequence.inc``) of bursts of 16 to 20 estimated ring
 periods and sleeps of 10 ns, 100 ns and 1 us, each sleep lasting about two
 periods more because the request waits for two ``clk`` edges. The control
 source is the sink of kit transistors.

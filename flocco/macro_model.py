@@ -202,7 +202,7 @@ def transistor_wake_deck(root, header, netlist, pdk_root, stops):
 
 def fit(folder, root, header, netlist, pdk_root, vdd):
     model.run_deck(folder, "fit.sp", model.transistor_deck(root, header, netlist, pdk_root, model.FIT_UA,
-                                                           columns=FIT_COLUMNS))
+                                                           leaves=(), columns=FIT_COLUMNS))
     records = {current: os.path.join(folder, f"core_{current}u.txt") for current in model.FIT_UA}
     core = {current: model.measure_run(path) for current, path in records.items()}
     parameters, osdi = model.fit_ring(folder, core, vdd)

@@ -18,6 +18,7 @@ START_TIME_GUESS = 30e-9
 MODEL_SOURCE = "model/flocco.va"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORE_COLUMNS = "v(vdd) v(pd) v(xdut.ck) v(ictl)"
+LEAVES = ("ip/flocco_out.spice", "build/flocco_ready.spice")
 
 
 class ModelError(periods.MeasurementError):
@@ -35,13 +36,16 @@ def record_plan(current_ua):
     return period / 300, 50e-9 + 24 * period
 
 
-def macro_surroundings(root, netlist):
-    """The bench surroundings of benches/macro.inc, with the leaf cells of the given netlist."""
+def macro_surroundings(root, netlist, leaves=()):
+    """The bench surroundings of benches/macro.inc, with the cells of the given netlist and the
+    other leaves from their sources."""
     with open(os.path.join(root, "ip", "flocco.spice")) as handle:
         top = re.search(r"^\.subckt flocco .*?^\.ends flocco\s*$", handle.read(), re.M | re.S)
     if top is None:
         raise ModelError("ip/flocco.spice: no subcircuit flocco")
-    pieces = [f".include {netlist}", top.group(0)]
+    pieces = [f".include {netlist}"]
+    pieces += [f".include {os.path.join(root, leaf)}" for leaf in leaves]
+    pieces.append(top.group(0))
     with open(os.path.join(root, "benches", "macro.inc")) as handle:
         surroundings = handle.read()
     if ".include ../ip/flocco.spice" not in surroundings:
@@ -62,14 +66,14 @@ def sweep_control(currents_ua, prefix, columns):
     return lines + [".endc"]
 
 
-def transistor_deck(root, header, netlist, pdk_root, currents_ua, columns=CORE_COLUMNS):
+def transistor_deck(root, header, netlist, pdk_root, currents_ua, leaves=LEAVES, columns=CORE_COLUMNS):
     lines = [
         "* FLOCCO macro from pd, with its cells as configured",
         f".include {header}",
         f".include {os.path.join(pdk_root, KIT_CELLS)}",
         ".param rail = {vdd}",
         ".param control = 1u",
-        macro_surroundings(root, netlist),
+        macro_surroundings(root, netlist, leaves),
         "vpdin pdin vss pulse({vdd} 0 50n 1n 1n 1 2)",
         ".options reltol=1e-4",
     ]

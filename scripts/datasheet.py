@@ -26,6 +26,7 @@ TEMPERATURES = [-40, 27, 125]
 MODEL_CURRENTS_UA = model.COMPARE_UA
 LEAVES = ["flocco_core", "flocco_out", "flocco_ready"]
 LEAVES_LABEL = "extracted core, output stage and routed logic"
+CORE_LABEL = "extracted core, schematic output stage, routed logic's netlist"
 OWN_LABELS = {"logic": "RTL", "flow": "routed block"}
 NO_FIGURE = "no figure"
 GENERATED_BY = "make datasheet (scripts/datasheet.py)"
@@ -75,6 +76,8 @@ def netlist_label(headers):
         return "schematic"
     if extracted == LEAVES:
         return LEAVES_LABEL
+    if extracted == ["flocco_core"]:
+        return CORE_LABEL
     return f"extracted {', '.join(extracted)}, the rest schematic"
 
 

@@ -37,6 +37,8 @@ def test_netlist_label_reads_the_cell_headers(tmp_path):
                      "* flocco_ready\n")
     assert datasheet.netlist_label(datasheet.cell_headers(cells)) == (
         "extracted flocco_core, flocco_out, the rest schematic")
+    cells.write_text("* The cells of bench model\n* flocco_core, extracted by Magic\n")
+    assert datasheet.netlist_label(datasheet.cell_headers(cells)) == datasheet.CORE_LABEL
     cells.write_text("* The cells of bench tune\n* flocco_core\n* flocco_out\n")
     assert datasheet.netlist_label(datasheet.cell_headers(cells)) == "schematic"
 
