@@ -103,6 +103,45 @@ The Verilog-A model, the logic and its routed block have rows of their own. The 
 
 The model's fitted parameters at each corner, the tuning curves and a wake-up are in the datasheet, `doc/datasheet.rst`. `signoff run` ends `SIGNOFF PASS` on `signoff/flocco.toml`, `signoff/flocco_core.toml` and `signoff/flocco_out.toml`, and `signoff/pending` is empty but for its header.
 
+## Integrating FLOCCO
+
+FLOCCO is delivered as a hard macro with these views. Each is built from the sources by `make` (the layout views by `make macro`), so none of them is committed.
+
+| View | Path | What it is |
+|---|---|---|
+| Layout | `build/layout/flocco.gds` | the whole macro, cell `flocco`, 178.4 by 125.92 um with its origin at the lower left corner |
+| Abstract | `build/layout/flocco.lef` | `CLASS BLOCK`, the six pins on metal3 at the top edge with their direction and use, obstructions on every layer that the macro uses, and a metal5 obstruction over the core |
+| Netlist | `build/macro/flocco.spice` | the flat schematic of the macro that LVS compares, with the routed logic's final netlist |
+| Behavioural model | `model/flocco_macro.spice`, `model/flocco_macro_corners.spice` and `model/flocco.va` | `flocco_behav`, the whole macro as one subcircuit with the pins of `flocco`, for chip-level simulation in ngspice |
+| Datasheet | `doc/datasheet.rst` | pin rules, the pin table at each corner, and every row at every corner |
+| Controller example | `benches/controller.sp` | kit cells that raise pd from a flop on the falling edge of `clk` and wake the macro at once |
+
+The macro uses metal1 to metal4. Its vdd and vss rings are on metal4 and every pin is a metal3 rectangle at its top edge, 1 um deep, so the chip reaches the pins from above. Chip-level routing may cross the macro on metal5 outside the core, and the abstract keeps metal5 off the core, whose MIM array holds the ring nodes. Keep aggressors away from `ictl`, a high-impedance node of the input mirror, and from `pd`, which must not glitch.
+
+The pin rules of the table under FLOCCO hold for every integration. In short, `pd` is high while vdd ramps and whenever the control current is below 1 uA, and it rises only while `clk` is low, as it does from a flop on the falling edge of `clk`. The control source keeps its current down to the `ictl` pin voltage of the datasheet's pin table and has at most 10 pF. `benches/controller.sp` shows the intended control: a sleep request passes a flop on the rising edge of `clk` and then a flop on the falling edge, whose output raises `pd`, and a wake request clears both flops, so `pd` falls at once. Its rows count the wakes that do not mask exactly eight cycles and the partial or short `clk` pulses through a seeded sequence of three bursts and sleeps (nominally 10 ns, 100 ns and 1 us, plus the two `clk` edges that a request waits for), with a sink of kit transistors as the control source.
+
+### Behavioural model
+
+`model/flocco_macro.spice` holds `flocco_behav`: the ring model, the ready logic as XSPICE digital primitives and the two output drivers. It needs ngspice with its XSPICE code models and the ring model compiled by OpenVAF:
+
+    openvaf model/flocco.va -o flocco.osdi
+
+In a deck, include the subcircuit (and the corner wrappers for `slow_cold` or `fast_hot`), and load the compiled model before the analysis:
+
+    .include model/flocco_macro.spice
+    .include model/flocco_macro_corners.spice
+    xosc vdd vss ictl pd clk ready flocco_behav_slow_cold
+    .control
+    pre_osdi flocco.osdi
+    tran 0.5n 12u
+    .endc
+
+`flocco_behav` alone carries the typical fit. Keep the time step at 0.5 ns or less, and issue `reset` between transient analyses of one session, because the model's flops keep their state from one analysis to the next. The row `macro_model` holds the model's delay from pd falling to the first `clk` edge within 5% of the transistors' at 1, 16 and 32 uA at every corner. The model has no supply current, no pd capacitance and no leakage.
+
+### What is signed off
+
+`signoff/flocco_macro.toml` judges the whole macro as one drawn cell: DRC (the kit's KLayout deck and Magic's full rules), LVS of the flattened layout against `build/macro/flocco.spice`, the LEF check, and its row `function` on the extracted macro. `signoff/flocco.toml` judges every row of the specification and the project's own on the three extracted leaf cells in the benches' surroundings (the `model` row on the extracted core with the other two leaves from their netlists), and `signoff/flocco_core.toml` and `signoff/flocco_out.toml` the two drawn analog cells alone. Not signed off: antenna rules (signoff does not run them on drawn cells), density (run only on cells marked for it), electromigration and IR drop (the extraction carries no resistance), and any row on the whole extracted macro other than `function`.
+
 ## Running it
 
 The project needs the `signoff` command (the project's sign-off tool), ngspice with its Icarus plug-in, Yosys, Magic, KLayout, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`, as this kind of machine carries them. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
@@ -115,7 +154,7 @@ This command does the same set-up and passes the tests: the extractor's tests, t
 
     make check
 
-While designing, one bench runs at one corner with `signoff sim signoff/flocco.toml BENCH --corner typical` (the corners are `typical`, `slow_cold` and `fast_hot`), and `signoff extract signoff/flocco_core.toml flocco_core` (or `signoff/flocco_out.toml flocco_out`) checks a layout against its schematic in seconds. `make flow` runs the OpenROAD flow of the ready logic into `build/flow`, and `make datasheet` redraws the datasheet's curves and tables from the last `signoff run`. Longer runs outside CI are make targets: `crossings` (the benches at the crossings of the specification's ranges), `mismatch-long` (200 samples), `csource-sweep` (the source capacitance), `wake-1u-csource` (the first `clk` periods at 1 uA with 5 and 10 pF, with the ideal source and the sink of kit transistors), `source-recovery` (how long that sink takes to recover after a wake) and `design-decks` (the kit includes of the decks under `design/`, which run by hand from `build/design`).
+While designing, one bench runs at one corner with `signoff sim signoff/flocco.toml BENCH --corner typical` (the corners are `typical`, `slow_cold` and `fast_hot`), and `signoff extract signoff/flocco_core.toml flocco_core` (or `signoff/flocco_out.toml flocco_out`) checks a layout against its schematic in seconds. `make flow` runs the OpenROAD flow of the ready logic into `build/flow` (the build runs it once), `make macro` writes the macro's GDS, LEF and flat netlist, and `make datasheet` redraws the datasheet's curves and tables from the last `signoff run` and the last `make pins`. Longer runs outside CI are make targets: `crossings` (the benches at the crossings of the specification's ranges), `mismatch-long` (200 samples), `csource-sweep` (the source capacitance), `wake-1u-csource` (the first `clk` periods at 1 uA with 5 and 10 pF, with the ideal source and the sink of kit transistors), `source-recovery` (how long that sink takes to recover after a wake), `pins` (the thresholds and capacitance of the pd input for the datasheet's pin table), `controller-1u` (the controller example at 1 uA), `macro-model-corners` (the per-corner wrappers of the whole-macro model from a run of its bench) and `design-decks` (the kit includes of the decks under `design/`, which run by hand from `build/design`).
 
 ## Documents
 
