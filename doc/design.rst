@@ -327,25 +327,29 @@ At 1 uA the delay is about nine ring periods, so this row also checks the
 ring model's tuning curve below the currents that the ``model`` row
 compares.
 
-The fit and the comparison at each corner came from ``signoff sim
-signoff/flocco.toml macro_model``, run once at each corner on the extracted
-core and output stage. A run takes about 3.5 minutes on one core at
-``slow_cold``, 1.8 minutes of it for the three fit runs and 73 s for the
-transistor wake at 1 uA. The transistor wakes step at 0.5 ns. At 1 uA and
-typical a step of 0.2 ns moved the delay by 0.16 ns of 7970 ns and took
-132 s instead of 60 s, and the count of nine ``ck`` edges before the
-first ``clk`` edge would catch a counter that lost an edge to the step.
+The fit and the comparison at each corner in the tables below came from
+``signoff run signoff/flocco.toml`` in a clean clone of these sources (CI's
+``make check``), on the extracted core, output stage and routed logic. A
+first trial on the extracted core and output stage with the logic's netlist
+gave the same delays within 0.6 ns, except a ``clk_delay`` 0.3 to 0.5 ns
+shorter, which the routed block's wiring adds. On the trial's netlists a run
+took about 3.5 minutes on one core at ``slow_cold``, 1.8 minutes of it for
+the three fit runs and 73 s for the transistor wake at 1 uA. The transistor
+wakes step at 0.5 ns. At 1 uA and typical a step of 0.2 ns moved the delay
+by 0.16 ns of 7970 ns and took 132 s instead of 60 s, and the count of nine
+``ck`` edges before the first ``clk`` edge would catch a counter that lost
+an edge to the step.
 
 ================================ =========== =========== ===========
 Delay from pd to the first clk   typical     slow_cold   fast_hot
 ================================ =========== =========== ===========
 1 uA, transistors (ns)           7970        9889        6113
-1 uA, model (ns)                 8107        10112       6199
-16 uA, transistors (ns)          617.6       758.3       486.8
-16 uA, model (ns)                617.5       756.7       487.5
-32 uA, transistors (ns)          339.4       419.4       267.5
-32 uA, model (ns)                345.9       425.4       274.2
-Worst error (%)                  1.92        2.25        2.52
+1 uA, model (ns)                 8106        10112       6200
+16 uA, transistors (ns)          618.0       758.8       487.2
+16 uA, model (ns)                617.9       757.2       487.9
+32 uA, transistors (ns)          339.7       419.9       267.8
+32 uA, model (ns)                346.2       425.9       274.6
+Worst error (%)                  1.92        2.25        2.54
 ================================ =========== =========== ===========
 
 The model is late at 32 uA by 6 to 7 ns at every corner, because the start
@@ -362,21 +366,21 @@ run).
 ================================= =========== =========== ===========
 Parameter                         typical     slow_cold   fast_hot
 ================================= =========== =========== ===========
-``cycle_charge`` (pC)             1.000       1.211       0.788
-``cycle_delay`` (ns)              4.92        7.19        3.48
-``start_time`` (ns)               27.2        26.0        27.2
+``cycle_charge`` (pC)             0.999       1.211       0.788
+``cycle_delay`` (ns)              4.93        7.18        3.48
+``start_time`` (ns)               27.3        26.0        27.2
 ``start_periods``                 0.762       0.809       0.747
 ``beta`` (uA/V2)                  420         648         287
 ``vdrop`` (V)                     0.896       1.048       0.701
 ``duty``                          0.343       0.345       0.343
-``clk_delay`` (ns)                1.79        2.63        1.38
-``clk_rise_ohms`` (kohm)          3.02        3.73        2.69
-``clk_fall_ohms`` (kohm)          2.16        2.44        2.01
-``ready_ohms`` (kohm)             17.2        20.6        15.6
+``clk_delay`` (ns)                2.16        3.13        1.71
+``clk_rise_ohms`` (kohm)          3.04        3.77        2.76
+``clk_fall_ohms`` (kohm)          2.16        2.48        2.05
+``ready_ohms`` (kohm)             17.2        21.0        15.9
 ================================= =========== =========== ===========
 
-The ``clk`` resistances give the drivers' 10 to 90% edges on 100 fF (0.66
-and 0.48 ns at typical). The ``ready`` resistance of 15 to 21 kohm was
+The ``clk`` resistances give the drivers' 10 to 90% edges on 100 fF (0.67
+and 0.48 ns at typical). The ``ready`` resistance of 16 to 21 kohm was
 fitted on 10 fF only. It is well above the on-resistance of the last
 stage's 2/1 pfet, so the edge there likely comes mostly from the minimum
 first stage, and on a larger load the model's ``ready`` edge will slow more
