@@ -29,10 +29,10 @@ pd      input        high stops the oscillator to leakage      high while vdd ra
                                                                ``clk`` is low, high for 10 ns or more
 clk     output       gated clock, high for about a third of    100 fF load, low in pd and for eight ring
                      its period                                cycles after pd falls; first edge 6.1 to
-                                                               9.9 us after pd falls at 1 uA, 268 to
-                                                               758 ns at 16 and 32 uA with 2 pF
+                                                               9.9 us after pd falls at 1 uA, 269 to
+                                                               759 ns at 16 and 32 uA with 2 pF
 ready   output       high from the eighth ring edge after a    low in pd; rises 5.4 to 8.8 us after pd
-                     wake-up                                   falls at 1 uA, 240 to 675 ns at 16 and
+                     wake-up                                   falls at 1 uA, 241 to 677 ns at 16 and
                                                                32 uA with 2 pF, one period before clk
 ======= ============ ========================================= ===============================================
 
@@ -88,9 +88,31 @@ The table of bench figures under Results gives both delays at 1, 16 and
 32 uA at each corner.
 
 The source must keep its current down to the ``ictl`` pin voltage at
-32 uA, which the tune bench prints as ``vpin_32u_v`` and which is lowest at
-``slow_cold``. The table of bench figures under Results gives it at each
-corner.
+32 uA, which is lowest at ``slow_cold`` (0.45 V). The pin table under
+Results gives the pin voltage from 1 to 32 uA at each corner.
+
+``pd`` is a CMOS input of about 0.3 pF, most of it the gate of the ``vddl``
+header. Its receivers switch at different levels, so a slow edge passes
+through a range in which part of the macro has woken. A ``pd`` below
+0.32 V wakes every receiver at every corner, and a ``pd`` above 0.85 V
+puts every one to sleep (pin table). Drive it from a kit cell with edges of
+a few nanoseconds or less.
+
+Controller example
+------------------
+
+``benches/controller.sp`` is the control that we recommend, of kit cells
+on the converter's own supply. A sleep request is taken by a flop on the
+rising edge of ``clk`` (``dfrtp``) and then by a flop on its falling edge
+(``dfrtn``), whose output raises ``pd`` through an OR gate with the
+power-on hold. A wake request clears both flops through their resets, so
+``pd`` falls at once. Its bench runs a seeded sequence of three bursts and
+sleeps at 16 and 32 uA at every corner, with the sink of kit transistors as
+the control source. The rows ``controller_wakes`` and
+``controller_pulses`` count the wakes that do not mask exactly eight cycles
+and the partial or short ``clk`` pulses, and both are 0 at every corner
+(under Results). The sleeps lasted 43 to 1090 ns. ``make controller-1u``
+runs the same sequence at 1 uA outside CI.
 
 Operating conditions
 --------------------
@@ -140,18 +162,22 @@ Results
 -------
 
 The tables and curves come from ``signoff run signoff/flocco.toml`` as
-``make signoff`` ran it on the sources of this commit, which ended
-``SIGNOFF PASS`` on all three configurations, and were drawn from that run
-by ``make datasheet``.
+``make check`` ran it in a clean clone of these sources, in the way CI runs
+it, which ended ``SIGNOFF PASS`` on all four configurations, and were drawn
+from that run by ``make datasheet``. The ``pd`` figures of the pin table
+come from ``make pins`` in the same clone.
 
 .. include:: datasheet_results.rst
    :end-before: .. model-parameters
 
 Note that signoff labels every figure of these benches "schematic",
-because the logic has no layout in the macro. The core and the output stage
+because the benches' own kit cells (the buffer that drives ``pd`` and the
+controller example's flops) have no layout. The macro's three leaf cells
 inside them are the extracted netlists of their layouts, and the tables read
-each run's netlists and say so. The routing and timing rows of the ready logic come from its routed
-block, and the ``logic`` row from RTL simulation.
+each run's netlists and say so. The ``model`` bench takes the core extracted
+and the other two leaves from their netlists. The routing and timing rows of
+the ready logic come from its routed block, and the ``logic`` row from RTL
+simulation.
 
 Model
 -----
@@ -168,6 +194,15 @@ the row ``model`` allows 3%. The model's defaults are the fit at typical.
 
 .. include:: datasheet_results.rst
    :start-after: .. model-parameters
+
+For chip-level simulation ``model/flocco_macro.spice`` holds
+``flocco_behav``, the whole macro as one subcircuit with the pins of
+``flocco``: the ring model, the ready logic as XSPICE digital primitives
+and the two output drivers, and ``model/flocco_macro_corners.spice`` wraps
+its fit at each corner. The row ``macro_model`` holds its delay from pd
+falling to the first ``clk`` edge within 5% of the transistors' at 1, 16
+and 32 uA (1.92, 2.25 and 2.54% at worst at typical, ``slow_cold`` and
+``fast_hot``). The README shows how to compile and include it.
 
 Layout
 ------
@@ -208,10 +243,8 @@ the whole extracted macro at 16 uA and masks eight cycles at every corner.
 What was not run
 ----------------
 
-- The curves and tables come from a run with the ready logic as its own
-  Yosys netlist, before its routed block was drawn in. The benches now
-  simulate the routed block's extraction, and the rows rerun on it so far
-  are given in doc/notes/flow.rst.
+- No row of ``signoff/flocco.toml`` runs on the whole extracted macro. The
+  whole macro's own configuration runs one row, ``function``, on it.
 - The specification asks for leakage and mismatch on the schematic. Both
   run on the extracted core and output stage, which is stricter. Mismatch
   runs at typical only, with 40 samples in the row. A 200-sample run
@@ -222,8 +255,8 @@ What was not run
 - The first ``clk`` periods at 1 uA with 5 and 10 pF and with the transistor
   sink (``make wake-1u-csource``), the sink's recovery (``make
   source-recovery``) and the sweep of the source capacitance (``make
-  csource-sweep``) ran on the core's schematic outside CI, and the figures
-  quoted from them are schematic figures.
+  csource-sweep``) ran outside CI before the routed block was drawn in, and
+  were not rerun on it.
 - The benches at the crossings of the specification's ranges (fast and hot
   at low supply, slow transistors with fast passives, fast transistors with
   slow passives) ran the tune, wake, leak, rewake and 1 uA wake benches on
@@ -232,7 +265,11 @@ What was not run
 - A control current source with no resistive path, which could drain the
   ring nodes during a loss of current and restart the ring from ground,
   was not run.
-- The model is compared with the transistors in frequency only. Its start
-  delay is a fitted start time and number of periods a corner, which the
-  model bench prints against the transistors but no row judges, and its
-  supply current is not modelled.
+- The ring model is compared with the transistors in frequency by the
+  ``model`` row, and the whole-macro model in its delay from pd falling to
+  the first ``clk`` edge by the ``macro_model`` row. Neither models the
+  supply current, the pd capacitance or leakage, and the ``ready`` driver of
+  the whole-macro model was fitted on 10 fF only.
+- The controller example at 1 uA (``make controller-1u``) runs outside CI.
+- The pd figures of the pin table come from slow ramps of 1 us. No pd pulse
+  shorter than the 10 ns sleep was run.
