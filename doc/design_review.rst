@@ -8,14 +8,15 @@ reading of the plan, again by hand and with nothing simulated, added the
 cases S1 to S3. Once the first circuit was built, its schematic, benches and
 waveforms were read again, which added the cases V1 to V6. A review of the
 first drawn core, from its CI run, its waveforms and a piecewise extraction,
-added W1 to W4 and L1 to L3, and a review of the plan for their repair, from
-short schematic decks, added P1 to P4. Each case below names the test or run
-that covers it and what that run shows now.
+added W1 to W4, L1 to L3, I1 and I2, and a review of the plan for their
+repair and for the whole drawn macro, from short schematic decks and the
+flow platform's power grid, added P1 to P5. Each case below names the test
+or run that covers it and what that run shows now.
 
-Row figures are from ``signoff run signoff/flocco.toml`` as ``make signoff``
-ran it on the sources of this commit, in which the core and the output stage
-are the extracted netlists of their layouts and the logic is its Yosys
-netlist. They are the figures of the datasheet's Results. Figures marked
+Row figures are from ``signoff run signoff/flocco.toml`` as ``make check``
+ran it in a clean clone of these sources, in which the core, the output
+stage and the routed ready logic are the extracted netlists of their
+layouts. They are the figures of the datasheet's Results. Figures marked
 schematic come from the design decks or make targets named beside them.
 
 .. list-table::
@@ -165,7 +166,7 @@ schematic come from the design decks or make targets named beside them.
      - serious for margin
      - NMOS decoupling of 180/4 on ``vddl`` and a 60/0.5 header, with the reset released by a comparator on ``vddl`` (P3). Own rows on the droop at 1 and 32 uA.
      - Rows ``droop_1u`` and ``droop_32u`` (at ``tsource`` = 0 and 1), at every corner
-     - Met. The deepest dip is 31.3, 27.0 and 37.8 mV at 1 uA and 31.4, 27.1 and 36.1 mV at 32 uA (typical, ``slow_cold``, ``fast_hot``), against 50 mV, extracted.
+     - Met. The deepest dip is 36.1, 30.1 and 43.3 mV at 1 uA and 36.2, 30.2 and 42.1 mV at 32 uA (typical, ``slow_cold``, ``fast_hot``), against 50 mV, extracted. It rose by 3 to 6 mV when the routed block's clock tree, hold buffer and decaps replaced the synthesised netlist, after the clock tree was held to ``clkbuf_1`` and ``clkbuf_2`` (with ``clkbuf_4`` it read 45.6 mV at 1 uA and ``fast_hot``).
    * - W4
      - The stage main device had only 54 mV over vdsat through the timed ramp at 32 uA and ``slow_cold``, and the nodes swing to about twice V_T, so the main device and cascode left saturation at the top of each swing.
      - margin
@@ -190,6 +191,18 @@ schematic come from the design decks or make targets named beside them.
      - A vdd bus between every pair of node buses and between the nodes and the bias buses, node buses that end at their last device, and the same neighbours for the three nodes.
      - ``scripts/core_caps.py`` on the extracted core
      - Met. The couplings of all three nodes fell to 1.24 fF onto ``vbp`` and 3.66 fF onto ``vbc``, and the three node totals lie within 0.8 fF of each other.
+   * - I1
+     - Only the core was drawn. The macro had no GDS or LEF, no boundary and no pins for ``clk`` and ``ready``, the routed logic used metal4 and metal5 straps where the core has its MIM array, and the results table labelled every extracted row "on the schematic".
+     - serious
+     - The output stage is drawn, the routed block of the ready logic gets its own grid and fixed pins (P5) and its ``layout`` key, and ``layout/flocco.tcl`` places the three leaves, wires them by written coordinates, rings vdd and vss on metal4, puts the six pins on metal3 at the top edge, draws the boundary and writes the GDS and LEF. ``signoff/flocco_macro.toml`` judges the whole macro as one drawn cell, with a planted fault that exchanges the ``clk`` and ``ready`` pins.
+     - ``signoff run signoff/flocco_macro.toml`` (DRC, LVS, LEF, row ``function``) and its fault ``top_pins_exchanged``
+     - Met. The macro is 178.4 by 125.92 um (22464 um2). DRC is clean, LVS matches against the top level with the flow's final netlist, the LEF check passes, the extracted macro masks 8, 8 and 8 cycles at 16 uA, and LVS catches the fault. Every leaf of ``signoff/flocco.toml`` has its layout, but signoff still labels the transistor rows "on the schematic", because the benches' own kit cells have no layout.
+   * - I2
+     - An integrator had no model of the whole macro, no pin table of electrical figures and no example of a controller that drives pd and ``ictl``.
+     - serious
+     - ``flocco_behav`` in ``model/flocco_macro.spice``, the ring model with the ready logic in XSPICE and the output drivers, fitted at each corner. A pin table per corner in the datasheet from named runs (the pin bench for pd, the wake and tune benches for the rest). A controller example of kit cells (a flop on each edge of ``clk`` and asynchronous wake) with the sink of kit transistors.
+     - Rows ``macro_model``, ``controller_wakes`` and ``controller_pulses`` (16 and 32 uA), at every corner, ``make pins`` and ``make controller-1u``
+     - Met. The model's delay from pd to the first ``clk`` edge is within 1.92, 2.25 and 2.54% of the transistors' at 1, 16 and 32 uA (typical, ``slow_cold``, ``fast_hot``). Every wake of the controller's sequence masks eight cycles, with no partial or short ``clk`` pulse, at 16 and 32 uA at every corner, extracted, and at 1 uA outside CI. The pin table gives pd levels of 0.32 to 0.85 V and about 0.3 pF.
    * - P1
      - Holding the ring after pd falls by a park on ``vbc`` does not hold: the replica sink overpowers the park and the park throttles the pin's own charge path, which passes the input cascode. An n1 clamp sized for pd lets a ``ck`` pulse through inside the hold.
      - serious
@@ -207,10 +220,16 @@ schematic come from the design decks or make targets named beside them.
      - serious
      - The reset is made on vdd from pd and a comparator on ``vddl``, so it is released only once ``vddl`` is near vdd, whatever charge the rail holds at the wake. The rewake bench gains a wake after a 100 ns sleep.
      - Rows ``reset_rail``, ``reset_release`` and ``rewake_mid``, at ``tsource`` = 0 and 1
-     - Met. The reset is released at a ``vddl`` of at least 1.787, 1.700 and 1.871 V, and 38.7, 45.4 and 32.4 ns before the first ring edge (typical, ``slow_cold``, ``fast_hot``), and eight cycles are masked after the 100 ns sleep, extracted.
+     - Met. The reset is released at a ``vddl`` of at least 1.786, 1.699 and 1.869 V, and 38.8, 45.4 and 32.4 ns before the first ring edge (typical, ``slow_cold``, ``fast_hot``), and eight cycles are masked after the 100 ns sleep, extracted.
    * - P4
      - The new rows would take CI to 35 to 45 minutes.
      - serious
      - The 1 uA runs hold about 12 periods after the wake, the 1 uA variants with 10 pF and the transistor sink are make targets outside CI, and ``make signoff`` runs the three configurations side by side.
      - The CI time
-     - Recorded in the closing note of each landing, not here, since a commit cannot name the time of its own CI run. The sign-off of the whole macro took 1009 s for its rows and 394 s for its faults in ``make signoff`` on 8 cores, with the two drawn cells' configurations beside it.
+     - Recorded in the closing note of each landing, not here, since a commit cannot name the time of its own CI run. With the routed block extracted every transistor bench ran about twice as long, so the benches use ngspice's KLU solver (about a quarter faster), the wake record scales with the current, the model bench keeps the core alone extracted, and the three drawn cells' configurations run one after another on one core beside the main one. In the clean-clone run of these sources the main configuration took 1171 s for its rows and 375 s for its faults on 7 cores, and the controller example at 1 uA is a make target.
+   * - P5
+     - The stock platform's power grid put the logic block's supply pins on metal5 and its straps on metal4 and metal5, and routed up to metal5, so the top level could not reach the block's supply under its layer plan, and its ``VDD`` net would merge with ``vdd`` in ngspice, which reads names without case.
+     - serious
+     - A power grid of the project's own in the stock flow (``flow/pdn.tcl``): metal1 rails and one metal4 strap each of ``vddl`` and ``vss``, which are the block's supply pins at its edge, signal routing capped at metal3, the four signal pins fixed on metal2 at the bottom edge, and a die of 17.48 by 19.72 um.
+     - The macro's DRC and LVS, and the ``route``, ``setup_slack`` and ``hold_slack`` rows
+     - Met. The macro's DRC and LVS pass with ``vddl`` apart from ``vdd``, the routed block has 0 violations, and the worst slacks are 4.40 ns (setup) and 0.248 ns (hold).
