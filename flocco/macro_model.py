@@ -242,13 +242,8 @@ def report(folder, vdd, parameters, behav, core):
     figures += [(f"err_{current}u_pct", errors[current]) for current in COMPARE_UA]
     figures += [(f"pd_to_clk_{current}u_ns", 1e9 * core[current]) for current in COMPARE_UA]
     figures += [(f"model_pd_to_clk_{current}u_ns", 1e9 * behav[current]) for current in COMPARE_UA]
+    figures += model.ring_figures(parameters)
     figures += [
-        ("cycle_charge_pc", parameters["cycle_charge"] * 1e12),
-        ("cycle_delay_ns", parameters["cycle_delay"] * 1e9),
-        ("start_time_ns", parameters["start_time"] * 1e9),
-        ("start_periods", parameters["start_periods"]),
-        ("beta_ua_per_v2", parameters["beta"] * 1e6),
-        ("vdrop_v", parameters["vdrop"]),
         ("duty", parameters["duty"]),
         ("clk_delay_ns", parameters["clk_delay"] * 1e9),
         ("clk_rise_kohm", parameters["clk_rise_ohms"] / 1e3),

@@ -255,7 +255,12 @@ def report(folder, vdd, parameters, core, model, errors):
     # printed, not judged: the first ck edge of the model against the transistors'
     figures += [(f"start_err_{current}u_ns", 1e9 * (start_delay(model[current]) - start_delay(core[current])))
                 for current in COMPARE_UA]
-    figures += [
+    return figures + ring_figures(parameters)
+
+
+def ring_figures(parameters):
+    """The fitted ring parameters, in the units that the benches print."""
+    return [
         ("cycle_charge_pc", parameters["cycle_charge"] * 1e12),
         ("cycle_delay_ns", parameters["cycle_delay"] * 1e9),
         ("start_time_ns", parameters["start_time"] * 1e9),
@@ -263,7 +268,6 @@ def report(folder, vdd, parameters, core, model, errors):
         ("beta_ua_per_v2", parameters["beta"] * 1e6),
         ("vdrop_v", parameters["vdrop"]),
     ]
-    return figures
 
 
 def environment(name):
