@@ -3,8 +3,8 @@ CI time with the routed logic extracted
 
 Once the routed block of the ready logic had its layout key, every
 transistor bench simulated its extracted netlist: 278 transistors and
-1,177 capacitors, against about 150 transistors and no wiring in the
-synthesised netlist before. A whole ``make check`` on 8 cores then took
+1,177 capacitors of its wiring and cells, where the synthesised netlist
+before had fewer cells and no wiring. A whole ``make check`` on 8 cores then took
 3361 s, with 2402 s for the rows of ``signoff/flocco.toml`` on 5 cores and
 931 s for its faults. The benches used about 194 core-minutes, twice as many
 as before, and the fault on the ``model`` row reran the model bench at its
