@@ -46,7 +46,7 @@ The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirro
 
 ![Layout of the whole macro](doc/layout_macro.png)
 
-`layout/flocco.tcl` assembles the macro from the two drawn cells and the routed block of the ready logic, which sits over the output stage, flipped upside down so that its pins face the wiring channel above the cells. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`. The macro measures 178.4 by 125.92 um (22464 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
+`layout/flocco.tcl` assembles the macro from the two drawn cells and the routed block of the ready logic, which sits over the output stage, flipped upside down so that its pins face the wiring channel above the cells. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`, and `make doc/layout_macro.png` draws the plot above. The macro measures 178.4 by 125.92 um (22464 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
 
 ## Results
 
