@@ -160,7 +160,8 @@ source-recovery: all venv
 	    --corner typical,slow_cold,fast_hot --at tsource=1; } \
 	  > build/source-recovery.txt 2>&1; status=$$?; cat build/source-recovery.txt; exit $$status
 
-# The controller example at 1 uA, outside CI because its sequence takes about 100 us there
+# The controller example at 1 uA, outside CI, because its sequence lasts about 64 us there and
+# takes 16 to 20 minutes a corner
 .PHONY: controller-1u
 controller-1u: all venv
 	mkdir -p build

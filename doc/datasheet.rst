@@ -112,7 +112,10 @@ the control source. The rows ``controller_wakes`` and
 ``controller_pulses`` count the wakes that do not mask exactly eight cycles
 and the partial or short ``clk`` pulses, and both are 0 at every corner
 (under Results). The sleeps lasted 43 to 1090 ns. ``make controller-1u``
-runs the same sequence at 1 uA outside CI.
+runs the same sequence at 1 uA outside CI, on the same extracted leaves. In
+its run on these sources every one of the four wakes masked eight cycles
+with no partial or short ``clk`` pulse at every corner, with sleeps of
+266 ns to 2.24 us.
 
 Operating conditions
 --------------------
