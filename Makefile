@@ -50,14 +50,14 @@ build/layout/flocco_ready.gds: build/flow/flocco_ready.v
 	mkdir -p build/layout
 	cp $(FLOW_RESULTS)/6_final.gds $@
 
-build/layout/flocco_core.gds: layout/flocco_core.tcl
+build/layout/flocco_core.gds: layout/flocco_core.tcl layout/draw.tcl
 	rm -rf build/layout/core build/layout/flocco_core.gds
 	mkdir -p build/layout/core
 	cd build/layout/core && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/flocco_core.tcl > magic.log 2>&1 < /dev/null
 	@test -s build/layout/core/flocco_core.gds || { tail -20 build/layout/core/magic.log; echo "layout: Magic wrote no GDS of flocco_core"; exit 1; }
 	cp build/layout/core/flocco_core.gds $@
 
-build/layout/flocco_out.gds: layout/flocco_out.tcl
+build/layout/flocco_out.gds: layout/flocco_out.tcl layout/draw.tcl
 	rm -rf build/layout/out build/layout/flocco_out.gds
 	mkdir -p build/layout/out
 	cd build/layout/out && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/flocco_out.tcl > magic.log 2>&1 < /dev/null
@@ -70,7 +70,7 @@ MACRO_SOURCES := ip/flocco_bias.spice ip/flocco_stage.spice ip/flocco_wake.spice
   ip/flocco_core.spice ip/flocco_out.spice build/flocco_ready.spice ip/flocco.spice
 macro: build/layout/flocco.gds build/layout/flocco.lef build/macro/flocco.spice
 
-build/layout/flocco.gds build/layout/flocco.lef &: layout/flocco.tcl build/layout/flocco_core.gds \
+build/layout/flocco.gds build/layout/flocco.lef &: layout/flocco.tcl layout/draw.tcl build/layout/flocco_core.gds \
   build/layout/flocco_out.gds build/layout/flocco_ready.gds
 	rm -rf build/layout/macro build/layout/flocco.gds build/layout/flocco.lef
 	mkdir -p build/layout/macro

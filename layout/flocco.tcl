@@ -21,34 +21,8 @@ set out_box {0.8 0.5 77.0 82.7}
 array set core_port {ck 1.0 pd 2.0 ictl 4.0 vdd 9.0 vss 10.0}
 array set out_port {vss 1.0 vdd 1.8 vddl 2.6 pd 3.4 ck 4.2 gck 5.0 rdy 5.8 rst_n 6.6 ckbuf 7.4 clk 8.2 ready 9.0}
 
-# drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc hline {layer y x1 x2 {width 0.4}} {
-    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
-}
-
-proc vline {layer x y1 y2 {width 0.4}} {
-    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
-}
-
-proc place {name x y {orient 0}} {
-    box position ${x}um ${y}um
-    getcell $name $orient child 0 0
-}
+# drawing helpers, shared by every layout script
+source [file join [file dirname [info script]] draw.tcl]
 
 # metal3 riser of a net at x, from y up to its channel track
 proc riser {net x y} {
@@ -204,11 +178,8 @@ array set pin_kind {
     pd {input signal} clk {output clock} ready {output signal}
 }
 
-proc pin {net x1 x2} {
-    box ${x1}um [expr {$::height - 1.0}]um ${x2}um ${::height}um
-    paint metal3
-    label $net c metal3
-    port make
+proc edge_pin {net x1 x2} {
+    pin $net metal3 $x1 [expr {$::height - 1.0}] $x2 $::height
     lassign $::pin_kind($net) class use
     port class $class
     port use $use
@@ -218,13 +189,13 @@ set x [expr {$outer + $ring_width / 2}]
 lassign $ring_top(vdd) y1 y2
 rect metal3 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $height
 foreach dx {-0.4 0.4} { ring_drop [expr {$x + $dx}] $y1 $y2 }
-pin vdd [expr {$x - 0.8}] [expr {$x + 0.8}]
+edge_pin vdd [expr {$x - 0.8}] [expr {$x + 0.8}]
 
 set x [expr {$inner + $ring_width / 2}]
 lassign $ring_top(vss) y1 y2
 rect metal3 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $height
 foreach dx {-0.4 0.4} { ring_drop [expr {$x + $dx}] $y1 $y2 }
-pin vss [expr {$x - 0.8}] [expr {$x + 0.8}]
+edge_pin vss [expr {$x - 0.8}] [expr {$x + 0.8}]
 
 foreach {net x y} [list \
     ictl [expr {$core_x + $core_port(ictl)}] $core_top \
@@ -232,7 +203,7 @@ foreach {net x y} [list \
     clk [expr {$out_x + $out_port(clk)}] $out_top \
     ready [expr {$out_x + $out_port(ready)}] $out_top] {
     vline metal3 $x $y $height
-    pin $net [expr {$x - 0.2}] [expr {$x + 0.2}]
+    edge_pin $net [expr {$x - 0.2}] [expr {$x + 0.2}]
 }
 
 # Boundary

@@ -1,67 +1,8 @@
 # FLOCCO oscillator core layout, drawn from the kit's device generators
 # Run by make in batch Magic from build/layout; writes flocco_core.gds there.
 
-# drawing helpers
-proc device {name kind params} {
-    load $name -silent
-    box values 0 0 0 0
-    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
-    save $name
-}
-
-proc place {name x y {orient 0}} {
-    box position ${x}um ${y}um
-    getcell $name $orient child 0 0
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# via1 inside a box, with 0.03 um of both metals around it
-proc boxvia1 {x1 y1 x2 y2} {
-    rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    rect metal2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    rect via1 $x1 $y1 $x2 $y2
-}
-
-# substrate or well tap: contact, its diffusion and local interconnect, and metal1
-proc tap {kind x1 y1 x2 y2} {
-    rect [dict get {psc psd nsc nsd} $kind] [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
-    rect locali [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
-    rect $kind $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-proc hline {layer y x1 x2} {
-    rect $layer $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
-proc vline {layer x y1 y2} {
-    rect $layer [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-}
+# drawing helpers, shared by every layout script
+source [file join [file dirname [info script]] draw.tcl]
 
 # Every net that leaves its block has a metal3 spine on the left of the core, and
 # its metal2 buses run from the spine to their last device.

@@ -1,33 +1,8 @@
 # FLOCCO output stage layout, drawn from the kit's device generators
 # Run by make in batch Magic from build/layout; writes flocco_out.gds there.
 
-# drawing helpers
-proc device {name kind params} {
-    load $name -silent
-    box values 0 0 0 0
-    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
-    save $name
-    select top cell
-    set ::extent($name) [lmap value [box values] {expr {$value * 0.005}}]
-}
-
-proc place {name x y} {
-    box position ${x}um ${y}um
-    getcell $name 0 child 0 0
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
+# drawing helpers, shared by every layout script
+source [file join [file dirname [info script]] draw.tcl]
 
 # metal1 riser from y to a channel's bus, with its via
 proc riser {x y net channel} {
@@ -35,12 +10,6 @@ proc riser {x y net channel} {
     rect metal1 [expr {$x - 0.115}] [expr {min($y, $ybus - 0.2)}] [expr {$x + 0.115}] [expr {max($y, $ybus + 0.2)}]
     via1 $x $ybus
     lappend ::reach($channel,$net) $x
-}
-
-proc tap {type x1 y1 x2 y2} {
-    rect $type $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
 # Channel of metal2 buses, one a net, from y0 going up. A net that is a port or meets more
@@ -66,7 +35,7 @@ proc row {entries x0 y below above} {
         if {$cell eq "tap"} {
             set type $gate
             set xc [expr {$x + 0.17}]
-            tap $type [expr {$xc - 0.17}] [expr {$y - 0.75}] [expr {$xc + 0.17}] [expr {$y + 0.75}]
+            contact_tap $type [expr {$xc - 0.17}] [expr {$y - 0.75}] [expr {$xc + 0.17}] [expr {$y + 0.75}]
             riser $xc [expr {$y - 0.75}] $nets $below
             set x [expr {$x + 1.2}]
             continue
@@ -155,7 +124,7 @@ set x [expr {$x0 + 0.5}]
 rect metal1 [spine vss] 0.5 [expr {$x0 + 3 * 19.8 + 1.5}] 1.2
 foreach k {0 1 2} {
     set xt [expr {$x + 0.17}]
-    tap psc [expr {$xt - 0.17}] 3.0 [expr {$xt + 0.17}] 13.0
+    contact_tap psc [expr {$xt - 0.17}] 3.0 [expr {$xt + 0.17}] 13.0
     rect metal1 [expr {$xt - 0.22}] 0.5 [expr {$xt + 0.22}] 3.0
     set xc [expr {$x + 1.0 + 8.73}]
     place out_decap $xc $ydecap
@@ -170,7 +139,7 @@ foreach k {0 1 2} {
     set x [expr {$xc + 8.73 + 1.0}]
 }
 set xtail [expr {$x + 0.17}]
-tap psc [expr {$xtail - 0.17}] 3.0 [expr {$xtail + 0.17}] 13.0
+contact_tap psc [expr {$xtail - 0.17}] 3.0 [expr {$xtail + 0.17}] 13.0
 rect metal1 [expr {$xtail - 0.22}] 0.5 [expr {$xtail + 0.22}] 3.0
 via1 [spine vss] 0.85
 via2 [spine vss] 0.85
@@ -264,9 +233,7 @@ foreach net $spines {
 }
 foreach net $ports {
     set x [spine $net]
-    box [expr {$x - 0.2}]um [expr {$yedge - 0.3}]um [expr {$x + 0.2}]um [expr {$yedge + 0.2}]um
-    label $net c metal3
-    port make
+    pin $net metal3 [expr {$x - 0.2}] [expr {$yedge - 0.3}] [expr {$x + 0.2}] [expr {$yedge + 0.2}]
 }
 
 save flocco_out
