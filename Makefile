@@ -64,6 +64,20 @@ build/layout/flocco_out.gds: layout/flocco_out.tcl layout/draw.tcl
 	@test -s build/layout/out/flocco_out.gds || { tail -20 build/layout/out/magic.log; echo "layout: Magic wrote no GDS of flocco_out"; exit 1; }
 	cp build/layout/out/flocco_out.gds $@
 
+# Antenna check of every drawn cell: Magic's antennacheck on its GDS, fails the build on a
+# violation or when the check writes no count. The sign-off's drawn checks leave antennas aside.
+build/antenna/%.txt: build/layout/%.gds layout/antenna.tcl
+	rm -rf build/antenna/$*
+	mkdir -p build/antenna/$*
+	cd build/antenna/$* && GDS=../../layout/$*.gds CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  ../../../layout/antenna.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/antenna/$*/antenna.txt || { tail -20 build/antenna/$*/magic.log; echo "antenna: the check of $* wrote no count"; exit 1; }
+	@read cell count < build/antenna/$*/antenna.txt; \
+	if [ "$$count" != 0 ]; then grep -A3 "Antenna violation" build/antenna/$*/magic.log; \
+	  echo "antenna: $$count error shapes in $$cell"; exit 1; fi
+	cp build/antenna/$*/antenna.txt $@
+	@echo "antenna: $* clean"
+
 # Whole macro: the three leaf cells placed and wired, its LEF abstract, and one flat
 # schematic with the routed logic's final netlist, for the macro's LVS
 MACRO_SOURCES := ip/flocco_bias.spice ip/flocco_stage.spice ip/flocco_wake.spice \
