@@ -74,3 +74,20 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# Via arrays
+# Magic cuts a via area into squares on its own grid, so an area of the size below holds
+# exactly nx by ny cuts wherever it lies: border, cut and space of via1, via2 and via3.
+array set via_grid {via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}}
+
+proc via_span {layer n} {
+    lassign $::via_grid($layer) border cut space
+    return [expr {2 * $border + $n * $cut + ($n - 1) * $space}]
+}
+
+# nx by ny cuts centred at x y, with both metals over the area
+proc via_array {layer x y nx ny} {
+    set dx [expr {[via_span $layer $nx] / 2}]
+    set dy [expr {[via_span $layer $ny] / 2}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
