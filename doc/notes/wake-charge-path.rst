@@ -66,20 +66,22 @@ typical   sink    5 pF    0.0025%     8.45 us     7.37 us    738 ns
 typical   sink    10 pF   0.0031%     6.98 us     5.90 us    189 ns
 slow_cold ideal   5 pF    0.0014%     9.31 us     8.19 us    1051 ns
 slow_cold ideal   10 pF   0.0013%     8.48 us     7.35 us    574 ns
-slow_cold sink    5 pF    (0.0013%)   (11.35 us)  (9.97 us)  (1271 ns)
-slow_cold sink    10 pF   (0.0034%)   (10.27 us)  (8.89 us)  (636 ns)
+slow_cold sink    5 pF    0.0025%     11.35 us    9.97 us    1270 ns
+slow_cold sink    10 pF   0.0043%     10.27 us    8.89 us    636 ns
 fast_hot  ideal   5 pF    0.0012%     5.14 us     4.44 us    277 ns
 fast_hot  ideal   10 pF   0.218%      3.49 us     2.79 us    56 ns
 fast_hot  sink    5 pF    0.0045%     5.78 us     4.98 us    288 ns
 fast_hot  sink    10 pF   0.227%      3.86 us     3.06 us    56 ns
 ========= ======= ======= =========== =========== ========== ============
 
-Every run that gave figures masks exactly eight cycles and has no ``ck``
-edge inside the window. The two runs with the sink at ``slow_cold`` gave no
-figure and fail the target: the ring runs at 0.72 MHz there, because the
-sink delivers about 19% less than its set current, and the bench's 14 us
-record holds only 9 periods after the first edge with 5 pF, and with 10 pF
-its last 8 periods still spread by 1.3%. The figures in brackets come from a
-copy of each run with a 20 us record, run by hand with ngspice and measured
-by the bench's own script. The bench keeps its 14 us record, sized for the
-ideal source, because the rows of CI run it at 1 uA with that source.
+Every run masks exactly eight cycles and has no ``ck`` edge inside the
+window. At ``slow_cold`` the sink delivers about 19% less than its set
+current, so the ring runs at 0.725 MHz, and a 14 us record held only 9
+periods after the first edge with 5 pF, while with 10 pF its last 8 periods
+still spread by 1.3%. Those two runs gave no figure. The bench now records
+20 us with the transistor sink (``tsource=1``) and keeps 14 us with the
+ideal source, which the rows of CI run at 1 uA. The two ``slow_cold`` sink
+rows of the table come from ``signoff sim signoff/flocco.toml wake_1u
+--corner slow_cold --at csource=5p,10p --at tsource=1`` with the longer
+record (run folder ``build/signoff/w1u-sink``, 8.4 minutes on 2 cores); the
+other rows are from the 14 us record.
