@@ -212,7 +212,7 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn core, 84.2 by 99.0 um (8336.6 um2).
+   The drawn core, 84.6 by 99.0 um (8376.2 um2).
 
 .. figure:: layout_out.png
 
@@ -234,7 +234,7 @@ extracted with the other two leaf cells.
 
 .. figure:: layout_macro.png
 
-   The whole macro, 178.4 by 125.92 um (22464 um2).
+   The whole macro, 178.8 by 125.92 um (22514 um2).
 
 The macro places the core and the output stage side by side and the routed
 block of the ready logic over the output stage, with vdd and vss rings on

@@ -452,7 +452,7 @@ Layout of the core
 
 The core is drawn by one Magic script from the kit's device generators. Each
 device is a generator cell placed by its centre, and the wires are painted at
-written coordinates. The core measures 84.2 um by 99.0 um (8337 um2). The
+written coordinates. The core measures 84.6 um by 99.0 um (8376 um2). The
 devices sit in rows. Every row has metal2 buses below it for its sources and drains and, where the gates differ, above it for
 its gates. Every net that leaves its row has a metal3 spine on the left side
 of the core, and each bus runs from its spine to the end of its row.
@@ -462,10 +462,12 @@ Group                          Matching
 ============================== ==================================================================
 mirror row                     input device, three stage sources and replica feed as 10/1 pairs
                                of 5 um fingers, interdigitated I 1 2 3 3 2 1 I R I 1 2 3 3 2 1 I
-                               about the replica feed, with a dummy at each end
+                               about the replica feed, with a whole dummy pair at each end at
+                               the unit pitch
 cascode row                    input cascode and three stage cascodes as 5/0.5 pairs, each under
                                its own mirror pair at the same 3.4 um pitch, so that the source
-                               strips drop straight down, with a dummy at each end
+                               strips drop straight down, with a dummy at each end and a dummy
+                               pair under the replica feed
 MIM array                      twelve units in three columns of four, one column a stage in the
                                order n3 n2 n1 from the left, bottom plates on vss
 stage cells                    one identical cell a stage (reset device, trip inverter, output
@@ -485,7 +487,15 @@ through the column's top plates to its stage cell. The array is not
 common-centroid, so a gradient across it shows up as a difference between
 the stage capacitors. The note on the core redraw gives the extracted
 capacitance before and after. The ports ``vdd vss ictl pd ck`` are
-labelled on the spines at the top edge of the core.
+labelled on the spines at the top edge of the core, and a vss spine runs
+between the ``ck`` and ``pd`` spines.
+
+Every via that carries the mirror's, the bias or the ring's current has at
+least four cuts, and each stage returns its reset pulse to the MIM plane
+through a via stack of its own. At 32 uA and 125 C the busiest tie, the
+mirror's supply, uses 22% of its derated rating. The note "Via arrays,
+mirror dummies and a ck shield in the core" gives every tie with its current
+and cuts.
 
 Layout of the output stage
 --------------------------
@@ -541,7 +551,7 @@ Pin         Layer   Place
 ``ready``   metal3  top edge, above the output stage's ``ready`` spine
 =========== ======= =================================================
 
-The macro measures 178.4 um by 125.92 um (22464 um2). Its configuration
+The macro measures 178.8 um by 125.92 um (22514 um2). Its configuration
 ``signoff/flocco_macro.toml`` judges it as one drawn cell against a flat
 schematic of the top level with the flow's final netlist of the logic
 (clock tree, hold buffers, taps and fill), checks the LEF, and wakes the

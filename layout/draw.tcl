@@ -91,3 +91,15 @@ proc via_array {layer x y nx ny} {
     set dy [expr {[via_span $layer $ny] / 2}]
     rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
+
+# Via array with both of its metals 0.05 um around it, which meets the kit's enclosure
+# rules of via1, via2 and via3 in every direction
+proc via_pad {layer x y nx ny} {
+    lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $layer] lower upper
+    set dx [expr {[via_span $layer $nx] / 2 + 0.05}]
+    set dy [expr {[via_span $layer $ny] / 2 + 0.05}]
+    foreach metal [list $lower $upper] {
+        rect $metal [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    via_array $layer $x $y $nx $ny
+}

@@ -8,17 +8,31 @@ source [file join [file dirname [info script]] draw.tcl]
 # its metal2 buses run from the spine to their last device.
 set spines {ck pd pd_b ictl vbp vbc repfeed repdiode vdd vss join helpgate timer hold charge charge_b}
 proc spine {net} {
+    if {$net eq "ck"} {
+        return $::ck_spine
+    }
     return [expr {1.0 + [lsearch -exact $::spines $net]}]
 }
 
-proc tie {net y} {
-    via2 [spine $net] $y
+# ck sits 1.4 um from pd, so that a vss shield fits between them
+set ck_spine 0.6
+set shield_spine 1.3
+
+# Buses that carry the mirror's or the bias current meet their spine through four via2 cuts.
+# Their pads are wider than a spine, so two such ties on neighbouring spines need 1.1 um
+# between their buses.
+proc tie {net y {cuts 1}} {
+    if {$cuts == 4} {
+        via_pad via2 [spine $net] $y 2 2
+    } else {
+        via2 [spine $net] $y
+    }
     lappend ::spine_ys($net) $y
 }
 
 # Channel of buses, one a net, from y0 going down. Devices land on a bus through
 # strip or drop, and finish draws each bus between its outermost landings.
-proc channel {name y0 nets {pitch 0.9} {layer metal2}} {
+proc channel {name y0 nets {pitch 0.9} {layer metal2} {heavy {}}} {
     set k 0
     foreach net $nets {
         set ::busy($name,$net) [expr {$y0 - $pitch * $k}]
@@ -27,6 +41,7 @@ proc channel {name y0 nets {pitch 0.9} {layer metal2}} {
     }
     set ::buslayer($name) $layer
     set ::channels($name) $nets
+    set ::heavy($name) $heavy
 }
 
 proc land {chan net x} {
@@ -42,33 +57,54 @@ proc finish {chan} {
         set y $::busy($chan,$net)
         set x1 [expr {[lindex $xs 0] - 0.2}]
         set x2 [expr {[lindex $xs end] + 0.2}]
+        set cuts [expr {$net in $::heavy($chan) ? 4 : 1}]
         if {$net in $::spines} {
             # metal3 buses turn to metal2 at their left end to pass the other spines
             if {$layer eq "metal3"} {
-                via2 [lindex $xs 0] $y
+                if {$cuts == 4} {
+                    via_pad via2 [lindex $xs 0] $y 2 2
+                } else {
+                    via2 [lindex $xs 0] $y
+                }
                 hline metal2 $y [expr {[spine $net] - 0.2}] $x1
             } else {
                 set x1 [expr {[spine $net] - 0.2}]
             }
-            tie $net $y
+            tie $net $y $cuts
         }
-        hline $layer $y $x1 $x2
+        if {[info exists ::buswidth($chan,$net)]} {
+            hline $layer $y $x1 $x2 $::buswidth($chan,$net)
+        } else {
+            hline $layer $y $x1 $x2
+        }
     }
 }
 
 # metal1 source or drain strip to its metal2 bus, above or below the device
-proc strip {x y net chan} {
+# A strip of a device that carries the mirror's or the bias current lands through four cuts.
+proc strip {x y net chan {cuts 1}} {
     set ybus [land $chan $net $x]
     rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$ybus + ($ybus < $y ? -0.2 : 0.2)}]
-    via1 $x $ybus
+    if {$cuts == 4} {
+        via_pad via1 $x $ybus 2 2
+    } else {
+        via1 $x $ybus
+    }
 }
 
-# metal2 drop from a strip past the gate pads to its metal3 bus
+# metal2 drop from a strip past the gate pads to its metal3 bus, four cuts of each via
+# The via1 cuts stand in one column on the strip, and the metal over them and the drop
+# keep to the cuts' width, so that as little as possible lies over the gates (vbc).
 proc drop {x y net chan} {
     set ybus [land $chan $net $x]
-    via1 $x $y
-    vline metal2 $x $ybus $y
-    via2 $x $ybus
+    set width [via_span via1 1]
+    set half [expr {[via_span via1 4] / 2 + 0.06}]
+    foreach metal {metal1 metal2} {
+        vline $metal $x [expr {$y - $half}] [expr {$y + $half}] $width
+    }
+    via_array via1 $x $y 1 4
+    vline metal2 $x $ybus $y $width
+    via_pad via2 $x $ybus 2 2
 }
 
 # gate pads joined, then up to the gate bus
@@ -86,13 +122,13 @@ proc gates {xs top net chan} {
 
 # Place a generator cell at x y and wire it. nets lists the strips from left to right,
 # and the gates of a multi-finger device are joined.
-proc transistor {cell x y l nets gate lower upper} {
+proc transistor {cell x y l nets gate lower upper {cuts 1}} {
     place $cell $x $y
     set pitch [expr {$l + 0.29}]
     set nf [expr {[llength $nets] - 1}]
     set k 0
     foreach net $nets {
-        strip [expr {$x + ($k - $nf / 2.0) * $pitch}] $y $net $lower
+        strip [expr {$x + ($k - $nf / 2.0) * $pitch}] $y $net $lower $cuts
         incr k
     }
     set xs {}
@@ -153,7 +189,7 @@ proc ring_stage_cell {} {
     rect metal1 1.305 5.76 4.045 5.99
     rect metal1 3.0 5.99 3.5 6.435
     rect metal1 1.305 5.99 1.535 8.7
-    boxvia1 1.25 8.7 1.59 9.04
+    via_pad via1 1.42 8.75 2 2
 
     # sense: trip drains to the output gates
     rect metal1 2.705 3.2 3.795 3.6
@@ -189,7 +225,6 @@ set plain {guard 0 topc 1 botc 0}
 set flipped {guard 0 topc 0 botc 1}
 foreach {cell kind sizes} [list \
     core_mirror $pfet {w 5 l 1 nf 2} \
-    core_mirror_dummy $pfet {w 5 l 1 nf 1} \
     core_cascode $pfet [dict merge $flipped {w 2.5 l 0.5 nf 2}] \
     core_cascode_dummy $pfet [dict merge $flipped {w 2.5 l 0.5 nf 1}] \
     core_replica $pfet {w 2 l 1 nf 2} \
@@ -233,18 +268,22 @@ array set mirror_drain {I inmid 1 src1 2 src2 3 src3 R repfeed}
 set x0 22.0
 set pitch 3.4
 set mirror_end [expr {$x0 + $pitch * 18}]
-channel mid -3.6 {vdd repfeed inmid src1 src2 src3}
+set buswidth(mid,vdd) 0.8
+channel mid -3.6 {vdd repfeed inmid src1 src2 src3} 0.9 metal2 {vdd repfeed}
 set k 1
 foreach unit $pattern {
     set x [expr {$x0 + $pitch * $k}]
-    transistor core_mirror $x 0 1 [list vdd $mirror_drain($unit) vdd] vbp mid ""
+    transistor core_mirror $x 0 1 [list vdd $mirror_drain($unit) vdd] vbp mid "" 4
     incr k
 }
+
+# dummies, whole pairs at the unit pitch so that the end units see the same gap
 foreach x [list $x0 $mirror_end] {
-    place core_mirror_dummy $x 0
-    strip [expr {$x - 0.645}] 0 vdd mid
-    strip [expr {$x + 0.645}] 0 vdd mid
-    rect metal1 [expr {$x - 0.76}] 2.2 [expr {$x + 0.76}] 2.755
+    place core_mirror $x 0
+    foreach dx {-1.29 0 1.29} {
+        strip [expr {$x + $dx}] 0 vdd mid 4
+    }
+    rect metal1 [expr {$x - 1.405}] 2.2 [expr {$x + 1.405}] 2.755
 }
 
 # gate strap to the vbp spine
@@ -264,27 +303,51 @@ tie vdd 3.65
 # pairs, so that each source strip rises straight to the bus of the drain above it.
 # The gates are contacted below the row, and the drains pass them on metal2 to the
 # node channel.
-set yc -10.0
+# 0.1 um lower than the channel alone needs, for metal1 spacing under the joined pads of src3
+set yc -10.1
 set cascode_pattern {I 1 2 3 3 2 1 I - I 1 2 3 3 2 1 I}
 array set cascode_source {I inmid 1 src1 2 src2 3 src3}
 array set cascode_drain {I vbp 1 n1 2 n2 3 n3}
 set node_pitch 1.5
-channel node -12.6 {vdd vbp vdd2 n1 vdd3 n2 vdd4 n3 vdd5} $node_pitch metal3
+channel node -12.6 {vdd vbp vdd2 n1 vdd3 n2 vdd4 n3 vdd5} $node_pitch metal3 {vbp}
 set k 1
 foreach unit $cascode_pattern {
     set x [expr {$x0 + $pitch * $k}]
     incr k
-    if {$unit eq "-"} continue
+    if {$unit eq "-"} {
+        set xhole $x
+        continue
+    }
     place core_cascode $x $yc
-    strip [expr {$x - 0.79}] $yc $cascode_source($unit) mid
-    strip [expr {$x + 0.79}] $yc $cascode_source($unit) mid
-    drop $x [expr {$yc - 0.6}] $cascode_drain($unit) node
+    strip [expr {$x - 0.79}] $yc $cascode_source($unit) mid 4
+    strip [expr {$x + 0.79}] $yc $cascode_source($unit) mid 4
+    drop $x [expr {$yc - 0.35}] $cascode_drain($unit) node
+
+    # The pads of both source strips and of the drain above lie closer than the metal
+    # spacing on their common bus, so they are joined.
+    set ysource $::busy(mid,$cascode_source($unit))
+    foreach metal {metal1 metal2} {
+        rect $metal [expr {$x - 1.13}] [expr {$ysource - 0.34}] [expr {$x + 1.13}] [expr {$ysource + 0.34}]
+    }
 }
+
+# The gate bar breaks at the dummy in the replica's place and is bridged on metal2.
 set ybar [expr {$yc - 1.39}]
-rect metal1 [expr {$x0 + 1.4}] [expr {$ybar - 0.115}] [expr {$x0 + $pitch * 17 + 0.625}] [expr {$ybar + 0.115}]
+set xbreak1 [expr {$xhole - 1.85}]
+set xbreak2 [expr {$xhole + 1.85}]
+rect metal1 [expr {$x0 + 1.4}] [expr {$ybar - 0.115}] [expr {$xbreak1 + 0.17}] [expr {$ybar + 0.115}]
+rect metal1 [expr {$xbreak2 - 0.17}] [expr {$ybar - 0.115}] [expr {$x0 + $pitch * 17 + 0.625}] [expr {$ybar + 0.115}]
+via1 $xbreak1 $ybar
+via1 $xbreak2 $ybar
+hline metal2 $ybar [expr {$xbreak1 - 0.2}] [expr {$xbreak2 + 0.2}]
 via1 [expr {$x0 + 1.65}] $ybar
 rect metal2 [expr {[spine vbc] - 0.2}] [expr {$ybar - 0.2}] [expr {$x0 + 1.85}] [expr {$ybar + 0.2}]
 tie vbc $ybar
+
+# dummy cascode in the replica's place, all of it on vdd through the replica feed's left strip
+place core_cascode $xhole $yc
+rect metal1 [expr {$xhole - 1.405}] [expr {$yc - 1.505}] [expr {$xhole + 1.02}] [expr {$yc + 1.43}]
+rect metal1 [expr {$xhole - 1.405}] [expr {$yc + 1.43}] [expr {$xhole - 1.175}] [expr {$::busy(mid,vdd) - 0.2}]
 
 # dummies, gates tied to their strips, which rise to vdd beside the mirror dummies
 foreach x [list $x0 $mirror_end] {
@@ -350,12 +413,14 @@ foreach node {n1 n2 n3} stage {1 2 3} {
     set x [expr {$xcolumn($node) - 4.0}]
     place ring_stage $x $ystage
     set xn [expr {$x + 1.42}]
-    set ypin [expr {$ystage + 9.5}]
-    via2 $xn $ypin
-    rect metal3 [expr {$xn - 0.3}] [expr {$ypin - 0.3}] [expr {$xn + 0.3}] [expr {$ypin + 0.3}]
-    via3 $xn $ypin
-    via3 $xn $::busy(node,$node)
-    rect metal4 [expr {$xn - 0.3}] [expr {$ypin - 0.3}] [expr {$xn + 0.3}] [expr {$::busy(node,$node) + 0.3}]
+
+    # The reset pulse leaves the MIM plates through this stack, which keeps 1.4 um from
+    # the bottom plates for capm.2b.
+    set ypin [expr {$ystage + 9.35}]
+    via_pad via2 $xn $ypin 2 2
+    via_pad via3 $xn $ypin 2 2
+    via_pad via3 $xn $::busy(node,$node) 2 2
+    rect metal4 [expr {$xn - 0.3}] $ypin [expr {$xn + 0.3}] $::busy(node,$node)
     set npin($stage) $xn
     set rst($stage) [expr {$x + 1.2}]
     set out($stage) [expr {$x + 6.43}]
@@ -377,8 +442,8 @@ tie ck [expr {$ystage - 2.6}]
 # Restart clamps in the gaps between the cells
 # n1 is held low and n2 high in pd. Each clamp's drain reaches its node pin on
 # metal2, and its gate drops on metal3 to a bus under the ring wiring.
-set ypd [expr {$ystage - 3.5}]
-set ypdb [expr {$ystage - 4.4}]
+set ypd [expr {$ystage - 4.4}]
+set ypdb [expr {$ystage - 5.3}]
 foreach {node stage cell gate ybus ydevice} [list \
     n1 1 core_nswitch pd $ypd [expr {$ystage + 2.5}] \
     n2 2 core_pclamp pd_b $ypdb [expr {$ystage + 7.6}]] {
@@ -408,28 +473,48 @@ foreach {node stage cell gate ybus ydevice} [list \
     tie $gate $ybus
 }
 
-# stage rails, and the MIM plane down to the vss rail
+# stage rails
 rect metal1 $xstage_left $ystage $xstage_right [expr {$ystage + 0.48}]
 rect metal1 $xstage_left [expr {$ystage + 9.32}] $xstage_right [expr {$ystage + 9.8}]
-foreach {net x y0 y} [list \
-    vss [expr {$xplane_left + 0.4}] $yplane_bottom [expr {$ystage - 5.3}] \
-    vdd [expr {$xstage_left + 0.4}] [expr {$ystage + 9.56}] [expr {$ystage - 6.2}]] {
-    set yrail [expr {$net eq "vss" ? $ystage + 0.24 : $ystage + 9.56}]
-    via1 $x $yrail
-    via2 $x $yrail
-    vline metal3 $x $y $y0
-    via2 $x $y
-    hline metal2 $y [expr {[spine $net] - 0.2}] [expr {$x + 0.2}]
-    tie $net $y
+
+# vss stacks
+# Every stage returns its reset pulse to the MIM plane through its own stack just left of
+# its reset device, so that no pulse runs along the rail under another stage's trip
+# inverter. The stack of stage 3 goes on down and takes the ring's current to the spine
+# on a bus between the ck and pd buses, which shields them from each other.
+set yrail [expr {$ystage + 0.24}]
+set ytrunk [expr {$ystage - 3.5}]
+foreach node {n1 n2 n3} {
+    set xstack [expr {$xcolumn($node) - 4.7}]
+    via_pad via1 $xstack $yrail 4 1
+    via_pad via2 $xstack $yrail 4 1
+    vline metal3 $xstack $yrail $yplane_bottom 1.2
 }
+vline metal3 $xstack $ytrunk $yrail 1.2
+via_pad via2 $xstack $ytrunk 2 2
+hline metal2 $ytrunk [expr {$shield_spine - 0.2}] $xstack 0.8
+via2 $shield_spine $ytrunk
+tie vss $ytrunk 4
+lappend shield_ys $ytrunk
+
+# vdd stack
+set xvdd [expr {$xstage_left + 0.6}]
+set ytop_rail [expr {$ystage + 9.56}]
+set yvdd [expr {$ystage - 6.5}]
+via_pad via1 $xvdd $ytop_rail 4 1
+via_pad via2 $xvdd $ytop_rail 4 1
+vline metal3 $xvdd $yvdd $ytop_rail
+via_pad via2 $xvdd $yvdd 2 2
+hline metal2 $yvdd [expr {[spine vdd] - 0.2}] $xvdd
+tie vdd $yvdd 4
 
 # Bias pfet row
 set yshift [expr {$::busy(node,vdd5) + 20.6}]
 set yp [expr {-31.0 + $yshift}]
 set bias_end 43.0
 channel pgate [expr {-25.0 + $yshift}] {vbc pd_b vbp pd}
-channel pbias [expr {$yp - 3.0}] {vdd vbc parktop vbp pd_b}
-transistor core_replica 19.0 $yp 1 {vdd vbc vdd} vbc pbias pgate
+channel pbias [expr {$yp - 3.0}] {vdd vbc parktop vbp pd_b} 0.9 metal2 {vdd vbc}
+transistor core_replica 19.0 $yp 1 {vdd vbc vdd} vbc pbias pgate 4
 transistor core_pswitch 23.0 $yp 0.5 {vdd vbc} pd_b pbias pgate
 transistor core_pswitch 26.0 $yp 0.5 {vdd parktop} pd_b pbias pgate
 transistor core_park 29.0 $yp 1 {parktop vbp} vbp pbias pgate
@@ -446,11 +531,12 @@ finish pbias
 # Bias nfet row
 set yn [expr {-45.0 + $yshift}]
 channel ngate [expr {-39.6 + $yshift}] {join repdiode pd}
-channel nbias [expr {$yn - 3.2}] {vss vbp ictl repfeed repdiode vbc pd_b}
-transistor core_series 19.0 $yn 0.5 {ictl vbp ictl} join nbias ngate
-transistor core_cut 22.5 $yn 0.5 {repdiode repfeed} join nbias ngate
-transistor core_sinkdiode 25.5 $yn 1 {vss repdiode} repdiode nbias ngate
-transistor core_sink 30.5 $yn 1 {vss vbc vss vbc vss} repdiode nbias ngate
+# ictl and vbp carry Ictl and have neighbouring spines, so their buses are not neighbours.
+channel nbias [expr {$yn - 3.2}] {vss vbp repfeed ictl repdiode vbc pd_b} 0.9 metal2 {vss vbp repfeed ictl vbc}
+transistor core_series 19.0 $yn 0.5 {ictl vbp ictl} join nbias ngate 4
+transistor core_cut 22.5 $yn 0.5 {repdiode repfeed} join nbias ngate 4
+transistor core_sinkdiode 25.5 $yn 1 {vss repdiode} repdiode nbias ngate 4
+transistor core_sink 30.5 $yn 1 {vss vbc vss vbc vss} repdiode nbias ngate 4
 transistor core_cut 36.5 $yn 0.5 {vss ictl} pd nbias ngate
 transistor core_nswitch 38.8 $yn 0.5 {vss repdiode} pd nbias ngate
 transistor core_ninv 41.0 $yn 0.15 {vss pd_b} pd nbias ngate
@@ -460,6 +546,9 @@ foreach x {16.5 34.3 42.6} {
 }
 finish ngate
 finish nbias
+hline metal2 $::busy(nbias,vss) [expr {$shield_spine - 0.2}] [spine vss]
+via2 $shield_spine $::busy(nbias,vss)
+lappend shield_ys $::busy(nbias,vss)
 
 # Wake-up charge path
 # The helper diode is drawn as two 60/1 halves under the bias rows, with well
@@ -536,6 +625,14 @@ foreach net $spines {
     }
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
 }
+
+# vss shield between the ck and pd spines, tied to the vss spine at both ends and between
+set yshield [expr {$ytop - 0.2}]
+hline metal2 $yshield [expr {$shield_spine - 0.2}] [expr {[spine vss] + 0.2}]
+via2 $shield_spine $yshield
+via2 [spine vss] $yshield
+set ys [lsort -real $shield_ys]
+vline metal3 $shield_spine [expr {[lindex $ys 0] - 0.2}] [expr {$yshield + 0.2}] 0.3
 
 # ports
 foreach net {vdd vss ictl pd ck} {
