@@ -18,9 +18,8 @@ proc spine {net} {
 set ck_spine 0.6
 set shield_spine 1.3
 
-# Buses that carry the mirror's or the bias current meet their spine through four via2 cuts.
-# Their pads are wider than a spine, so two such ties on neighbouring spines need 1.1 um
-# between their buses.
+# A tie of four via2 cuts has a pad wider than a spine, so two such ties on neighbouring
+# spines need 1.1 um between their buses.
 proc tie {net y {cuts 1}} {
     if {$cuts == 4} {
         via_pad via2 [spine $net] $y 2 2
@@ -31,7 +30,8 @@ proc tie {net y {cuts 1}} {
 }
 
 # Channel of buses, one a net, from y0 going down. Devices land on a bus through
-# strip or drop, and finish draws each bus between its outermost landings.
+# strip or drop, and finish draws each bus between its outermost landings. The buses
+# named in heavy carry the mirror's or the bias current and get four cuts at their spine.
 proc channel {name y0 nets {pitch 0.9} {layer metal2} {heavy {}}} {
     set k 0
     foreach net $nets {

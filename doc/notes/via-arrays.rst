@@ -158,3 +158,33 @@ typical, ``slow_cold`` and ``fast_hot``, against 27.99, 22.53 and 36.04 MHz
 before (extracted core). ``make macro`` builds the macro at 178.8 by
 125.92 um, and ``signoff run signoff/flocco_macro.toml --only drc,lvs,lef``
 passes.
+
+The table below compares the rows of ``signoff sim signoff/flocco.toml tune
+wake --corner typical -j 1`` on the extracted leaves before and after the
+change. The small loss of frequency is the extra capacitance on the nodes.
+
+=========================================== ========== ==========
+Row or figure at typical                    Before     After
+=========================================== ========== ==========
+f(1 uA) (MHz, ``range_low``)                1.094      1.093
+f(32 uA) (MHz, ``range_high``)              27.80      27.74
+Linearity 4 to 32 uA (%)                    1.417      1.423
+Smallest step (%, ``monotonic``)            12.51      12.51
+Start-up at 1 and 32 uA (periods)           0.720,     0.720,
+                                            1.387      1.387
+Settling at 16 uA (%)                       0.018      0.013
+Settling with 5 pF (%)                      0.015      0.014
+First clk periods, worst (%)                0.019      0.008
+Masked ring cycles                          8          8
+ck edges in the wake-up window              0          0
+Power at 16 uA (uW)                         195.70     195.76
+Main device margin at 32 uA (mV)            154        154
+Cascode margin at 32 uA (mV)                665        668
+=========================================== ========== ==========
+
+The model bench (``signoff sim signoff/flocco.toml model --corner typical``)
+gives a worst error of 0.364% on the new core, against 0.366% in the last
+sign-off run. Neither the other corners of these benches nor the rows of
+``supply``, ``mismatch``, ``leak``, ``rewake``, ``controller``,
+``macro_model`` and ``wake_1u`` were run on the new core, and the macro's
+own bench ``macro`` was not run.
