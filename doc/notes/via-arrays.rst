@@ -67,6 +67,10 @@ and its single via2 cuts 81%, and the mirror's via2 88%. The device
 contacts are the generators' own, and the reset device's drain has eleven
 mcons, so its 32 uA average uses 2.5% of them.
 
+The clamps, the pd inverter and the wake-up rows keep single cuts, because
+they conduct only in pd or in the window after pd falls. Their peak
+currents in that window were not simulated.
+
 ================================ ======== ============= ========== ======== ========
 Wire                             Layer    Width before  Width now  Average  Use now
                                           (um)          (um)       (uA)
