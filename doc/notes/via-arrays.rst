@@ -68,8 +68,8 @@ contacts are the generators' own, and the reset device's drain has eleven
 mcons, so its 32 uA average uses 2.5% of them.
 
 The clamps, the pd inverter and the wake-up rows keep single cuts, because
-they conduct only in pd, at its edges or in the window after pd falls. Their peak
-currents in that window were not simulated.
+they conduct only in pd, at its edges or in the window after pd falls.
+Their peak currents in that window were not simulated.
 
 ================================ ======== ============= ========== ======== ========
 Wire                             Layer    Width before  Width now  Average  Use now
