@@ -191,7 +191,7 @@ At ``slow_cold`` the tune bench gives f(32 uA) of 22.35 MHz against
 124 mV on the main device and 579 mV on the cascode. The model bench
 (``signoff sim signoff/flocco.toml model --corner typical``) gives a worst
 error of 0.364% on the new core, against 0.366% in the last sign-off run.
-Neither the other corners of the wake and model benches nor the rows of
-``supply``, ``mismatch``, ``leak``, ``rewake``, ``controller``,
-``macro_model`` and ``wake_1u`` were run on the new core, and the macro's
-own bench ``macro`` was not run.
+The tune bench at ``fast_hot``, the wake and model benches at the other
+two corners, and the benches ``supply``, ``mismatch``, ``leak``, ``rewake``,
+``controller``, ``macro_model`` and ``wake_1u`` were not run on the new
+core, and neither was the macro's own bench ``macro``.
