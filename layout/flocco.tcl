@@ -32,10 +32,9 @@ proc riser {net x y} {
 }
 
 # via3 column down from a ring side onto a metal3 wire
+# Four cuts a feed, because each leaf's whole supply current crosses here.
 proc ring_drop {x y1 y2} {
-    for {set y [expr {$y1 + 0.5}]} {$y < $y2 - 0.4} {set y [expr {$y + 0.8}]} {
-        via3 $x $y
-    }
+    via_array via3 $x [expr {($y1 + $y2) / 2}] 1 4
 }
 
 # read the leaves
