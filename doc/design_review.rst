@@ -214,7 +214,7 @@ schematic come from the design decks or make targets named beside them.
      - serious
      - The surge is cut at its source by the charge path of W1, and the rows judge what the converter sees, the first ``clk`` periods against settled, at 2 and 10 pF.
      - Rows ``first_clk`` and ``startup_32u``, ``make wake-1u-csource`` at 1 uA with 5 and 10 pF
-     - Met, as under W1. At 1 uA with 10 pF the first ``clk`` periods are within 0.23% at every corner with the ideal source and at typical and ``fast_hot`` with the sink, extracted (``make wake-1u-csource``). With the sink at ``slow_cold`` the bench's record is too short to judge.
+     - Met, as under W1. At 1 uA with 10 pF the first ``clk`` periods are within 0.23% at every corner with the ideal source and at typical and ``fast_hot`` with the sink, extracted (``make wake-1u-csource``). With the sink at ``slow_cold`` the record is 20 us and the first ``clk`` periods are within 0.0025% (5 pF) and 0.0043% (10 pF), extracted (``signoff sim signoff/flocco.toml wake_1u --corner slow_cold --at csource=5p,10p --at tsource=1``).
    * - P3
      - Decoupling on ``vddl`` slows the rail against the reset generator: with 5 pF the reset was released at 1.35 V at ``slow_cold``, and after a 100 ns sleep the clamp had emptied the rail only to 0.7 to 0.9 V when pd fell.
      - serious
