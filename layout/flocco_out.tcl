@@ -5,24 +5,38 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # metal1 riser from y to a channel's bus, with its via
+# A wide bus takes a column of four via1 cuts, because the supply current of the row
+# flows through these risers.
 proc riser {x y net channel} {
     set ybus $::bus($channel,$net)
+    set half [expr {$::width($channel,$net) / 2}]
     rect metal1 [expr {$x - 0.115}] [expr {min($y, $ybus - 0.2)}] [expr {$x + 0.115}] [expr {max($y, $ybus + 0.2)}]
-    via1 $x $ybus
+    if {$half > 0.2} {
+        rect metal1 [expr {$x - 0.16}] [expr {$ybus - 0.7}] [expr {$x + 0.16}] [expr {$ybus + 0.7}]
+        via_array via1 $x $ybus 1 4
+    } else {
+        via1 $x $ybus
+    }
     lappend ::reach($channel,$net) $x
 }
 
 # Channel of metal2 buses, one a net, from y0 going up. A net that is a port or meets more
-# than one channel gets a metal3 spine at the left edge.
-proc channel {name y0 nets} {
-    set k 0
+# than one channel gets a metal3 spine at the left edge. Nets in wide get a bus of that
+# width, the rest 0.4 um, all 0.5 um apart.
+proc channel {name y0 nets {wide {}}} {
+    set y [expr {$y0 - 0.2}]
     foreach net $nets {
-        set ::bus($name,$net) [expr {$y0 + 0.9 * $k}]
+        set w 0.4
+        if {[dict exists $wide $net]} {
+            set w [dict get $wide $net]
+        }
+        set ::width($name,$net) $w
+        set ::bus($name,$net) [expr {$y + $w / 2}]
         lappend ::channels $name
         lappend ::members($name) $net
-        incr k
+        set y [expr {$y + $w + 0.5}]
     }
-    return [expr {$y0 + 0.9 * ($k - 1)}]
+    return [expr {$y - 0.7}]
 }
 
 # Row of devices at height y, left to right from x0. An entry is either
@@ -101,49 +115,62 @@ select top cell
 edit
 
 # spines, left to right
-set spines {vss vdd vddl pd ck gck rdy rst_n ckbuf clk ready rst_b near far bias ckbuf_b clkb readyb}
+# vss runs between pd and ck to shield pd from the ck edges.
+set spines {vddl vdd pd vss ck gck rdy rst_n ckbuf clk ready rst_b near far bias ckbuf_b clkb readyb}
 proc spine {net} {
     return [expr {1.0 + 0.8 * [lsearch -exact $::spines $net]}]
 }
 set x0 [expr {[spine [lindex $spines end]] + 1.5}]
 
-# Channels, bottom to top
-# vddl lies lowest in the nfet channel, where the decoupling gates rise to it from below.
-set ydecap 9.0
-set ytop [channel nsd 18.0 {vddl vss bias refon near senseon far aoin rst_n rst_b ckbuf_b ckbuf clkb clk readyb ready}]
-set ynfet [expr {$ytop + 2.2}]
-set ytop [channel ngate [expr {$ynfet + 2.0}] {pd vddl rst_b rst_n near far ck ckbuf_b gck clkb rdy readyb}]
-set ytop [channel psd [expr {$ytop + 1.5}] {vdd vddl bias near far aoip rst_n rst_b ckbuf_b ckbuf clkb clk readyb ready}]
+# Decoupling row and channels, bottom to top
+# The decoupling lies at the foot of the cell, right under the vddl strap that joins the
+# header to the drivers, so its edge current does not cross the cell. The pfet row sits
+# on the strap and the nfet row above it, which keeps the spines of ck, gck and rdy (ports
+# that end on small gates) short enough for the metal3 antenna ratio.
+set yrail 0.5
+set ydecap [expr {$yrail + 1.6 + 0.1 - [lindex $extent(out_decap) 1]}]
+set ygate [expr {$ydecap + [lindex $extent(out_decap) 3]}]
+set ytop [channel psd [expr {$ygate + 0.5}] {vddl vdd bias near far aoip rst_n rst_b ckbuf_b ckbuf clkb clk readyb ready} {vddl 1.6 vdd 1.6}]
 set ypfet [expr {$ytop + 6.5}]
 set ytop [channel pgate [expr {$ypfet + 6.3}] {pd bias near far rst_b rst_n ck ckbuf_b gck clkb rdy readyb}]
+set ytop [channel nsd [expr {$ytop + 1.5}] {vss vddl bias refon near senseon far aoin rst_n rst_b ckbuf_b ckbuf clkb clk readyb ready} {vss 1.6}]
+set ynfet [expr {$ytop + 2.2}]
+set ytop [channel ngate [expr {$ynfet + 2.0}] {pd vddl rst_b rst_n near far ck ckbuf_b gck clkb rdy readyb}]
 set yedge [expr {$ytop + 1.0}]
 
 # Decoupling row
-# Three 60 um devices with a substrate tap beside each, their strips down to a vss rail.
+# Three 60 um devices with a substrate tap beside each, their strips down to a vss rail and
+# their gates up into the vddl strap.
+set yhigh [expr {$yrail + 1.6}]
+set ystrap $bus(psd,vddl)
 set x [expr {$x0 + 0.5}]
-rect metal1 [spine vss] 0.5 [expr {$x0 + 3 * 19.8 + 1.5}] 1.2
+rect metal1 [expr {[spine vss] - 0.2}] $yrail [expr {$x0 + 3 * 19.8 + 1.5}] $yhigh
 foreach k {0 1 2} {
     set xt [expr {$x + 0.17}]
-    contact_tap psc [expr {$xt - 0.17}] 3.0 [expr {$xt + 0.17}] 13.0
-    rect metal1 [expr {$xt - 0.22}] 0.5 [expr {$xt + 0.22}] 3.0
+    contact_tap psc [expr {$xt - 0.17}] [expr {$ydecap - 6.0}] [expr {$xt + 0.17}] [expr {$ydecap + 4.0}]
+    rect metal1 [expr {$xt - 0.22}] $yhigh [expr {$xt + 0.22}] [expr {$ydecap - 6.0}]
     set xc [expr {$x + 1.0 + 8.73}]
     place out_decap $xc $ydecap
     for {set f 0} {$f <= 4} {incr f} {
         set xs [expr {$xc + ($f - 2) * 4.29}]
-        rect metal1 [expr {$xs - 0.115}] 0.5 [expr {$xs + 0.115}] $ydecap
+        rect metal1 [expr {$xs - 0.115}] $yrail [expr {$xs + 0.115}] $ydecap
     }
-    set ygate [expr {$ydecap + [lindex $extent(out_decap) 3]}]
     rect metal1 [expr {$xc - 1.5 * 4.29 - 0.145}] [expr {$ygate - 0.28}] [expr {$xc + 1.5 * 4.29 + 0.145}] [expr {$ygate - 0.05}]
-    riser [expr {$xc - 1.5 * 4.29}] [expr {$ygate - 0.16}] vddl nsd
-    riser [expr {$xc + 1.5 * 4.29}] [expr {$ygate - 0.16}] vddl nsd
+    for {set f 0} {$f < 4} {incr f} {
+        lappend decap_gates [expr {$xc + ($f - 1.5) * 4.29}]
+    }
     set x [expr {$xc + 8.73 + 1.0}]
 }
 set xtail [expr {$x + 0.17}]
-contact_tap psc [expr {$xtail - 0.17}] 3.0 [expr {$xtail + 0.17}] 13.0
-rect metal1 [expr {$xtail - 0.22}] 0.5 [expr {$xtail + 0.22}] 3.0
-via1 [spine vss] 0.85
-via2 [spine vss] 0.85
-lappend tie_ys(vss) 0.85
+contact_tap psc [expr {$xtail - 0.17}] [expr {$ydecap - 6.0}] [expr {$xtail + 0.17}] [expr {$ydecap + 4.0}]
+rect metal1 [expr {$xtail - 0.22}] $yhigh [expr {$xtail + 0.22}] [expr {$ydecap - 6.0}]
+
+# rail to the vss spine, through a metal2 pad beside it
+set yr [expr {$yrail + 0.8}]
+rect metal2 [expr {[spine vss] - 0.2}] $yrail [expr {[spine vss] + 0.85}] $yhigh
+via_array via2 [spine vss] $yr 1 4
+via_array via1 [expr {[spine vss] + 0.6}] $yr 1 4
+lappend tie_ys(vss) [expr {$yr - 0.6}] [expr {$yr + 0.6}]
 
 # nfet row: rail clamp, comparator, reset logic, clock buffer, drivers, pull-downs
 set nrow [list \
@@ -202,21 +229,56 @@ set xwell [expr {$xsplit + 1.6}]
 set xright [row $prow_vddl [expr {$xwell + 0.6}] $ypfet psd pgate]
 rect nwell $xwell [expr {$ypfet - 2.0}] [expr {$xright - 0.1}] [expr {$ypfet + 2.0}]
 
+# decoupling gates up into the strap
+# A pad that would land beside a pfet's vddl riser takes that riser in, to keep metal1 spacing.
+set risers $reach(psd,vddl)
+foreach xg $decap_gates {
+    set xa [expr {$xg - 0.32}]
+    set xb [expr {$xg + 0.32}]
+    foreach xr $risers {
+        if {abs($xr - $xg) < 1.0} {
+            set xa [expr {min($xa, $xr - 0.16)}]
+            set xb [expr {max($xb, $xr + 0.16)}]
+        }
+    }
+    rect metal1 $xa [expr {$ygate - 0.28}] $xb [expr {$ystrap + 0.7}]
+    via_array via1 $xg $ystrap 2 4
+    lappend reach(psd,vddl) $xg
+}
+
 # buses, each from its spine or its first strip to its last strip
+# ck and rdy each end on a single small gate, so each bus climbs to metal3 just before
+# its gate and comes back down onto a short stub, to keep the metal2 antenna off the gate.
+set jumped {ck rdy}
 foreach name [lsort -unique $channels] {
     foreach net $members($name) {
         if {![info exists reach($name,$net)]} {
             continue
         }
         set y $bus($name,$net)
+        set half [expr {$width($name,$net) / 2}]
         set xs [lsort -real $reach($name,$net)]
         set xa [expr {[lindex $xs 0] - 0.2}]
+        set xb [expr {[lindex $xs end] + 0.2 + ($half > 0.2 ? 0.3 : 0)}]
         if {$net in $spines} {
             set xa [expr {[spine $net] - 0.2}]
-            via2 [spine $net] $y
-            lappend tie_ys($net) $y
+            if {$half > 0.2} {
+                via_array via2 [spine $net] $y 1 4
+                lappend tie_ys($net) [expr {$y - 0.6}] [expr {$y + 0.6}]
+            } else {
+                via2 [spine $net] $y
+                lappend tie_ys($net) $y
+            }
         }
-        rect metal2 $xa [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+        if {$name eq "ngate" && $net in $jumped} {
+            set xg [lindex $xs end]
+            set xb [expr {$xg - 0.6}]
+            via2 [expr {$xg - 0.8}] $y
+            rect metal3 [expr {$xg - 1.0}] [expr {$y - 0.2}] [expr {$xg + 0.8}] [expr {$y + 0.2}]
+            via2 [expr {$xg + 0.6}] $y
+            rect metal2 [expr {$xg - 0.2}] [expr {$y - 0.2}] [expr {$xg + 0.8}] [expr {$y + 0.2}]
+        }
+        rect metal2 $xa [expr {$y - $half}] $xb [expr {$y + $half}]
     }
 }
 
