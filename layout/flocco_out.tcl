@@ -115,10 +115,18 @@ select top cell
 edit
 
 # spines, left to right
-# vss runs between pd and ck to shield pd from the ck edges.
+# vss runs between pd and ck to shield pd from the ck edges. The vddl and vdd spines are
+# 0.8 um wide and grow to the left, so the signal spines keep their places.
 set spines {vddl vdd pd vss ck gck rdy rst_n ckbuf clk ready rst_b near far bias ckbuf_b clkb readyb}
+array set spine_at {vddl 0.6 vdd 1.7}
 proc spine {net} {
+    if {[info exists ::spine_at($net)]} {
+        return $::spine_at($net)
+    }
     return [expr {1.0 + 0.8 * [lsearch -exact $::spines $net]}]
+}
+proc spine_half {net} {
+    return [expr {[info exists ::spine_at($net)] ? 0.4 : 0.2}]
 }
 set x0 [expr {[spine [lindex $spines end]] + 1.5}]
 
@@ -261,9 +269,9 @@ foreach name [lsort -unique $channels] {
         set xa [expr {[lindex $xs 0] - 0.2}]
         set xb [expr {[lindex $xs end] + 0.2 + ($half > 0.2 ? 0.3 : 0)}]
         if {$net in $spines} {
-            set xa [expr {[spine $net] - 0.2}]
+            set xa [expr {[spine $net] - [spine_half $net]}]
             if {$half > 0.2} {
-                via_array via2 [spine $net] $y 1 4
+                via_array via2 [spine $net] $y [expr {[spine_half $net] > 0.2 ? 2 : 1}] 4
                 lappend tie_ys($net) [expr {$y - 0.6}] [expr {$y + 0.6}]
             } else {
                 via2 [spine $net] $y
@@ -291,11 +299,13 @@ foreach net $spines {
     if {$net in $ports} {
         set y2 $yedge
     }
-    rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    set half [spine_half $net]
+    rect metal3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + $half}] [expr {$y2 + 0.2}]
 }
 foreach net $ports {
     set x [spine $net]
-    pin $net metal3 [expr {$x - 0.2}] [expr {$yedge - 0.3}] [expr {$x + 0.2}] [expr {$yedge + 0.2}]
+    set half [spine_half $net]
+    pin $net metal3 [expr {$x - $half}] [expr {$yedge - 0.3}] [expr {$x + $half}] [expr {$yedge + 0.2}]
 }
 
 save flocco_out
