@@ -216,14 +216,15 @@ Layout
 
 .. figure:: layout_out.png
 
-   The drawn output stage, 6263.6 um2.
+   The drawn output stage, 6610.2 um2.
 
 From the top, the core holds the mirror row, the cascode row, the bias
 pfets and nfets, the wake-up charge path and the three identical stage
 cells, each at the foot of its own column of four MIM units. The output
-stage holds the ``vddl`` decoupling at the bottom, then a row of nfets and a
-row of pfets, with the header and the reset generator in a well on vdd and
-the clock buffer and the drivers in a well on ``vddl``. ``signoff run
+stage holds the ``vddl`` decoupling at the bottom under a wide ``vddl``
+strap, then a row of pfets, with the header and the reset generator in a
+well on vdd and the clock buffer and the drivers in a well on ``vddl``, and
+a row of nfets. ``signoff run
 signoff/flocco_core.toml`` and ``signoff run signoff/flocco_out.toml`` pass
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on
 each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
@@ -234,7 +235,7 @@ extracted with the other two leaf cells.
 
 .. figure:: layout_macro.png
 
-   The whole macro, 178.4 by 125.92 um (22464 um2).
+   The whole macro, 179.0 by 129.79 um (23232.4 um2).
 
 The macro places the core and the output stage side by side and the routed
 block of the ready logic over the output stage, with vdd and vss rings on

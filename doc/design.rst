@@ -492,13 +492,15 @@ Layout of the output stage
 
 ``layout/flocco_out.tcl`` draws the output stage in the same way, from the
 kit's device generators at written coordinates, with no router. The cell is
-6263.6 um2. The ``vddl`` decoupling lies in a row of three 60/4 NMOS devices
-at the bottom, on the ``vss`` rail. Above it are the nfet row and then the
-pfet row, which holds the header and the hvt devices of the reset generator
-in one well on vdd, and the clock buffer and the drivers in their own well
-on ``vddl``. Source, drain and gate strips rise on metal1 to metal2 buses in
-channels between the rows, each net that spans channels has a metal3 spine
-at the left edge, and the ports are labelled on metal3 at the top edge.
+6610.2 um2. The ``vddl`` decoupling lies in a row of three 60/4 NMOS devices
+at the bottom, on the ``vss`` rail, under a 1.6 um ``vddl`` strap. Above it
+are the pfet row, which holds the header and the hvt devices of the reset
+generator in one well on vdd, and the clock buffer and the drivers in their
+own well on ``vddl``, and then the nfet row. The header and the drivers land
+on the strap right over the decoupling. Source, drain and gate strips rise
+on metal1 to metal2 buses in channels between the rows, each net that spans
+channels has a metal3 spine at the left edge, and the ports are labelled on
+metal3 at the top edge.
 ``signoff run signoff/flocco_out.toml`` passes DRC, LVS and extraction on
 it, and its bench ``out`` wakes the macro at 16 uA with the extracted stage
 and masks eight cycles at every corner. The wiring adds about 25 to 40 fF
@@ -541,7 +543,7 @@ Pin         Layer   Place
 ``ready``   metal3  top edge, above the output stage's ``ready`` spine
 =========== ======= =================================================
 
-The macro measures 178.4 um by 125.92 um (22464 um2). Its configuration
+The macro measures 179.0 um by 129.79 um (23232.4 um2). Its configuration
 ``signoff/flocco_macro.toml`` judges it as one drawn cell against a flat
 schematic of the top level with the flow's final netlist of the logic
 (clock tree, hold buffers, taps and fill), checks the LEF, and wakes the

@@ -214,13 +214,17 @@ Drawn layout
 ``layout/flocco_out.tcl`` draws the stage in batch Magic (``make layout``)
 from the kit's device generators at written coordinates, with no router. The
 decoupling lies in a row of three 60 um devices at the bottom, with the
-``vss`` rail under it. Above it are the nfet row, then the pfet row, which
-holds the header and the hvt devices of the reset generator in one well on
-``vdd`` and the clock buffer and drivers in their own well on ``vddl``.
-Source, drain and gate strips rise on metal1 to metal2 buses in channels
-between the rows, and each net that spans channels has a metal3 spine at the
-left edge. The ports are labelled on metal3 at the top edge. The cell is
-6263.6 um2 (``doc/layout_out.png``, ``make doc/layout_out.png``).
+``vss`` rail under it and a wide ``vddl`` strap over it. Above it are the
+pfet row, which holds the header and the hvt devices of the reset generator
+in one well on ``vdd`` and the clock buffer and drivers in their own well on
+``vddl``, and then the nfet row. Source, drain and gate strips rise on
+metal1 to metal2 buses in channels between the rows, and each net that spans
+channels has a metal3 spine at the left edge. The ports are labelled on
+metal3 at the top edge. The cell is 6610.2 um2 (``doc/layout_out.png``,
+``make doc/layout_out.png``). The note on the antennas, the ``vddl``
+decoupling and the pd shield of the drawn output stage gives the reasons for
+this order. The figures below were made with the first drawn stage, which
+had the nfet row at the bottom.
 
 The wiring adds about 25 to 40 fF to each inner net of the reset generator
 (``bias``, ``near``, ``far``, ``rst_n``, ``rst_b``), which set the sizes of

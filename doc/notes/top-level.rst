@@ -12,8 +12,8 @@ one channel of metal2 tracks above the cells. The logic block is flipped
 upside down, so that the signal pins on its bottom edge face the channel.
 Every net rises on metal3 from its port to its own track, where a via2 joins
 it, so no two wires on one layer ever cross. The macro pins sit on metal3 at
-the top edge, above the channel. The macro measures 178.4 by 125.92 um
-(22464 um2).
+the top edge, above the channel. The macro measures 179.0 by 129.79 um
+(23232.4 um2).
 
 ======================================== ==================================================================
 Net                                      Route

@@ -40,13 +40,13 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 
 Both analog cells are drawn by Magic scripts that place the kit's device generators and paint the wires at written coordinates, with no router: `layout/flocco_core.tcl` and `layout/flocco_out.tcl`. `make layout` writes `build/layout/flocco_core.gds` and `build/layout/flocco_out.gds`, and `make doc/layout.png doc/layout_out.png` draws the plots above from them.
 
-The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6263.6 um2: the `vddl` decoupling at the bottom, then a row of nfets and a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`), with metal2 buses between the rows and metal3 spines at the left.
+The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6610.2 um2: the `vddl` decoupling at the bottom under a wide `vddl` strap, then a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`) and a row of nfets, with metal2 buses between the rows and metal3 spines at the left.
 
 `signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. The ready logic is the routed block of the stock OpenROAD flow, 17.48 by 19.72 um, with a power grid of our own: signals on metal1 to metal3, one metal4 strap of `vddl` and one of `vss` as its supply pins, and its signal pins at fixed points on metal2 at the bottom edge (`doc/notes/flow.rst`). `signoff extract signoff/flocco.toml flocco_ready` matches its layout against the flow's final netlist.
 
 ![Layout of the whole macro](doc/layout_macro.png)
 
-`layout/flocco.tcl` assembles the macro from the two drawn cells and the routed block of the ready logic, which sits over the output stage, flipped upside down so that its pins face the wiring channel above the cells. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`, and `make doc/layout_macro.png` draws the plot above. The macro measures 178.4 by 125.92 um (22464 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
+`layout/flocco.tcl` assembles the macro from the two drawn cells and the routed block of the ready logic, which sits over the output stage, flipped upside down so that its pins face the wiring channel above the cells. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`, and `make doc/layout_macro.png` draws the plot above. The macro measures 179.0 by 129.79 um (23232.4 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
 
 ## Results
 
@@ -112,7 +112,7 @@ FLOCCO is delivered as a hard macro with these views. Each is built from the sou
 
 | View | Path | What it is |
 |---|---|---|
-| Layout | `build/layout/flocco.gds` | the whole macro, cell `flocco`, 178.4 by 125.92 um with its origin at the lower left corner |
+| Layout | `build/layout/flocco.gds` | the whole macro, cell `flocco`, 179.0 by 129.79 um with its origin at the lower left corner |
 | Abstract | `build/layout/flocco.lef` | `CLASS BLOCK`, the six pins on metal3 at the top edge with their direction and use, obstructions on every layer that the macro uses, and a metal5 obstruction over the core |
 | Netlist | `build/macro/flocco.spice` | the flat schematic of the macro that LVS compares, with the routed logic's final netlist |
 | Behavioural model | `model/flocco_macro.spice`, `model/flocco_macro_corners.spice` and `model/flocco.va` | `flocco_behav`, the whole macro as one subcircuit with the pins of `flocco`, for chip-level simulation in ngspice |
