@@ -44,7 +44,8 @@ build/model/flocco.osdi: model/flocco.va
 
 # Drawn core and output stage, each from its own folder so that their device cells stay apart,
 # and the routed ready logic
-layout: build/layout/flocco_core.gds build/layout/flocco_out.gds build/layout/flocco_ready.gds
+layout: build/layout/flocco_core.gds build/layout/flocco_out.gds build/layout/flocco_ready.gds \
+  build/antenna/flocco_core.txt build/antenna/flocco_out.txt build/antenna/flocco_ready.txt
 
 build/layout/flocco_ready.gds: build/flow/flocco_ready.v
 	mkdir -p build/layout
@@ -64,8 +65,9 @@ build/layout/flocco_out.gds: layout/flocco_out.tcl layout/draw.tcl
 	@test -s build/layout/out/flocco_out.gds || { tail -20 build/layout/out/magic.log; echo "layout: Magic wrote no GDS of flocco_out"; exit 1; }
 	cp build/layout/out/flocco_out.gds $@
 
-# Antenna check of every drawn cell: Magic's antennacheck on its GDS, fails the build on a
-# violation or when the check writes no count. The sign-off's drawn checks leave antennas aside.
+# Antenna check of every drawn cell: Magic's antennacheck on its GDS, which fails the build on
+# a violation or when the check writes no count. The sign-off's drawn checks leave antennas
+# aside, so make layout and make macro run it.
 build/antenna/%.txt: build/layout/%.gds layout/antenna.tcl
 	rm -rf build/antenna/$*
 	mkdir -p build/antenna/$*
@@ -82,7 +84,7 @@ build/antenna/%.txt: build/layout/%.gds layout/antenna.tcl
 # schematic with the routed logic's final netlist, for the macro's LVS
 MACRO_SOURCES := ip/flocco_bias.spice ip/flocco_stage.spice ip/flocco_wake.spice \
   ip/flocco_core.spice ip/flocco_out.spice build/flocco_ready.spice ip/flocco.spice
-macro: build/layout/flocco.gds build/layout/flocco.lef build/macro/flocco.spice
+macro: build/layout/flocco.gds build/layout/flocco.lef build/macro/flocco.spice build/antenna/flocco.txt
 
 build/layout/flocco.gds build/layout/flocco.lef &: layout/flocco.tcl layout/draw.tcl build/layout/flocco_core.gds \
   build/layout/flocco_out.gds build/layout/flocco_ready.gds
