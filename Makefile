@@ -9,7 +9,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists model layout macro test wake design-decks csource-sweep wake-1u-csource source-recovery crossings mismatch-long signoff check clean
+.PHONY: all venv netlists model layout macro test wake design-decks csource-sweep wake-1u-csource source-recovery crossings droop-rc mismatch-long signoff check clean
 
 all: netlists model layout macro
 
@@ -194,6 +194,11 @@ pins: all venv
 # The figures are recorded in doc/notes/crossings.rst, failures too.
 crossings: all venv
 	signoff run design/crossings.toml --only spec -j 4
+
+# The vddl droop rows with the output stage's wiring resistance extracted, at every corner
+.PHONY: droop-rc
+droop-rc: all venv
+	signoff run design/droop_rc.toml --only spec -j 3
 
 # Mismatch at typical with 200 samples, outside CI, on the extracted core like the row itself
 mismatch-long: all venv
