@@ -42,9 +42,9 @@ build/model/flocco.osdi: model/flocco.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Drawn core and output stage, each from its own folder so that their device cells stay apart,
+# Drawn core, output stage and pd shaper, each from its own folder so that their device cells stay apart,
 # and the routed ready logic
-layout: build/layout/flocco_core.gds build/layout/flocco_out.gds build/layout/flocco_ready.gds
+layout: build/layout/flocco_core.gds build/layout/flocco_out.gds build/layout/flocco_pd.gds build/layout/flocco_ready.gds
 
 build/layout/flocco_ready.gds: build/flow/flocco_ready.v
 	mkdir -p build/layout
@@ -64,6 +64,13 @@ build/layout/flocco_out.gds: layout/flocco_out.tcl layout/draw.tcl
 	@test -s build/layout/out/flocco_out.gds || { tail -20 build/layout/out/magic.log; echo "layout: Magic wrote no GDS of flocco_out"; exit 1; }
 	cp build/layout/out/flocco_out.gds $@
 
+build/layout/flocco_pd.gds: layout/flocco_pd.tcl layout/draw.tcl
+	rm -rf build/layout/pd build/layout/flocco_pd.gds
+	mkdir -p build/layout/pd
+	cd build/layout/pd && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/flocco_pd.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/pd/flocco_pd.gds || { tail -20 build/layout/pd/magic.log; echo "layout: Magic wrote no GDS of flocco_pd"; exit 1; }
+	cp build/layout/pd/flocco_pd.gds $@
+
 # Antenna check of every drawn cell: Magic's antennacheck on its GDS, fails the build on a
 # violation or when the check writes no count. The sign-off's drawn checks leave antennas aside.
 build/antenna/%.txt: build/layout/%.gds layout/antenna.tcl
@@ -81,14 +88,15 @@ build/antenna/%.txt: build/layout/%.gds layout/antenna.tcl
 # Whole macro: the three leaf cells placed and wired, its LEF abstract, and one flat
 # schematic with the routed logic's final netlist, for the macro's LVS
 MACRO_SOURCES := ip/flocco_bias.spice ip/flocco_stage.spice ip/flocco_wake.spice \
-  ip/flocco_core.spice ip/flocco_out.spice build/flocco_ready.spice ip/flocco.spice
+  ip/flocco_core.spice ip/flocco_out.spice ip/flocco_pd.spice build/flocco_ready.spice ip/flocco.spice
 macro: build/layout/flocco.gds build/layout/flocco.lef build/macro/flocco.spice
 
 build/layout/flocco.gds build/layout/flocco.lef &: layout/flocco.tcl layout/draw.tcl build/layout/flocco_core.gds \
-  build/layout/flocco_out.gds build/layout/flocco_ready.gds
+  build/layout/flocco_out.gds build/layout/flocco_pd.gds build/layout/flocco_ready.gds
 	rm -rf build/layout/macro build/layout/flocco.gds build/layout/flocco.lef
 	mkdir -p build/layout/macro
-	cp build/layout/flocco_core.gds build/layout/flocco_out.gds build/layout/flocco_ready.gds build/layout/macro/
+	cp build/layout/flocco_core.gds build/layout/flocco_out.gds build/layout/flocco_pd.gds build/layout/flocco_ready.gds \
+	  build/layout/macro/
 	cd build/layout/macro && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/flocco.tcl > magic.log 2>&1 < /dev/null
 	@test -s build/layout/macro/flocco.gds -a -s build/layout/macro/flocco.lef || { tail -20 build/layout/macro/magic.log; echo "macro: Magic wrote no GDS or LEF of flocco"; exit 1; }
 	cp build/layout/macro/flocco.gds build/layout/macro/flocco.lef build/layout/

@@ -91,3 +91,29 @@ proc via_array {layer x y nx ny} {
     set dy [expr {[via_span $layer $ny] / 2}]
     rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
+
+# Packed tracks
+# Nets whose spans keep gap apart share a track. spans is a dict of net to {x1 x2}, and the
+# result a dict of net to track number, from 0.
+proc pack_tracks {spans {gap 1.0}} {
+    set items {}
+    dict for {net span} $spans {
+        lappend items [list $net {*}$span]
+    }
+    set ends {}
+    set tracks {}
+    foreach item [lsort -real -index 1 $items] {
+        lassign $item net x1 x2
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + $gap > $x1} {
+            incr k
+        }
+        if {$k == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $k $x2
+        }
+        dict set tracks $net $k
+    }
+    return $tracks
+}

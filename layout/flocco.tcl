@@ -1,5 +1,5 @@
-# FLOCCO macro layout: the core, the output stage and the routed ready logic, wired by hand
-# Run by make in batch Magic from build/layout/macro, next to copies of the three leaf GDS files.
+# FLOCCO macro layout: the core, the output stage, the pd shaper and the routed ready logic, wired by hand
+# Run by make in batch Magic from build/layout/macro, next to copies of the four leaf GDS files.
 
 # Routed logic block, in its own coordinates as the flow draws it
 # Its signal pins sit on the bottom edge and face the channel once the block is flipped
@@ -20,6 +20,8 @@ set core_box {0.8 -94.31 85.0 4.7}
 set out_box {0.8 0.5 77.0 82.7}
 array set core_port {ck 1.0 pd 2.0 ictl 4.0 vdd 9.0 vss 10.0}
 array set out_port {vss 1.0 vdd 1.8 vddl 2.6 pd 3.4 ck 4.2 gck 5.0 rdy 5.8 rst_n 6.6 ckbuf 7.4 clk 8.2 ready 9.0}
+set pd_box {0.8 1.3 56.62 38.18}
+array set pd_port {vss 1.0 vdd 1.8 pd 2.6 ck 3.4 ready 4.2 pds 5.0}
 
 # drawing helpers, shared by every layout script
 source [file join [file dirname [info script]] draw.tcl]
@@ -41,7 +43,7 @@ proc ring_drop {x y1 y2} {
 # read the leaves
 # readonly keeps the flow's standard cells exactly as routed when the macro is written.
 gds readonly true
-foreach file {flocco_core.gds flocco_out.gds flocco_ready.gds} {
+foreach file {flocco_core.gds flocco_out.gds flocco_pd.gds flocco_ready.gds} {
     gds read $file
 }
 
@@ -51,7 +53,7 @@ edit
 
 # Floorplan
 # The core at the left, the output stage at the right, and the logic block over the output
-# stage, right of its port spines. The vss ring lies inside the vdd ring, and a channel of
+# stage, right of its port spines, with the pd shaper beside it. The vss ring lies inside the vdd ring, and a channel of
 # metal2 tracks runs above the cells under the top side of both rings.
 set ring_width 2.0
 set ring_gap 1.0
@@ -77,8 +79,15 @@ set ready_x [expr {$out_x + $out_port(ready) + 2.0}]
 set ready_top [expr {$out_top + 1.5 + $ready_height}]
 set ready_right [expr {$ready_x + $ready_width}]
 
+lassign $pd_box left bottom right top
+set pd_x [expr {$ready_right + $gap - $left}]
+set pd_y [expr {$out_top + 1.5 - $bottom}]
+set pd_top [expr {$pd_y + $top}]
+set pd_right [expr {$pd_x + $right}]
+
 place flocco_core $core_x $core_y
 place flocco_out $out_x $out_y
+place flocco_pd $pd_x $pd_y
 lassign $ready_origin origin_x origin_y
 place flocco_ready [expr {$ready_x - $origin_x}] [expr {$ready_top + $origin_y}] v
 
@@ -90,9 +99,11 @@ lassign $core_box left bottom right top
 rect obsm5 [expr {$core_x + $left}] [expr {$core_y + $bottom}] [expr {$core_x + $right}] [expr {$core_y + $top}]
 
 # Channel tracks, bottom to top
-set channel [expr {max($core_top, $ready_top) + 1.5}]
+# The pin's pd lies on the top track, because its pin rises from the core's pd port, where
+# the shaper's pds rises to its own track.
+set channel [expr {max($core_top, $ready_top, $pd_top) + 1.5}]
 set k 0
-foreach net {ck pd vddl ckbuf rst_n gck rdy} {
+foreach net {ck pds vddl ckbuf rst_n gck rdy ready pd} {
     set track($net) [expr {$channel + 1.0 * $k}]
     incr k
 }
@@ -101,7 +112,7 @@ set channel_top [expr {$channel + 1.0 * ($k - 1)}]
 # Outline
 set inner_top [expr {$channel_top + 1.5}]
 set height [expr {$inner_top + $ring_width + $ring_gap + $ring_width + $outer}]
-set inner_right [expr {max($out_right, $ready_right) + 1.5}]
+set inner_right [expr {max($out_right, $ready_right, $pd_right) + 1.5}]
 set width [expr {$inner_right + $ring_width + $ring_gap + $ring_width + $outer}]
 
 # Rings, on metal4
@@ -117,13 +128,20 @@ foreach {net offset} [list vdd $outer vss $inner] {
     rect metal4 [expr {$x2 - $ring_width}] $y1 $x2 $y2
 }
 
-# Core and output stage nets
-foreach net {ck pd} {
-    riser $net [expr {$core_x + $core_port($net)}] $core_top
-}
-foreach net {pd ck vddl ckbuf rst_n gck rdy} {
+# Core, output stage and pd shaper nets
+# The pd ports of the core and the output stage take the shaper's pds.
+riser ck [expr {$core_x + $core_port(ck)}] $core_top
+riser pds [expr {$core_x + $core_port(pd)}] $core_top
+riser pds [expr {$out_x + $out_port(pd)}] $out_top
+foreach net {ck vddl ckbuf rst_n gck rdy ready} {
     riser $net [expr {$out_x + $out_port($net)}] $out_top
 }
+foreach net {pd ck ready pds} {
+    riser $net [expr {$pd_x + $pd_port($net)}] $pd_top
+}
+set x [expr {$core_x + $core_port(pd)}]
+via2 $x $track(pd)
+lappend taps(pd) $x
 
 # Logic block signal pins
 # Each pin rises on metal2 past the block edge and turns to metal3, because the channel's
@@ -166,7 +184,9 @@ foreach {net x y} [list \
     vdd [expr {$core_x + $core_port(vdd)}] $core_top \
     vss [expr {$core_x + $core_port(vss)}] $core_top \
     vdd [expr {$out_x + $out_port(vdd)}] $out_top \
-    vss [expr {$out_x + $out_port(vss)}] $out_top] {
+    vss [expr {$out_x + $out_port(vss)}] $out_top \
+    vdd [expr {$pd_x + $pd_port(vdd)}] $pd_top \
+    vss [expr {$pd_x + $pd_port(vss)}] $pd_top] {
     lassign $ring_top($net) y1 y2
     vline metal3 $x $y $y2
     ring_drop $x $y1 $y2
