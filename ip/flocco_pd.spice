@@ -2,6 +2,8 @@
 
 .subckt flocco_pd vdd vss pd ck ready pds
 
+* Every pfet is hvt, because the cell stays powered in pd.
+
 * input filter, a = !pd with a slow fall
 * A pulse narrower than about 1 ns never discharges a, so a runt on the pin never reaches
 * the latch. The pull-up is strong, because pd falling is the wake path.
@@ -18,14 +20,14 @@ xpdfn pdf a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 xpdfp pdf a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* sampling window, nck & ckd, open for a few ns after each fall of ck
+* sampling window, nck & ckd, open for about 10 ns after each fall of ck
 * minimum inverter, the only load that the shaper puts on the ring
 xnckn nck ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnckp nck ck vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* weak pull-down, sets the window with the gate below, and a fast pull-up that rearms it in
-* the high phase
+* weak pull-down, sets the window with the 9/2 gate below, and a fast pull-up that rearms
+* it in the high phase
 xckdn ckd nck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xckdp ckd nck vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1
@@ -89,7 +91,8 @@ xaccbp2 accb reset_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1
 
 * shortest sleep timer
 * Held at vss while running. From acc rising a weak pfet ramps it, and done rises once it
-* trips the inverter, 10 ns or more later at every corner.
+* trips the inverter, 15 to 28 ns later over the corners, above the 10 ns sleep that the
+* core and the output stage are proven for.
 xtmrreset tmr accb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weak, sets the shortest sleep with the gate below
@@ -99,9 +102,10 @@ xtmrcap vdd tmr vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdonebn done_b tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long, it is on in pd
+* long, it is off in pd, and 0.84 wide because the kit has no hvt model of 0.42/0.5 at ss
 xdonebp done_b tmr vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* long, it is off in pd
 xdonen done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdonep done done_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1
@@ -119,8 +123,8 @@ xresetp2 reset_b done vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1
 
 * pds driver, pds = !accb
 * The pd ports of the core and the output stage, the vddl header above all, are about
-* 0.4 pF with their wiring. The nfet makes the wake edge in about 0.3 ns and leaks a few nA
-* in pd. The pfet is drawn as two devices of w=2.
+* 0.4 pF with their wiring. The nfet makes the wake edge and is off in pd, where it leaks
+* a few nA. The pfet is drawn as two devices of w=2.
 xpdsn pds accb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdsp pds accb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1

@@ -12,20 +12,28 @@ one channel of metal2 tracks above the cells. The logic block is flipped
 upside down, so that the signal pins on its bottom edge face the channel.
 Every net rises on metal3 from its port to its own track, where a via2 joins
 it, so no two wires on one layer ever cross. The macro pins sit on metal3 at
-the top edge, above the channel. The macro measures 178.4 by 125.92 um
-(22464 um2).
+the top edge, above the channel. The pd shaper (56.7 by 38.2 um) sits over
+the output stage to the right of the logic block, with its ports on metal3
+spines at its top-left corner like the other drawn cells. It raised the
+channel by 19 um and widened the macro by 10 um, to 188.7 by 145.08 um
+(27377 um2).
 
 ======================================== ==================================================================
 Net                                      Route
 ======================================== ==================================================================
-``ck``, ``pd``                           core to output stage on their tracks, and ``pd`` on up to its pin
+``ck``                                   core to output stage and pd shaper on its track
+``pds``                                  pd shaper to the pd ports of the core and the output stage
+``pd``                                   pin down to the top track, above the core's pd port, and along
+                                         it to the pd shaper
 ``ckbuf``, ``rst_n``, ``gck``, ``rdy``   output stage to the logic block on their tracks
 ``vddl``                                 output stage to the block's supply strap, which climbs on
                                          metal4 to its track
 ``vss``                                  the block's strap climbs on metal4 to the vss ring, and the
                                          leaf ports rise on metal3 and meet the ring with via3
 ``vdd``                                  the leaf ports rise on metal3 under both rings to the outer ring
-``ictl``, ``clk``, ``ready``             straight up on metal3 from the port to the pin
+``ready``                                straight up on metal3 from the port to the pin, and on its track
+                                         to the pd shaper
+``ictl``, ``clk``                        straight up on metal3 from the port to the pin
 ======================================== ==================================================================
 
 Layer plan
