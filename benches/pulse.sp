@@ -64,10 +64,10 @@ bidleclear idle vss i = 1m * v(idle) * (1 - sharp(v(ready) - 0.5 * rail, 50m) * 
 barmed armed vss v = sharp(v(idle) - 3.5 * v(period), 0.05) * sharp(v(period) - 1, 0.05)
 + * sharp(pulses - 0.5 - v(index), 0.05)
 
-* age of the pulse, cleared after 10 ns of quiet
+* age of the pulse, cleared after 10 ns of quiet and never while fire is high
 cage age vss 1p
 bage vss age i = 100u * v(firelevel)
-bageclear age vss i = 1m * v(age) * sharp(v(idle) - 1, 0.05)
+bageclear age vss i = 1m * v(age) * sharp(v(idle) - 1, 0.05) * (1 - v(firelevel))
 
 * The start is blocked while the time is being cleared, because it sweeps every phase then.
 bstart startlevel vss v = v(armed) * (1 - v(det)) * sharp(v(share) - v(phase), 5m)
