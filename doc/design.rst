@@ -20,6 +20,8 @@ Cell             Source                                     Contents
 ``flocco_out``   ``ip/flocco_out.spice``, drawn by          ``vddl`` header and decoupling, reset
                  ``layout/flocco_out.tcl``                  generator, clock buffer, pull-downs, ``clk``
                                                             and ``ready`` drivers
+``flocco_pd``    ``ip/flocco_pd.spice``, drawn by           pd shaper: input filter, sampling window on
+                 ``layout/flocco_pd.tcl``                   ``ck``, sleep latch and shortest-sleep timer
 ``flocco_ready`` ``rtl/flocco_ready.sv``, routed by the     clock-ready counter and clock gate on ``vddl``
                  stock OpenROAD flow (``flow/``)
 ================ ========================================== ===============================================
@@ -174,6 +176,90 @@ pull-downs on ``clk`` and ``ready`` are held on until the reset is released,
 because while ``vddl`` charges, the drivers' last stages run ahead of their
 first stages and would pass a pulse.
 
+pd shaper
+---------
+
+The ``pd`` pin drives only ``flocco_pd``, and the shaper's output ``pds``
+drives the pd ports of the core and the output stage. Without it, a pulse on
+the pin shorter than a sleep could clamp the ring and leave the counter
+running, so a shortened ``clk`` period reached the converter unmasked (note
+"pd pulses shorter than a sleep"). The shaper makes every pulse an all-or-nothing event: it is
+ignored and ``clk`` runs on, or it becomes a whole sleep with the counter
+reset and eight masked cycles after it.
+
+The shaper takes a pulse only early in a low phase of ``ck``. Its parts, in
+signal order:
+
+- An input filter makes ``a``, the inverse of pd, with a weak pull-down
+  (0.42/4) on a 1/1 gate, so a pulse narrower than about 1 ns never brings
+  ``a`` through the threshold of the next inverter. Its pull-up is strong,
+  because pd falling is the wake path.
+- A sampling window opens at every fall of ``ck`` and closes about 10 ns
+  later. A minimum inverter makes ``nck`` (the only load that the shaper puts
+  on the ring), and a second inverter with a weak pull-down (0.42/4 on a 9/2
+  gate) makes the slow copy ``ckd``. The window is ``nck`` and ``ckd`` both
+  high.
+- A NAND latch holds the sleep. It is set by the filtered pd inside the
+  window, or by the filtered pd at any time while ``ready`` is low.
+- A timer like the core's wake-up timer (a 0.42/6 pfet ramping a 2/2 gate)
+  starts when the latch sets, and the latch can be released only once the
+  timer is done and pd is low.
+- A driver of a 4/0.15 pfet and a 2/0.15 nfet carries ``pds`` to the pd
+  ports, about 0.4 pF with their wiring, most of it the ``vddl`` header.
+
+Every pfet is a ``pfet_01v8_hvt``, because the shaper stays powered in pd
+and plain pfets that are off there leaked 0.85 uA at ``fast_hot`` (note
+"Leakage of the pd shaper"). The nfets are plain ``nfet_01v8`` and leak a
+few nA.
+
+The window opens with the fall of ``ck``, a few nanoseconds before ``clk``
+falls, so a taken pulse sets ``pds`` right at the start of a low phase and
+the clamp has the rest of the low phase (about 17 ns or more at 32 uA) to
+stop the ring before the next rising edge could start. The window is long
+enough to take a pd that a converter raises from a flop on the falling edge
+of ``clk`` (``clk`` falls about 2 to 3.5 ns after ``ck``, and the flop and
+the filter add about 1.5 ns more), and it closes well inside the low phase,
+so a pulse that ends just as the window closes and leaves the latch
+undecided for a moment still settles while ``clk`` is low. Like any
+sampler, the latch has a narrow case that is not excluded by design: a
+filtered pd that ends within picoseconds of the window's close can set it
+part way, and a partial set that the latch does not hold would reach
+``pds`` as a runt. No run of the sweep met that case.
+
+The window does not close sharply. As ``ckd`` falls, the nfet that it drives
+in the set gate weakens and its pfet turns on, so the later a pulse comes in
+the window, the longer it must last to be taken. In the sweep at typical
+(extracted), a 3 ns pulse that rose 6.4 ns after ``ck`` fell was ignored,
+and an 8 ns pulse that rose 7.5 ns after was taken. Squaring ``ckd`` with
+two inverters before the set gate would give a sharp close at a fixed
+time, and would shrink the range of widths in which the latch can be set
+part way. That change was not made. A pulse that misses the window is simply ignored. One that
+comes in the high phase and lasts into the next window is taken there.
+
+While ``ready`` is low, ``clk`` is low whatever the ring does, so pd is taken
+at once. That covers pd in sleep, at power-up (the reset generator holds the
+counter in reset while ``vddl`` comes up, so ``ready`` is low even if the
+ring runs) and during the masked cycles of a wake. A ring that has stalled
+with ``ready`` high, which only a control current lost with pd low could
+cause, takes pd at its next fall of ``ck``. With the bench source the ring
+keeps running at about 5 us a period in that case (note "Start without pd").
+
+The design deck ``design/pd_shaper_*.sp`` runs the shaper alone on the
+schematic, on an ideal ``ck`` of 36 ns with a 12 ns high phase and 0.4 pF on
+``pds``.
+
+=========================================== ========= ========= =========
+Shaper figure (design deck, schematic)      typical   slow_cold fast_hot
+=========================================== ========= ========= =========
+Window after the fall of ``ck`` (ns)        10.3      10.3      11.3
+Shortest sleep on ``pds`` (ns)              20.0      28.4      14.9
+pd falling to ``pds`` falling (ns)          0.85      1.05      0.80
+Lowest ``a`` under a 0.6 ns pulse (V)       1.13      1.05      1.31
+=========================================== ========= ========= =========
+
+The shortest sleep stays above the 10 ns that the rewake bench proves at
+every corner, and a wake costs about a nanosecond more than before.
+
 Pins
 ----
 
@@ -193,8 +279,8 @@ The pins come with these rules.
 - pd must be high while vdd ramps and whenever the control current is below
   1 uA. A ring started with all three nodes at ground, as at power-up with pd
   low, can run in its in-phase mode for a few cycles.
-- pd rises only while ``clk`` is low, for example from a flop on the falling
-  edge of ``clk``. A pd edge in the high phase cuts the ``clk`` pulse short.
+- pd may rise and fall at any time. The pd shaper turns every pulse into a
+  whole sleep or ignores it (section pd shaper).
 - The current source on ``ictl`` may have at most 10 pF. The pin is held at
   vss in pd, and at a wake-up the charge path fills that capacitance. With
   more than 5 pF the masked periods 3 to 8 can run short at ``fast_hot``,
@@ -211,13 +297,14 @@ The pins come with these rules.
 - ``clk`` is high for about 34% of its period, the high phase of the ring's
   third buffer.
 
-The pd input drives the core's pd inverter, the pin clamp and the stage
-clamps, the header's 60/0.5 gate and the reset generator, about 0.3 pF in
-all, most of it the header. Each receiver switches at its own level. The pin
-bench ramps pd over 1 us each way at 16 uA and reads the level at which each
-one switches, so the datasheet gives the level below which every receiver
-has woken and the level above which every one sleeps. A kit buffer or flop
-drives pd far beyond both, and nothing in the macro depends on a slow edge.
+The pd pin drives only the shaper's filter, a 2/0.15 pfet and a 0.42/4
+nfet. The shaper's ``pds`` drives the core's pd inverter, the pin clamp and
+the stage clamps, the header's 60/0.5 gate and the reset generator, about
+0.3 pF in all, most of it the header. Each receiver switches at its own
+level, but they all see the sharp edges of the shaper's driver. The pin
+bench, which ramps pd over 1 us each way at 16 uA and reads the level at
+which each receiver switches, ran before the shaper was added and was not
+rerun with it.
 
 The controller example (``benches/controller.sp``) is the control that we
 expect a converter to use, built of kit cells on the converter's own supply.
@@ -255,9 +342,9 @@ ring edge at 32 uA (``reset_release``, extracted). ``ready`` rises on the eighth
 ninth and every later edge, so ``ready`` leads the first ``clk`` edge by one
 ring period.
 
-When pd rises, ``rst_n`` is asserted at once, the clock gate closes, the
-pull-downs take ``clk`` and ``ready`` low, and the clamp stops the ring in its
-restart state. ``vddl`` collapses within about a microsecond.
+When the shaper raises ``pds``, ``rst_n`` is asserted at once, the clock gate
+closes, the pull-downs take ``clk`` and ``ready`` low, and the clamp stops the
+ring in its restart state. ``vddl`` collapses within about a microsecond.
 
 Model
 -----
@@ -505,6 +592,17 @@ and masks eight cycles at every corner. The wiring adds about 25 to 40 fF
 to each inner net of the reset generator, which set the sizes of its
 comparator (doc/notes/output-stage.rst).
 
+``layout/flocco_pd.tcl`` draws the pd shaper the same way, as one row of
+nfets over one row of hvt pfets in one well, each with its tap strips. The
+strips and gates rise on metal1 to metal2 tracks below and above each row.
+Nets whose spans do not meet share a track (``pack_tracks`` in
+``layout/draw.tcl``), so the four channels stay a few tracks high for 25
+nets. A net that meets two channels has a metal3 jumper beside its devices,
+and the ports have metal3 spines at the left edge, labelled at the top. The
+cell measures 56.7 by 38.2 um. It passes LVS (``signoff extract
+signoff/flocco.toml flocco_pd``) and Magic's antenna check (``make
+build/antenna/flocco_pd.txt``), and DRC as part of the macro.
+
 Layout of the ready logic
 -------------------------
 
@@ -515,13 +613,14 @@ die as its supply pins, so the macro can reach it with its own wires on
 metal2 and metal3 and its supply feeds on metal4. The four signal pins sit
 at fixed points on metal2 at the bottom edge. doc/notes/flow.rst gives the
 pin rectangles. The block is extracted in ``signoff/flocco.toml`` like the
-other two leaf cells, so every row there runs on extracted leaves.
+drawn leaf cells, so every row there runs on extracted leaves.
 
 Layout of the macro
 -------------------
 
 ``layout/flocco.tcl`` places the core and the output stage side by side and
-the routed block of the ready logic over the output stage, wires their few
+the routed block of the ready logic and the pd shaper over the output stage,
+wires their few
 nets at written coordinates and writes the macro's GDS and LEF abstract
 (``make macro``). The block is flipped upside down, so that its pins face a
 channel of metal2 tracks above the cells. Each net rises on metal3 from its
@@ -541,7 +640,7 @@ Pin         Layer   Place
 ``ready``   metal3  top edge, above the output stage's ``ready`` spine
 =========== ======= =================================================
 
-The macro measures 178.4 um by 125.92 um (22464 um2). Its configuration
+The macro measures 188.7 um by 145.08 um (27377 um2). Its configuration
 ``signoff/flocco_macro.toml`` judges it as one drawn cell against a flat
 schematic of the top level with the flow's final netlist of the logic
 (clock tree, hold buffers, taps and fill), checks the LEF, and wakes the

@@ -53,8 +53,9 @@ edit
 
 # Floorplan
 # The core at the left, the output stage at the right, and the logic block over the output
-# stage, right of its port spines, with the pd shaper beside it. The vss ring lies inside the vdd ring, and a channel of
-# metal2 tracks runs above the cells under the top side of both rings.
+# stage, right of its port spines, with the pd shaper beside it. The vss ring lies inside
+# the vdd ring, and a channel of metal2 tracks runs above the cells under the top side of
+# both rings.
 set ring_width 2.0
 set ring_gap 1.0
 set outer 1.0
@@ -139,6 +140,7 @@ foreach net {ck vddl ckbuf rst_n gck rdy ready} {
 foreach net {pd ck ready pds} {
     riser $net [expr {$pd_x + $pd_port($net)}] $pd_top
 }
+# pin's pd onto its track
 set x [expr {$core_x + $core_port(pd)}]
 via2 $x $track(pd)
 lappend taps(pd) $x

@@ -21,6 +21,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 |---|---|---|
 | `flocco` | `ip/flocco.spice`, drawn by `layout/flocco.tcl` | top level, instances only, with the supply rings and pins |
 | `flocco_core` | `ip/flocco_core.spice`, `ip/flocco_bias.spice`, `ip/flocco_stage.spice`, `ip/flocco_wake.spice`, drawn by `layout/flocco_core.tcl` | pd switch, input mirror and replica bias, wake-up charge path of the pin, three ring stages, pd clamp |
+| `flocco_pd` | `ip/flocco_pd.spice`, drawn by `layout/flocco_pd.tcl` | pd shaper: input filter, sampling window on `ck`, sleep latch and shortest-sleep timer, whose output `pds` drives the pd ports of the core and the output stage |
 | `flocco_ready` | `rtl/flocco_ready.sv`, routed by the stock OpenROAD flow (`flow/`), which `make` runs into `build/flow` | clock-ready counter and clock gate on `vddl` |
 | `flocco_out` | `ip/flocco_out.spice`, drawn by `layout/flocco_out.tcl` | `vddl` header and MOS decoupling, reset generator with its comparator, clock buffer for the logic, pd pull-downs, `clk` and `ready` drivers |
 
@@ -28,7 +29,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 |---|---|---|
 | `vdd`, `vss` | supply | regulated rail of 1.71 to 1.89 V, and ground |
 | `ictl` | current sink | control current, 1 to 32 uA drawn out of the pin, from a source of at most 10 pF that settles within the eight masked ring periods and keeps its current down to the pin voltage (0.45 V at 32 uA and `slow_cold`). The pin is held at vss in pd, and at every wake a charge path beside the input device fills the source's capacitance, so the first `clk` periods are within 2% of settled. With more than 5 pF the masked periods can still run short at `fast_hot` |
-| `pd` | input | high stops the oscillator to leakage. It must be high while `vdd` ramps and whenever the control current is below 1 uA. It may rise only while `clk` is low, as it does from a flop on the falling edge of `clk`. A rise in the high phase ends the `clk` pulse about 1 ns later. At typical, pd 0.74 ns after `clk` crosses vdd/2 leaves a 1.69 ns pulse against a settled high phase of 11.6 ns, and pd 0.5 ns before that crossing leaves a 0.94 V runt (`design/sleep_high_phase.sp`, schematic). From a flop on the rising edge of `clk` every sleep leaves a 2.07 ns pulse at typical and a 1.85 ns pulse at `fast_hot`, against 13.7 and 10.4 ns (rewake bench with `sleep_on_rise=1`, extracted core) |
+| `pd` | input | high stops the oscillator to leakage. It must be high while `vdd` ramps and whenever the control current is below 1 uA. It may rise and fall at any time: the pd shaper takes a pulse only if it is high in a window of about 10 ns after a fall of the ring's `ck`, and then holds a whole sleep, so every pulse is either ignored with `clk` untouched or gives a full masked restart (the datasheet gives the pulse sweep) |
 | `clk` | output | gated clock for 100 fF, low in pd and for eight ring cycles after pd falls, high for about a third of its period. The first edge comes several microseconds after pd falls at 1 uA and a few hundred nanoseconds at 16 and 32 uA (the datasheet gives each corner) |
 | `ready` | output | rises with the eighth ring edge, one ring period before the first `clk` edge |
 
@@ -38,7 +39,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 
 ![Layout of flocco_out](doc/layout_out.png)
 
-Both analog cells are drawn by Magic scripts that place the kit's device generators and paint the wires at written coordinates, with no router: `layout/flocco_core.tcl` and `layout/flocco_out.tcl`. `make layout` writes `build/layout/flocco_core.gds` and `build/layout/flocco_out.gds`, and `make doc/layout.png doc/layout_out.png` draws the plots above from them.
+The analog cells are drawn by Magic scripts that place the kit's device generators and paint the wires at written coordinates, with no router: `layout/flocco_core.tcl`, `layout/flocco_out.tcl` and `layout/flocco_pd.tcl`. `make layout` writes `build/layout/flocco_core.gds`, `build/layout/flocco_out.gds` and `build/layout/flocco_pd.gds`, and `make doc/layout.png doc/layout_out.png` draws the plots above from them.
 
 The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6263.6 um2: the `vddl` decoupling at the bottom, then a row of nfets and a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`), with metal2 buses between the rows and metal3 spines at the left.
 
@@ -46,7 +47,7 @@ The core measures 84.2 by 99.0 um (8336.6 um2). From the top, it holds the mirro
 
 ![Layout of the whole macro](doc/layout_macro.png)
 
-`layout/flocco.tcl` assembles the macro from the two drawn cells and the routed block of the ready logic, which sits over the output stage, flipped upside down so that its pins face the wiring channel above the cells. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`, and `make doc/layout_macro.png` draws the plot above. The macro measures 178.4 by 125.92 um (22464 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
+`layout/flocco.tcl` assembles the macro from the three drawn cells and the routed block of the ready logic, which sits over the output stage, flipped upside down so that its pins face the wiring channel above the cells. The pd shaper (56.7 by 38.2 um, a row of nfets and a row of hvt pfets with packed metal2 tracks between them) sits beside the logic block, also over the output stage. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`, and `make doc/layout_macro.png` draws the plot above. The macro measures 188.7 by 145.08 um (27377 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
 
 ## Results
 
@@ -69,7 +70,7 @@ Every row of `signoff/flocco.toml` runs on the extracted netlists of the three l
 
 The specification asks for leakage and mismatch on the schematic. Both run on the extracted cells here, which is stricter. The mismatch sigma of 40 samples moves with every change of the extracted netlist, from 0.0149 on the first drawn core to 0.0145 on the redrawn one and 0.0126 once its wake-up timer changed, and a 200-sample run on the first drawn core gave 0.0136 on both the schematic and the extracted core (`make mismatch-long`). The leakage rose from 0.0215 uA on the first drawn core, because the trip pull-up of stage 2, off but not cut in pd, is shorter now (`doc/notes/leakage-share.rst`). The power rose from 187.9 to 195.7 uW with the routed block, whose clock tree, port buffers and decaps now sit on `vddl`. Start-up takes longer than before the wake-up charge path, whose window holds the ring for 12.8 to 23.1 ns after pd falls.
 
-The project's own rows judge the first `clk` periods that the converter sees after a wake, with up to the 10 pF that the pin table allows on the source, count `ck` edges inside the wake-up window, keep the counter's reset right after any sleep with the ideal source and with a sink of kit transistors, bound the droop of the logic's rail, keep the logic's clock sharp at 1 uA, keep every `clk` pulse whole at sleep entry, run the controller example through its sequence, and hold the whole-macro model to the transistors.
+The project's own rows judge the first `clk` periods that the converter sees after a wake, with up to the 10 pF that the pin table allows on the source, count `ck` edges inside the wake-up window, keep the counter's reset right after any sleep with the ideal source and with a sink of kit transistors, bound the droop of the logic's rail, keep the logic's clock sharp at 1 uA, keep every `clk` pulse whole at sleep entry, run the controller example through its sequence, and hold the whole-macro model to the transistors. The row `pd_pulses` (pulse bench) sweeps pd pulses of 0.3 to 15 ns at four phases through the pd shaper and counts every disturbed `clk` period, partial `clk` pulse and wake that masks other than eight cycles. It is new since the run in the tables below, and its own runs at each corner are in the datasheet.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -112,7 +113,7 @@ FLOCCO is delivered as a hard macro with these views. Each is built from the sou
 
 | View | Path | What it is |
 |---|---|---|
-| Layout | `build/layout/flocco.gds` | the whole macro, cell `flocco`, 178.4 by 125.92 um with its origin at the lower left corner |
+| Layout | `build/layout/flocco.gds` | the whole macro, cell `flocco`, 188.7 by 145.08 um with its origin at the lower left corner |
 | Abstract | `build/layout/flocco.lef` | `CLASS BLOCK`, the six pins on metal3 at the top edge with their direction and use, obstructions on every layer that the macro uses, and a metal5 obstruction over the core |
 | Netlist | `build/macro/flocco.spice` | the flat schematic of the macro that LVS compares, with the routed logic's final netlist |
 | Behavioural model | `model/flocco_macro.spice`, `model/flocco_macro_corners.spice` and `model/flocco.va` | `flocco_behav`, the whole macro as one subcircuit with the pins of `flocco`, for chip-level simulation in ngspice |
@@ -121,7 +122,7 @@ FLOCCO is delivered as a hard macro with these views. Each is built from the sou
 
 The macro uses metal1 to metal4. Its vdd and vss rings are on metal4 and every pin is a metal3 rectangle at its top edge, 1 um deep, so the chip reaches the pins from above. Chip-level routing may cross the macro on metal5 outside the core, and the abstract keeps metal5 off the core, whose MIM array holds the ring nodes. Keep aggressors away from `ictl`, a high-impedance node of the input mirror, and from `pd`, which must not glitch.
 
-The pin rules of the table under FLOCCO hold for every integration. In short, `pd` is high while vdd ramps and whenever the control current is below 1 uA, and it rises only while `clk` is low, as it does from a flop on the falling edge of `clk`. The control source keeps its current down to the `ictl` pin voltage of the datasheet's pin table and has at most 10 pF. `benches/controller.sp` shows the intended control: a sleep request passes a flop on the rising edge of `clk` and then a flop on the falling edge, whose output raises `pd`, and a wake request clears both flops, so `pd` falls at once. Its rows count the wakes that do not mask exactly eight cycles and the partial or short `clk` pulses through a seeded sequence of three bursts and sleeps (nominally 10 ns, 100 ns and 1 us, plus the two `clk` edges that a request waits for), with a sink of kit transistors as the control source.
+The pin rules of the table under FLOCCO hold for every integration. In short, `pd` is high while vdd ramps and whenever the control current is below 1 uA. It may change at any time, and a pulse on it either leaves `clk` untouched or gives a full masked restart. The control source keeps its current down to the `ictl` pin voltage of the datasheet's pin table and has at most 10 pF. `benches/controller.sp` shows the intended control: a sleep request passes a flop on the rising edge of `clk` and then a flop on the falling edge, whose output raises `pd`, and a wake request clears both flops, so `pd` falls at once. Its rows count the wakes that do not mask exactly eight cycles and the partial or short `clk` pulses through a seeded sequence of three bursts and sleeps (nominally 10 ns, 100 ns and 1 us, plus the two `clk` edges that a request waits for), with a sink of kit transistors as the control source.
 
 ### Behavioural model
 
