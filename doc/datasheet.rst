@@ -25,8 +25,7 @@ ictl    current sink control current, drawn out of the pin     1 to 32 uA, from 
                                                                compliance down to the pin voltage at 32 uA,
                                                                settled within the eight masked periods
 pd      input        high stops the oscillator to leakage      high while vdd ramps and while the control
-                                                               current is below 1 uA, rises only while
-                                                               ``clk`` is low, high for 10 ns or more
+                                                               current is below 1 uA
 clk     output       gated clock, high for about a third of    100 fF load, low in pd and for eight ring
                      its period                                cycles after pd falls; first edge 6.1 to
                                                                9.9 us after pd falls at 1 uA, 269 to
@@ -45,23 +44,99 @@ power-up with ``pd`` low, runs in its in-phase mode for one or two cycles
 before it falls into the normal order, and a counter on ``clk`` could see a
 spurious edge.
 
-``pd`` may rise only while ``clk`` is low, for example from a flop on the
-falling edge of ``clk``. A rise in the high phase ends the ``clk`` pulse
-about 1 ns later. At typical, ``pd`` rising 0.74 ns after ``clk`` crosses
-vdd/2 leaves a 1.69 ns pulse against a settled high phase of 11.6 ns, and
-``pd`` rising 0.5 ns before that crossing leaves a 0.94 V runt (a design
-deck on the schematic). With a flop on the rising edge of ``clk``, every
-sleep leaves a 2.07 ns pulse at typical and a 1.85 ns pulse at
-``fast_hot``, against high phases of 13.7 and 10.4 ns (the rewake bench
-with ``sleep_on_rise=1``, extracted core).
+``pd`` may rise and fall at any time, and a pulse of any width either
+leaves ``clk`` untouched or gives a full masked restart. The pd shaper
+passes a pulse to the core and the output stage only if, after an input
+filter, it is high within about 10 ns after a fall of the ring's ``ck``,
+which comes 1.7 to 3 ns before ``clk`` falls. A pulse that is
+taken raises the internal pd at the start of a low phase of ``clk`` and
+holds it until the shaper's shortest sleep is over and pd is low, so the
+counter is always reset and eight cycles are masked again. A pulse that is
+not taken is ignored. While ``ready`` is low (in pd, at power-up and during
+the masked cycles) a pulse is taken at once.
 
-The shortest sleep is 10 ns of ``pd`` high. The rewake bench wakes the macro
-at 32 uA after a burst and a 10 ns sleep, with ``vddl`` still up, after a
-100 ns sleep that leaves ``vddl`` partly discharged, and after a 1 us sleep
-in which ``vddl`` collapses, and the counter must be reset in every case, so
-that exactly eight ring cycles are masked again (rows ``rewake_short``,
-``rewake_mid`` and ``rewake_long`` under Results). Shorter sleeps were not
-run.
+A flop on the falling edge of ``clk``, as in the controller example, raises
+pd inside the window, so the sleep starts at that edge. A pd that rises
+anywhere else sleeps at the next fall of ``clk``, up to one period later,
+and a pulse that is over before then is ignored. The earlier rule that pd
+rises only while ``clk`` is low is dropped, because the shaper never lets a
+rise in the high phase reach the output stage.
+
+=========================================== ========= ========= =========
+pd shaper (design deck, schematic)          typical   slow_cold fast_hot
+=========================================== ========= ========= =========
+Window after the fall of ``ck`` (ns)        10.3      10.3      11.3
+Shortest sleep (ns)                         20.0      28.4      14.9
+Added delay from pd falling (ns)            0.85      1.05      0.80
+=========================================== ========= ========= =========
+
+The added delay counts from pd falling at the pin to the internal pd falling
+into 0.4 pF, and it adds to the wake latency of the pin table. The design
+deck is ``design/pd_shaper_*.sp`` (the shaper alone on an ideal ``ck``). On
+the extracted shaper the timer node carries its wiring, so the shortest
+sleep is longer there (pulse sweep below).
+
+The pulse bench drives pd through the kit buffer of the benches with pulses
+of 0.3 to 15 ns (nominal 0.3, 1, 3, 8 and 15 ns) at four phases after a
+``clk`` rise, two of them in the high phase, at 32 uA on the whole macro with
+every leaf extracted (``signoff sim signoff/flocco.toml pulse --corner
+CORNER``). Each pulse comes after 3.5 quiet ``clk`` periods with ``ready``
+high, and the row ``pd_pulses`` counts the unmasked ``clk`` periods more
+than 2% off the settled period, the partial ``clk`` pulses and the wakes
+that mask other than eight cycles. Widths are measured at the pin and phases
+as a share of the settled period after the ``clk`` rise.
+
+=============================================== ========= ========= =========
+Pulse sweep (pulse bench, extracted)            typical   slow_cold fast_hot
+=============================================== ========= ========= =========
+Pulses taken, each a full masked restart        6         3         6
+Pulses ignored                                  14        17        14
+Unmasked clk periods more than 2% off           0         0         0
+Partial clk pulses                              0         0         0
+Wakes that mask other than eight cycles         0         0         0
+Shortest sleep on the internal pd (ns)          28.7      43.0      20.8
+Settled clk period (ns)                         36.08     44.80     28.07
+Time of the run on one core (min)               15.2      13.9      13.5
+=============================================== ========= ========= =========
+
+========== ========== =============== =============== =============== ===============
+Corner     Width (ns) Phase, result   Phase, result   Phase, result   Phase, result
+========== ========== =============== =============== =============== ===============
+typical    0.34       0.12 ignored    0.26 ignored    0.45 ignored    0.74 ignored
+           1.04       0.12 ignored    0.27 ignored    0.45 ignored    0.74 ignored
+           3.04       0.12 ignored    0.27 ignored    0.45 ignored    0.75 ignored
+           8.04       0.12 restart    0.27 restart    0.45 restart    0.74 ignored
+           15.04      0.12 restart    0.26 restart    0.45 restart    0.74 ignored
+slow_cold  0.35       0.11 ignored    0.26 ignored    0.44 ignored    0.74 ignored
+           1.06       0.11 ignored    0.26 ignored    0.44 ignored    0.74 ignored
+           3.06       0.11 ignored    0.26 ignored    0.44 ignored    0.74 ignored
+           8.05       0.11 ignored    0.26 restart    0.47 ignored    0.74 ignored
+           15.06      0.11 restart    0.26 restart    0.47 ignored    0.74 ignored
+fast_hot   0.32       0.14 ignored    0.29 ignored    0.47 ignored    0.76 ignored
+           1.02       0.14 ignored    0.29 ignored    0.47 ignored    0.76 ignored
+           3.02       0.14 ignored    0.29 ignored    0.47 ignored    0.76 ignored
+           8.02       0.14 restart    0.29 restart    0.47 restart    0.76 ignored
+           15.02      0.14 restart    0.29 restart    0.47 restart    0.76 ignored
+========== ========== =============== =============== =============== ===============
+
+A pulse is taken when it covers the window after a fall of ``ck``, which
+comes 1.7 ns (``fast_hot``) to 3 ns (``slow_cold``) before the fall of
+``clk``, near the phase 0.3. Pulses that start in the high phase are taken
+once they last into the window. Pulses of 3 ns or less were taken at no
+phase. The filter passes pulses from about 1 ns on the schematic, and on
+the extracted shaper the wiring on its node likely makes it slower, and the
+window closes gradually (design description, section pd shaper). Every pulse was either ignored with
+``clk`` untouched or gave a full masked restart. A run takes 13.5 to
+15.2 minutes at one corner on one core, far over the 4 minutes that we aim
+for in CI, because each full wake at 32 uA takes about 0.5 us of simulated
+time at about 3 minutes a microsecond.
+
+The rewake bench wakes the macro at 32 uA after a burst and a 10 ns pd
+pulse, which the shaper holds for its shortest sleep, with ``vddl`` still
+up, after a 100 ns sleep that leaves ``vddl`` partly discharged, and after a
+1 us sleep in which ``vddl`` collapses, and the counter must be reset in
+every case, so that exactly eight ring cycles are masked again (rows
+``rewake_short``, ``rewake_mid`` and ``rewake_long`` under Results).
 
 The source on ``ictl`` may have up to 10 pF. The pin is held at vss in pd,
 and at every wake a charge path beside the input device fills that
@@ -91,12 +166,12 @@ The source must keep its current down to the ``ictl`` pin voltage at
 32 uA, which is lowest at ``slow_cold`` (0.45 V). The pin table under
 Results gives the pin voltage from 1 to 32 uA at each corner.
 
-``pd`` is a CMOS input of about 0.3 pF, most of it the gate of the ``vddl``
-header. Its receivers switch at different levels, so a slow edge passes
-through a range in which part of the macro has woken. A ``pd`` below
-0.32 V wakes every receiver at every corner, and a ``pd`` above 0.85 V
-puts every one to sleep (pin table). Drive it from a kit cell with edges of
-a few nanoseconds or less.
+``pd`` is a CMOS input that drives only the shaper's filter, a 2/0.15 pfet
+and a 0.42/4 nfet. The pd levels and capacitance of the pin table (0.3 pF,
+and every receiver awake below 0.32 V and asleep above 0.85 V) were measured
+before the shaper, when the pin drove the receivers directly, and the pin
+bench was not rerun with it. Drive pd from a kit cell with edges of a few
+nanoseconds or less.
 
 Controller example
 ------------------
@@ -175,7 +250,7 @@ come from ``make pins`` in the same clone.
 
 Note that signoff labels every figure of these benches "schematic",
 because the benches' own kit cells (the buffer that drives ``pd`` and the
-controller example's flops) have no layout. The macro's three leaf cells
+controller example's flops) have no layout. The macro's four leaf cells
 inside them are the extracted netlists of their layouts, and the tables read
 each run's netlists and say so. The ``model`` bench takes the core extracted
 and the other two leaves from their netlists. The routing and timing rows of
@@ -230,14 +305,15 @@ each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
 ``slow_cold``), and the bench ``out`` wakes the macro at 16 uA through the
 extracted output stage and masks eight cycles at every corner. The ready
 logic is the routed block of the OpenROAD flow, 17.48 by 19.72 um, which is
-extracted with the other two leaf cells.
+extracted with the other leaf cells. The pd shaper, 56.7 by 38.2 um, is a row
+of nfets over a row of hvt pfets, drawn the same way as the output stage.
 
 .. figure:: layout_macro.png
 
-   The whole macro, 178.4 by 125.92 um (22464 um2).
+   The whole macro, 188.7 by 145.08 um (27377 um2).
 
 The macro places the core and the output stage side by side and the routed
-block of the ready logic over the output stage, with vdd and vss rings on
+block of the ready logic and the pd shaper over the output stage, with vdd and vss rings on
 metal4 and the six pins on metal3 at its top edge. Its GDS and LEF abstract
 come from ``make macro``. ``signoff run signoff/flocco_macro.toml`` passes
 DRC, LVS and the LEF check on the whole macro, and its bench ``macro`` wakes
@@ -274,5 +350,7 @@ What was not run
   supply current, the pd capacitance or leakage, and the ``ready`` driver of
   the whole-macro model was fitted on 10 fF only.
 - The controller example at 1 uA (``make controller-1u``) runs outside CI.
-- The pd figures of the pin table come from slow ramps of 1 us. No pd pulse
-  shorter than the 10 ns sleep was run.
+- The pd figures of the pin table come from slow ramps of 1 us, on the macro
+  before the pd shaper, and were not rerun.
+- The pulse sweep runs at 32 uA only. Pulses at 1 and 16 uA, where the low
+  phase is longer and the window the same, were not run.

@@ -233,7 +233,10 @@ the window, the longer it must last to be taken. In the sweep at typical
 and an 8 ns pulse that rose 7.5 ns after was taken. Squaring ``ckd`` with
 two inverters before the set gate would give a sharp close at a fixed
 time, and would shrink the range of widths in which the latch can be set
-part way. That change was not made. A pulse that misses the window is simply ignored. One that
+part way. That change was not made. No pulse of 3 ns or less was taken at any
+phase in the sweep, although the filter passes pulses from about 1 ns on the
+schematic; the wiring on ``a`` likely slows it in the drawn cell, which was
+not measured on its own. A pulse that misses the window is simply ignored. One that
 comes in the high phase and lasts into the next window is taken there.
 
 While ``ready`` is low, ``clk`` is low whatever the ring does, so pd is taken
