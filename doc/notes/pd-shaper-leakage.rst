@@ -11,7 +11,8 @@ pfets are off in pd (the filter's pull-up, the latch's pull-ups and the
 window's pull-up), and they leak far more than the nfets of the same width.
 
 Every pfet of the shaper is now a ``pfet_01v8_hvt``, and the same operating
-point draws 4.9 nA. The hvt pfets are slower, which moved the wake latency
+point draws 4.9 nA. The leak bench at ``fast_hot`` reads 0.100 uA on the
+macro with the hvt shaper extracted, against 0.096 uA without the shaper. The hvt pfets are slower, which moved the wake latency
 from pd to ``pds`` from 0.76 to 0.85 ns at typical and the shortest sleep
 from 16.3 to 20.0 ns (design deck ``design/pd_shaper_typical.sp``).
 
