@@ -261,7 +261,11 @@ Lowest ``a`` under a 0.6 ns pulse (V)       1.13      1.05      1.31
 =========================================== ========= ========= =========
 
 The shortest sleep stays above the 10 ns that the rewake bench proves at
-every corner, and a wake costs about a nanosecond more than before.
+every corner, and a wake costs about a nanosecond more than before. The
+window costs power while the ring runs, because ``nck`` and the 9/2 gate on
+``ckd`` switch every cycle. The power row at 16 uA read 204.9 uW at typical
+with the shaper (wake bench, every leaf extracted), against 195.7 uW in the
+last full run before it.
 
 Pins
 ----
