@@ -354,3 +354,11 @@ What was not run
   before the pd shaper, and were not rerun.
 - The pulse sweep runs at 32 uA only. Pulses at 1 and 16 uA, where the low
   phase is longer and the window the same, were not run.
+- With the pd shaper in place, the wake and rewake benches ran at typical,
+  the leak bench at typical and ``fast_hot`` and the pulse bench at every
+  corner. The tune bench at typical did not finish within its 15 minutes,
+  so the tuning and start-up rows were not rerun with the shaper's load on
+  ``ck``. The controller example, the pin bench and the other benches were
+  not rerun either.
+- The whole-macro model ``flocco_behav`` does not model the pd shaper. It
+  takes pd as it comes, with no window, filter or shortest sleep.
