@@ -214,14 +214,15 @@ mismatch-long: all venv
 	  --out build/signoff/mismatch-long
 
 # Every configuration in signoff/. The drawn cells' configurations take a few minutes each,
-# so they run one after another on one core beside the main configuration, and their output
-# follows its own.
+# so they run one after another beside the main configuration, and their output follows its
+# own. The main configuration gets every core too, so that no core idles once the side runs
+# are done.
 SIGNOFF_MAIN := signoff/flocco.toml
 SIGNOFF_SIDE := $(filter-out $(SIGNOFF_MAIN) %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORES ?= $(shell nproc)
 signoff: all venv
 	@mkdir -p build/signoff-logs
-	@main_cores=$$(( $(SIGNOFF_CORES) - 1 )); [ $$main_cores -ge 1 ] || main_cores=1; \
+	@main_cores=$(SIGNOFF_CORES); \
 	( side_status=0; for config in $(SIGNOFF_SIDE); do \
 	    signoff run $$config -j 1 > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || side_status=1; \
 	  done; exit $$side_status ) & side=$$!; \
