@@ -158,7 +158,7 @@ This command does the same set-up and passes the tests: the extractor's tests, t
 
     make check
 
-While designing, one bench runs at one corner with `signoff sim signoff/flocco.toml BENCH --corner typical` (the corners are `typical`, `slow_cold` and `fast_hot`), and `signoff extract signoff/flocco_core.toml flocco_core` (or `signoff/flocco_out.toml flocco_out`) checks a layout against its schematic in seconds. `make flow` runs the OpenROAD flow of the ready logic into `build/flow` (the build runs it once), `make macro` writes the macro's GDS, LEF and flat netlist, and `make datasheet` redraws the datasheet's curves and tables from the last `signoff run` and the last `make pins`. Longer runs outside CI are make targets: `crossings` (the benches at the crossings of the specification's ranges), `mismatch-long` (200 samples), `csource-sweep` (the source capacitance), `wake-1u-csource` (the first `clk` periods at 1 uA with 5 and 10 pF, with the ideal source and the sink of kit transistors), `source-recovery` (how long that sink takes to recover after a wake), `pins` (the thresholds and capacitance of the pd input for the datasheet's pin table), `controller-1u` (the controller example at 1 uA), `macro-model-corners` (the per-corner wrappers of the whole-macro model from a run of its bench) and `design-decks` (the kit includes of the decks under `design/`, which run by hand from `build/design`).
+While designing, one bench runs at one corner with `signoff sim signoff/flocco.toml BENCH --corner typical` (the corners are `typical`, `slow_cold` and `fast_hot`), and `signoff extract signoff/flocco_core.toml flocco_core` (or `signoff/flocco_out.toml flocco_out`) checks a layout against its schematic in seconds. `make flow` runs the OpenROAD flow of the ready logic into `build/flow` (the build runs it once), `make layout` and `make macro` run Magic's antenna check on every drawn cell and fail on a violation, `make macro` writes the macro's GDS, LEF and flat netlist, and `make datasheet` redraws the datasheet's curves and tables from the last `signoff run` and the last `make pins`. Longer runs outside CI are make targets: `crossings` (the benches at the crossings of the specification's ranges), `mismatch-long` (200 samples), `csource-sweep` (the source capacitance), `wake-1u-csource` (the first `clk` periods at 1 uA with 5 and 10 pF, with the ideal source and the sink of kit transistors), `source-recovery` (how long that sink takes to recover after a wake), `droop-rc` (the `vddl` droop rows with the output stage's wiring resistance extracted), `pins` (the thresholds and capacitance of the pd input for the datasheet's pin table), `controller-1u` (the controller example at 1 uA), `macro-model-corners` (the per-corner wrappers of the whole-macro model from a run of its bench) and `design-decks` (the kit includes of the decks under `design/`, which run by hand from `build/design`).
 
 ## Documents
 
