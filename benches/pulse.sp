@@ -5,7 +5,10 @@
 .include macro.inc
 
 * sweep, the phases running fastest
-.param phases = 4
+* A run takes two of the four phases, the two in the high phase of clk (half = 0) or the
+* two in the low phase (half = 1), so that the two halves run side by side.
+.param half = 0
+.param phases = 2
 .param widths = 5
 .param pulses = {phases * widths}
 .func sharp(x, soft) {0.5 * (1 + tanh(x / soft))}
@@ -51,7 +54,7 @@ abits [startlevel stoplevel] [start stop] tobits
 alevels [fire bit0 bit1 bit2 bit3 bit4] [firelevel b0 b1 b2 b3 b4] tolevels
 
 bindex index vss v = floor(v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4) + 0.5)
-bphase phase vss v = pwl(v(index) - phases * floor(v(index) / phases + 0.01),
+bphase phase vss v = pwl(v(index) - phases * floor(v(index) / phases + 0.01) + phases * half,
 + 0, 0.05, 1, 0.2, 2, 0.4, 3, 0.7)
 bwidth width vss v = pwl(floor(v(index) / phases + 0.01),
 + 0, 0.3, 1, 1, 2, 3, 3, 8, 4, 15)

@@ -7,8 +7,8 @@ import numpy as np
 from flocco import periods
 from flocco.rewake import clk_pulses
 
-# four phases and five widths, as the deck sweeps them
-PULSES = 20
+# two phases and five widths a run, as the deck sweeps them
+PULSES = 10
 LOW = 0.1
 HIGH = 0.9
 OFF = 0.02

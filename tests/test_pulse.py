@@ -17,7 +17,7 @@ def wave(time, rises, width):
     return VDD * level
 
 
-def record(restarts=(5, 12), masked=8, short=None, pulses=20):
+def record(restarts=(3, 6), masked=8, short=None, pulses=10):
     """pd pulses, two of them full restarts and the rest ignored. short shrinks one clk period."""
     pulse_starts = []
     ck = []
@@ -59,8 +59,8 @@ def test_pulse_counts_nothing_in_a_clean_record(tmp_path):
     assert code == 0, error
     assert figures["bad_events"] == 0
     assert figures["restarts"] == 2
-    assert figures["pulse_05_restart"] == 1
-    assert figures["pulse_06_restart"] == 0
+    assert figures["pulse_03_restart"] == 1
+    assert figures["pulse_04_restart"] == 0
 
 
 def test_pulse_counts_a_wake_that_masks_seven(tmp_path):
@@ -71,7 +71,7 @@ def test_pulse_counts_a_wake_that_masks_seven(tmp_path):
 
 
 def test_pulse_counts_a_disturbed_period(tmp_path):
-    write_wrdata(tmp_path / "pulse.txt", record(short=40))
+    write_wrdata(tmp_path / "pulse.txt", record(short=30))
     code, figures, error = post("pulse", tmp_path)
     assert code == 0, error
     assert figures["off_clk_periods"] >= 1
