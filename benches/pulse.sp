@@ -54,7 +54,7 @@ abits [startlevel stoplevel] [start stop] tobits
 alevels [fire bit0 bit1 bit2 bit3 bit4] [firelevel b0 b1 b2 b3 b4] tolevels
 
 bindex index vss v = floor(v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4) + 0.5)
-bphase phase vss v = pwl(v(index) - phases * floor(v(index) / phases + 0.01) + phases * half,
+bphase phase vss v = pwl(v(index) - phases * floor(v(index) / phases + 0.01) + phases * {half},
 + 0, 0.05, 1, 0.2, 2, 0.4, 3, 0.7)
 bwidth width vss v = pwl(floor(v(index) / phases + 0.01),
 + 0, 0.3, 1, 1, 2, 3, 3, 8, 4, 15)
