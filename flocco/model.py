@@ -18,7 +18,7 @@ START_TIME_GUESS = 30e-9
 MODEL_SOURCE = "model/flocco.va"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORE_COLUMNS = "v(vdd) v(pd) v(xdut.ck) v(ictl)"
-LEAVES = ("ip/flocco_out.spice", "build/flocco_ready.spice")
+LEAVES = ("ip/flocco_out.spice", "ip/flocco_pd.spice", "build/flocco_ready.spice")
 
 
 class ModelError(periods.MeasurementError):

@@ -30,7 +30,8 @@ def test_corner_figure_outside_the_rows_corners_is_empty():
 def test_netlist_label_reads_the_cell_headers(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text("* The cells of bench tune\n* flocco_core, extracted by Magic\n.subckt flocco_core a\n"
-                     ".ends\n* flocco_out, extracted by Magic\n* flocco_ready, extracted by Magic\n"
+                     ".ends\n* flocco_out, extracted by Magic\n* flocco_pd, extracted by Magic\n"
+                     "* flocco_ready, extracted by Magic\n"
                      "* sky130_fd_sc_hd__buf_2\n")
     assert datasheet.netlist_label(datasheet.cell_headers(cells)) == datasheet.LEAVES_LABEL
     cells.write_text("* The cells of bench tune\n* flocco_core, extracted by Magic\n* flocco_out, extracted by Magic\n"
