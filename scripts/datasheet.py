@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from flocco import model, periods, pins, supply, tune, wake, wake_1u  # noqa: E402
+from flocco import model, periods, pins, pulse, supply, tune, wake, wake_1u  # noqa: E402
 
 CONFIG = "signoff/flocco.toml"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -349,6 +349,59 @@ def pin_table(run, pins_run):
     return list_table("Pin table", header, table, [8, 40, 10, 10, 10, 22])
 
 
+PULSE_HALVES = ("0", "1")
+PULSE_WIDTHS_NS = (0.3, 1, 3, 8, 15)
+
+
+def pulse_tables(run):
+    """The pulse sweep at each corner, both halves of the bench measured again from their records."""
+    counts = {}
+    outcomes = []
+    labels = set()
+    for corner in CORNERS:
+        figures = {}
+        pulses = []
+        for half in PULSE_HALVES:
+            folder = corner_folder(run, "pulse", f"{corner}_half_{half}")
+            measured = dict(pulse.measure(folder))
+            labels.add(bench_label([folder]))
+            for name in ("restarts", "ignored", "off_clk_periods", "partial_clk_pulses", "bad_wakes"):
+                figures[name] = figures.get(name, 0) + printed(measured, name, folder)
+            if "shortest_sleep_ns" in measured:
+                figures["sleep"] = min(figures.get("sleep", float("inf")), measured["shortest_sleep_ns"])
+            figures["period"] = printed(measured, "period_ns", folder)
+            for index in range(pulse.PULSES):
+                key = f"pulse_{index:02d}"
+                pulses.append((printed(measured, f"{key}_width_ns", folder), printed(measured, f"{key}_phase", folder),
+                               printed(measured, f"{key}_restart", folder)))
+        counts[corner] = figures
+        widths = {}
+        for width, phase, restart in pulses:
+            nominal = min(PULSE_WIDTHS_NS, key=lambda value: abs(value - width))
+            widths.setdefault(nominal, []).append(f"{phase:.2f} {'restart' if restart else 'ignored'}")
+        for nominal, cells in sorted(widths.items()):
+            outcomes.append([corner, f"{nominal:g}", *cells])
+
+    def row(title, name, text):
+        return [title, *[text(counts[corner][name]) if name in counts[corner] else NO_FIGURE for corner in CORNERS]]
+
+    lines = [f"The pulse sweep ({'; '.join(sorted(labels))}), both halves of each corner together.", ""]
+    lines += list_table("pd pulse sweep at 32 uA", ["Figure", *CORNERS], [
+        row("Pulses taken, each a full masked restart", "restarts", lambda value: f"{value:.0f}"),
+        row("Pulses ignored", "ignored", lambda value: f"{value:.0f}"),
+        row("Unmasked clk periods more than 2% off", "off_clk_periods", lambda value: f"{value:.0f}"),
+        row("Partial clk pulses", "partial_clk_pulses", lambda value: f"{value:.0f}"),
+        row("Wakes that mask other than eight cycles", "bad_wakes", lambda value: f"{value:.0f}"),
+        row("Shortest sleep on the internal pd (ns)", "sleep", lambda value: f"{value:.1f}"),
+        row("Settled clk period (ns)", "period", lambda value: f"{value:.2f}"),
+    ], [40, 20, 20, 20])
+    phases = max(len(cells) for cells in outcomes) - 2
+    lines += list_table("Each pulse: its phase after a clk rise and what it did",
+                        ["Corner", "Width (ns)", *[f"Pulse {index + 1}" for index in range(phases)]],
+                        outcomes, [14, 10, *[19] * phases])
+    return lines
+
+
 def model_parameters(model_run):
     fitted = {}
     for corner in CORNERS:
@@ -410,6 +463,9 @@ def write_results(path, run, model_run, pins_run, config):
         f"(``make pins``, run folder {rst_folder(pins_run)}) and the rest from the sign-off run above.",
         "",
         *pin_table(run, pins_run),
+        ".. pulse-sweep",
+        "",
+        *pulse_tables(run),
         ".. model-parameters",
         "",
         f"The model bench fitted these parameters at 2, 8 and 24 uA and compared the model with the "
