@@ -74,62 +74,28 @@ The added delay counts from pd falling at the pin to the internal pd falling
 into 0.4 pF, and it adds to the wake latency of the pin table. The design
 deck is ``design/pd_shaper_*.sp`` (the shaper alone on an ideal ``ck``). On
 the extracted shaper the timer node carries its wiring, so the shortest
-sleep is longer there (pulse sweep below).
+sleep is longer there (pulse sweep under Results).
 
 The pulse bench drives pd through the kit buffer of the benches with pulses
-of 0.3 to 15 ns (nominal 0.3, 1, 3, 8 and 15 ns) at four phases after a
-``clk`` rise, two of them in the high phase, at 32 uA on the whole macro with
-every leaf extracted (``signoff sim signoff/flocco.toml pulse --corner
-CORNER``). Each pulse comes after 3.5 quiet ``clk`` periods with ``ready``
-high, and the row ``pd_pulses`` counts the unmasked ``clk`` periods more
-than 2% off the settled period, the partial ``clk`` pulses and the wakes
-that mask other than eight cycles. Widths are measured at the pin and phases
-as a share of the settled period after the ``clk`` rise.
-
-=============================================== ========= ========= =========
-Pulse sweep (pulse bench, extracted)            typical   slow_cold fast_hot
-=============================================== ========= ========= =========
-Pulses taken, each a full masked restart        6         3         6
-Pulses ignored                                  14        17        14
-Unmasked clk periods more than 2% off           0         0         0
-Partial clk pulses                              0         0         0
-Wakes that mask other than eight cycles         0         0         0
-Shortest sleep on the internal pd (ns)          28.7      43.0      20.8
-Settled clk period (ns)                         36.08     44.80     28.07
-Time of the run on one core (min)               15.2      13.9      13.5
-=============================================== ========= ========= =========
-
-========== ========== =============== =============== =============== ===============
-Corner     Width (ns) Phase, result   Phase, result   Phase, result   Phase, result
-========== ========== =============== =============== =============== ===============
-typical    0.34       0.12 ignored    0.26 ignored    0.45 ignored    0.74 ignored
-           1.04       0.12 ignored    0.27 ignored    0.45 ignored    0.74 ignored
-           3.04       0.12 ignored    0.27 ignored    0.45 ignored    0.75 ignored
-           8.04       0.12 restart    0.27 restart    0.45 restart    0.74 ignored
-           15.04      0.12 restart    0.26 restart    0.45 restart    0.74 ignored
-slow_cold  0.35       0.11 ignored    0.26 ignored    0.44 ignored    0.74 ignored
-           1.06       0.11 ignored    0.26 ignored    0.44 ignored    0.74 ignored
-           3.06       0.11 ignored    0.26 ignored    0.44 ignored    0.74 ignored
-           8.05       0.11 ignored    0.26 restart    0.47 ignored    0.74 ignored
-           15.06      0.11 restart    0.26 restart    0.47 ignored    0.74 ignored
-fast_hot   0.32       0.14 ignored    0.29 ignored    0.47 ignored    0.76 ignored
-           1.02       0.14 ignored    0.29 ignored    0.47 ignored    0.76 ignored
-           3.02       0.14 ignored    0.29 ignored    0.47 ignored    0.76 ignored
-           8.02       0.14 restart    0.29 restart    0.47 restart    0.76 ignored
-           15.02      0.14 restart    0.29 restart    0.47 restart    0.76 ignored
-========== ========== =============== =============== =============== ===============
+of 0.3, 1, 3, 8 and 15 ns at four phases after a ``clk`` rise, at 32 uA on
+the whole macro with every leaf extracted. It runs in two halves at each
+corner, the two phases in the high phase of ``clk`` and the two in the low
+phase, ten pulses each. Each pulse comes after 3.5 quiet ``clk`` periods with
+``ready`` high, and the row ``pd_pulses`` counts the unmasked ``clk``
+periods more than 2% off the settled period, the partial ``clk`` pulses and
+the wakes that mask other than eight cycles. Widths are measured at the pin
+and phases as a share of the settled period after the ``clk`` rise. The
+tables "pd pulse sweep at 32 uA" and "Each pulse" under Results give the
+counts and every pulse's outcome from the sign-off run.
 
 A pulse is taken when it covers the window after a fall of ``ck``, which
 comes 1.7 ns (``fast_hot``) to 3 ns (``slow_cold``) before the fall of
 ``clk``, near the phase 0.3. Pulses that start in the high phase are taken
-once they last into the window. Pulses of 3 ns or less were taken at no
+once they last into the window, and a pulse late in the low phase that ends
+before the next window is ignored. Pulses of 3 ns or less were taken at no
 phase. The filter passes pulses from about 1 ns on the schematic, and on
 the extracted shaper the wiring on its node likely makes it slower, and the
-window closes gradually (design description, section pd shaper). Every pulse was either ignored with
-``clk`` untouched or gave a full masked restart. A run takes 13.5 to
-15.2 minutes at one corner on one core, far over the 4 minutes that we aim
-for in CI, because each full wake at 32 uA takes about 0.5 us of simulated
-time at about 3 minutes a microsecond.
+window closes gradually (design description, section pd shaper).
 
 The rewake bench wakes the macro at 32 uA after a burst and a 10 ns pd
 pulse, which the shaper holds for its shortest sleep, with ``vddl`` still
@@ -167,11 +133,10 @@ The source must keep its current down to the ``ictl`` pin voltage at
 Results gives the pin voltage from 1 to 32 uA at each corner.
 
 ``pd`` is a CMOS input that drives only the shaper's filter, a 2/0.15 pfet
-and a 0.42/4 nfet. The pd levels and capacitance of the pin table (0.3 pF,
-and every receiver awake below 0.32 V and asleep above 0.85 V) were measured
-before the shaper, when the pin drove the receivers directly, and the pin
-bench was not rerun with it. Drive pd from a kit cell with edges of a few
-nanoseconds or less.
+and a 0.42/4 nfet, about 25 fF in all. A ``pd`` below 0.58 V wakes the
+macro and a ``pd`` above 1.33 V puts it to sleep at every corner (pin
+table, ``make pins`` with the shaper). Drive pd from a kit cell with edges
+of a few nanoseconds or less.
 
 Controller example
 ------------------
@@ -336,7 +301,9 @@ What was not run
   sink (``make wake-1u-csource``), the sink's recovery (``make
   source-recovery``) and the sweep of the source capacitance (``make
   csource-sweep``) ran outside CI before the routed block was drawn in, and
-  were not rerun on it.
+  were not rerun on it, except the transistor sink at ``slow_cold`` with 5
+  and 10 pF, which ran on the routed block before the pd shaper. None of them
+  was rerun with the shaper.
 - The benches at the crossings of the specification's ranges (fast and hot
   at low supply, slow transistors with fast passives, fast transistors with
   slow passives) ran the tune, wake, leak, rewake and 1 uA wake benches on
@@ -350,16 +317,14 @@ What was not run
   the first ``clk`` edge by the ``macro_model`` row. Neither models the
   supply current, the pd capacitance or leakage, and the ``ready`` driver of
   the whole-macro model was fitted on 10 fF only.
-- The controller example at 1 uA (``make controller-1u``) runs outside CI.
-- The pd figures of the pin table come from slow ramps of 1 us, on the macro
-  before the pd shaper, and were not rerun.
+- The controller example at 1 uA (``make controller-1u``) runs outside CI,
+  and was not rerun with the pd shaper.
+- The droop rows with the output stage's wiring resistance extracted (``make
+  droop-rc``) ran at typical only, on the redrawn output stage before the pd
+  shaper (note "Antennas, vddl decoupling and a pd shield in the drawn output
+  stage").
+- The pd figures of the pin table come from slow ramps of 1 us.
 - The pulse sweep runs at 32 uA only. Pulses at 1 and 16 uA, where the low
   phase is longer and the window the same, were not run.
-- With the pd shaper in place, the wake and rewake benches ran at typical,
-  the leak bench at typical and ``fast_hot`` and the pulse bench at every
-  corner. The tune bench at typical did not finish within its 15 minutes,
-  so the tuning and start-up rows were not rerun with the shaper's load on
-  ``ck``. The controller example, the pin bench and the other benches were
-  not rerun either.
 - The whole-macro model ``flocco_behav`` does not model the pd shaper. It
   takes pd as it comes, with no window, filter or shortest sleep.

@@ -10,8 +10,12 @@ waveforms were read again, which added the cases V1 to V6. A review of the
 first drawn core, from its CI run, its waveforms and a piecewise extraction,
 added W1 to W4, L1 to L3, I1 and I2, and a review of the plan for their
 repair and for the whole drawn macro, from short schematic decks and the
-flow platform's power grid, added P1 to P5. Each case below names the test
-or run that covers it and what that run shows now.
+flow platform's power grid, added P1 to P5. A review of the landed macro,
+from its CI run and from cases that no row covered (pd pulses while running
+among them), added G1 and G2, and a reading of the drawn layouts with
+Magic's antenna check, the kit's via ratings and small decks of the
+decoupling added Y1 to Y5. Each case below names the test or run that
+covers it and what that run shows now.
 
 Row figures are from ``signoff run signoff/flocco.toml`` as ``make check``
 ran it in a clean clone of these sources, in which the core, the output
@@ -154,7 +158,7 @@ schematic come from the design decks or make targets named beside them.
      - serious
      - A wake-up charge path (``ip/flocco_wake.spice``): a timer keeps the series switch open for a short window after pd falls, while three diode-connected helpers of the input device's size charge the pin from vdd through transmission gates and ``vbp`` is tied to their gate. Rows on the first two ``clk`` periods against settled at 16 and 32 uA with 2 and 10 pF, the wake latency printed at 1, 16 and 32 uA, and the flow timed at a 16 ns ``ck`` period with a 5.6 ns high phase, under the shortest that any wake run shows.
      - Rows ``first_clk``, ``settle_csource`` (5 pF), ``startup_32u`` and ``hold_edges``, the flow's ``setup_slack`` and ``hold_slack``, ``make wake-1u-csource``
-     - Met. The first two ``clk`` periods are within 0.084% of settled at every corner, current and source, the worst at ``fast_hot``, and periods from the third on within 0.14% with 5 pF. The window holds the ring, and the first ring edge at 32 uA comes at 1.39, 1.33 and 1.52 periods (typical, ``slow_cold``, ``fast_hot``). The drawn timer first doubled the window and left 1.98 periods at ``fast_hot``, until its pfet was made stronger (the note on the wake-up window). At 1 uA with 5 and 10 pF the first ``clk`` periods are within 0.23% at every corner with the ideal source and at typical and ``fast_hot`` with the sink (``make wake-1u-csource``); with the sink at ``slow_cold`` the bench's 14 us record is too short, and a copy with a 20 us record, run by hand, gives 0.0034%. The shortest ``ck`` period of any wake run is 26.0 ns with a 9.2 ns high phase, and the flow meets timing at 16 ns with 4.61 ns of setup and 0.24 ns of hold slack. All figures extracted unless marked.
+     - Met. The first two ``clk`` periods are within 0.084% of settled at every corner, current and source, the worst at ``fast_hot``, and periods from the third on within 0.14% with 5 pF. The window holds the ring, and the first ring edge at 32 uA comes at 1.39, 1.33 and 1.52 periods (typical, ``slow_cold``, ``fast_hot``). The drawn timer first doubled the window and left 1.98 periods at ``fast_hot``, until its pfet was made stronger (the note on the wake-up window). At 1 uA with 5 and 10 pF the first ``clk`` periods are within 0.23% at every corner with the ideal source and at typical and ``fast_hot`` with the sink (``make wake-1u-csource``); with the sink at ``slow_cold`` the bench records 20 us, and the first periods are within 0.0025% (5 pF) and 0.0043% (10 pF). The shortest ``ck`` period of any wake run is 26.0 ns with a 9.2 ns high phase, and the flow meets timing at 16 ns with 4.61 ns of setup and 0.24 ns of hold slack. All figures extracted unless marked.
    * - W2
      - The bench source was ideal behind 10 Mohm and 1 pF, so it recovered at once after a sleep. A real cascoded NMOS sink loses its own bias in a sleep, and its recovery would add to W1 unseen.
      - serious
@@ -233,3 +237,45 @@ schematic come from the design decks or make targets named beside them.
      - A power grid of the project's own in the stock flow (``flow/pdn.tcl``): metal1 rails and one metal4 strap each of ``vddl`` and ``vss``, which are the block's supply pins at its edge, signal routing capped at metal3, the four signal pins fixed on metal2 at the bottom edge, and a die of 17.48 by 19.72 um.
      - The macro's DRC and LVS, and the ``route``, ``setup_slack`` and ``hold_slack`` rows
      - Met. The macro's DRC and LVS pass with ``vddl`` apart from ``vdd``, the routed block has 0 violations, and the worst slacks are 4.40 ns (setup) and 0.248 ns (hold).
+   * - G1
+     - A pd pulse of about 2 ns while running at 32 uA clamped the ring but did not reset the counter, so a ``clk`` period 8 to 17% short, with a high phase up to a third short, reached the converter unmasked. A 1 ns pulse still moved a ``clk`` period by up to 4.8%, and a rise of pd in the high phase of ``clk`` cut the ``clk`` pulse.
+     - serious
+     - The pd shaper ``flocco_pd`` between the pin and both blocks. An input filter, a window of about 10 ns after each fall of the ring's ``ck`` in which a pulse is taken (at once while ``ready`` is low), and a latch held for a shortest sleep, so the core's clamp and the counter's reset always see the same event. The rule that pd rise only while ``clk`` is low is dropped.
+     - Row ``pd_pulses`` (bench ``pulse``: 0.3, 1, 3, 8 and 15 ns at four phases, two in the high phase, 32 uA), at every corner, and the rows of the wake, rewake and leakage benches
+     - Met on the extracted macro in the runs of ``signoff sim signoff/flocco.toml pulse`` with all four phases in one run: 0 events at every corner, with 6, 3 and 6 of the 20 pulses taken as a full masked restart and the others ignored with ``clk`` untouched (typical, ``slow_cold``, ``fast_hot``), and the same at typical with the bench in its two halves. The shortest internal sleep is 28.7, 43.0 and 20.8 ns, and the shaper adds 0.85, 1.05 and 0.80 ns to the wake latency (design deck, schematic). The same sweep on the macro before the shaper gave 3 partial ``clk`` pulses at typical. The window closes gradually, so a pulse that ends within picoseconds of its close could set the latch part way; no run met that case.
+   * - G2
+     - The leakage at ``fast_hot`` rose from 0.0215 to 0.096 uA with the shorter trip pull-up of stage 2, which is off but not cut in pd.
+     - note
+     - No repair. Each block's share stays printed, so that the margin is watched as blocks are added.
+     - Row ``leakage`` and its printed shares
+     - Met. 0.100 uA at ``fast_hot`` with the pd shaper (leak bench, extracted), against 0.096 uA before it. The shaper alone draws about 5 nA in pd at ``fast_hot`` with hvt pfets (its operating point, schematic), where plain pfets drew 0.85 uA.
+   * - Y1
+     - The core's DC currents each passed through a single via cut: the mirror's 137 uA through one via2 (88% of the kit's rating derated to 125 C) and the ring's return through one via1 (133%) and single via2 cuts.
+     - serious
+     - At least four cuts at every tie that carries the mirror's, the bias or the ring's current, a via stack from each stage's rail to the MIM plane, the mirror's vdd bus and the ring's vss bus 0.8 um wide, and four via3 cuts at every supply feed of the top level.
+     - The table of ``doc/notes/via-arrays.rst``, from the ``core_ties`` design decks on the schematic at 32 uA
+     - Met. The busiest tie uses 22% of its derated rating (the mirror's via2), against 133% before.
+   * - Y2
+     - Magic's antenna check flagged the output stage's ``ck`` and ``rdy`` metal2 buses (ratios 440 and 512 against 400), and signoff's drawn checks leave antennas aside.
+     - serious
+     - Each bus climbs to metal3 beside its gate. ``make layout`` and ``make macro`` run Magic's antenna check on every drawn cell and fail on a violation, with a test that a long wire on a gate fails it, and the pending list carries the check that signoff does not make as a 'tool:' row.
+     - Magic's antenna check on ``flocco_core``, ``flocco_out``, ``flocco_pd``, ``flocco_ready`` and ``flocco``
+     - Met. Every drawn cell is clean. The two buses have ratios of 16 on metal2, and the metal3 spines 347 (``ck``) and 315 (``rdy``).
+   * - Y3
+     - The ``vddl`` decoupling reached the header and the drivers through about 35 ohm of narrow wiring and single via2 cuts, which deepened the droop at the ``clk`` edges by 4 to 6 mV in a reduced deck.
+     - minor
+     - The output stage restacked with the decoupling under a 1.6 um ``vddl`` strap that the header and the driver well sit on, with via arrays at every tie.
+     - Rows ``droop_1u`` and ``droop_32u``, and ``make droop-rc``, which runs them with the output stage's resistance extracted
+     - Met. With capacitance alone, as the rows extract, the redraw moved them by under 0.1 mV (36.07 and 36.11 mV at typical, 43.28 and 42.06 mV at ``fast_hot``, 30.16 and 30.24 mV at ``slow_cold``, at 1 and 32 uA, before the pd shaper). With the output stage's resistance extracted, ``droop_32u`` at typical fell from 40.40 to 35.70 mV and ``droop_1u`` from 40.25 to 35.67 mV (the rows of ``make droop-rc``, run at typical before the pd shaper).
+   * - Y4
+     - The mirror's ends were not replicated: single dummies 1.175 um from the end units and a 4.93 um hole in the cascode row at the replica position.
+     - minor
+     - Whole two-finger dummies at the unit gap at both ends of the mirror row and a whole cascode pair in the hole, all tied to vdd.
+     - Row ``mismatch`` and the layout
+     - Drawn. The mismatch row is met, but its sigma over mean rose from 0.0126 to 0.0194 against a limit of 0.02 (40 samples at typical, counted from the sample runs of the CI run of these sources), and the cause was not found: the dummies are tied off, and no step of this round was run alone against the mismatch bench.
+   * - Y5
+     - The ``ck`` spine ran beside ``pd`` for about 80 um in the core (10.3 fF) and in the output stage (4.0 fF).
+     - minor
+     - A vss line between the ``ck`` and ``pd`` spines in the core and the output stage.
+     - The extraction's coupling capacitance
+     - Met. ``ck`` to ``pd`` is 0.85 fF in the core and 0.088 fF in the output stage (extracted).
