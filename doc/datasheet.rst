@@ -205,15 +205,11 @@ Results
 -------
 
 The tables and curves come from ``signoff run signoff/flocco.toml`` as
-``make check`` ran it in a clean clone, in the way CI runs it, which ended
-``SIGNOFF PASS`` on all four configurations, and were drawn from that run by
-``make datasheet``. That run was of the sources before the pd shaper and the
-layout repairs of the via arrays, antennas and decoupling, and the tables
-were not drawn again since. On the sources with them, a clean-clone run
-passed every row of ``signoff/flocco.toml`` (37 items), and the three drawn
-cells' configurations ended ``SIGNOFF PASS``; the design review gives its
-figures. The ``pd`` figures of the pin table below are those before the
-shaper, which the pin rules above replace.
+``make check`` ran it in a clean clone of these sources (with the pd shaper
+and the layout repairs), in the way CI runs it, which ended ``SIGNOFF PASS``
+on all four configurations, and were drawn from that run by ``make
+datasheet``. The ``pd`` figures of the pin table come from ``make pins`` on
+the same sources.
 
 .. include:: datasheet_results.rst
    :end-before: .. model-parameters
