@@ -24,10 +24,10 @@ What we measured, each run on the extracted leaves:
   drawn cells' configurations beside it, where before it kept one core for
   them.
 
-With these changes a clean-clone CI run of the sources that first carried
-the shaper was still in its sign-off after 30 minutes, with the rewake,
-1 uA wake, controller and whole-macro model benches to come, so it ends
-well over the budget. The long benches are the ones that simulate the whole
+With these changes ``make check`` in a clean-clone CI run of the sources
+that first carried the shaper took 4245 s, of which the rows of
+``signoff/flocco.toml`` took 3459 s and its faults 610 s, far over the
+budget. The long benches are the ones that simulate the whole
 extracted macro for microseconds at a fine step (tune, rewake, pulse,
 controller, the 1 uA wake), and the next step is to make those records
 shorter or their netlists lighter, not to drop their rows.
