@@ -14,9 +14,10 @@ vvss vss 0 0
 * tsource = 1 a sink of kit transistors
 .param csource = 1p
 .param tsource = 0
+.param rsource = 10meg
 vsource ictl sink 0
 iictl sink vss dc {control * (1 - tsource)}
-rsource ictl vss 10meg
+rsource ictl vss {rsource}
 csource ictl vss {csource}
 
 * transistor sink

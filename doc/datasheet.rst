@@ -62,6 +62,16 @@ and a pulse that is over before then is ignored. The earlier rule that pd
 rises only while ``clk`` is low is dropped, because the shaper never lets a
 rise in the high phase reach the output stage.
 
+The control current may be cut at the moment pd rises, as a converter that
+switches its bias off with its sleep request does. While a request waits for
+the window the core holds its mirror's gates, so the ring runs on at the
+current of that moment, the sleep starts at the next fall of ``clk`` and
+the wake masks eight cycles as usual. The rows ``cut_sleep`` and
+``cut_sleep_long`` raise pd 12 ns after a fall of ``ck``, just after the
+window, as a 16 uA source with 2 pF and no resistive path falls to zero in
+20 ns, and wake the macro 20 ns after the current has come back (sleeps of
+100 ns at every corner, and of 300 ns and 3 us at ``slow_cold``).
+
 =========================================== ========= ========= =========
 pd shaper (design deck, schematic)          typical   slow_cold fast_hot
 =========================================== ========= ========= =========
@@ -310,9 +320,10 @@ What was not run
   slow passives) ran the tune, wake, leak, rewake and 1 uA wake benches on
   the first drawn core, but not the supply and mismatch benches, and were
   not rerun after the redraw.
-- A control current source with no resistive path, which could drain the
-  ring nodes during a loss of current and restart the ring from ground,
-  was not run.
+- A control current source with no resistive path runs only in the rows
+  ``cut_sleep`` and ``cut_sleep_long``, at 16 uA with the current cut as pd
+  rises. A current lost while pd stays low was not run with such a source,
+  and neither was a cut at 1 or 32 uA.
 - The ring model is compared with the transistors in frequency by the
   ``model`` row, and the whole-macro model in its delay from pd falling to
   the first ``clk`` edge by the ``macro_model`` row. Neither models the

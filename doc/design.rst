@@ -14,14 +14,15 @@ The macro has four leaf cells. The top level ``flocco`` only connects them.
 ================ ========================================== ===============================================
 Cell             Source                                     Contents
 ================ ========================================== ===============================================
-``flocco_core``  ``ip/flocco_core.spice``, drawn by         pd switch, input mirror and replica bias,
-                 ``layout/flocco_core.tcl``                 wake-up charge path, three ring stages, pd
-                                                            clamp
+``flocco_core``  ``ip/flocco_core.spice``, drawn by         pd switch, input mirror with its hold gate and
+                 ``layout/flocco_core.tcl``                 replica bias, wake-up charge path, three ring
+                                                            stages, pd clamp
 ``flocco_out``   ``ip/flocco_out.spice``, drawn by          ``vddl`` header and decoupling, reset
                  ``layout/flocco_out.tcl``                  generator, clock buffer, pull-downs, ``clk``
                                                             and ``ready`` drivers
 ``flocco_pd``    ``ip/flocco_pd.spice``, drawn by           pd shaper: input filter, sampling window on
-                 ``layout/flocco_pd.tcl``                   ``ck``, sleep latch and shortest-sleep timer
+                 ``layout/flocco_pd.tcl``                   ``ck``, sleep latch, shortest-sleep timer and
+                                                            the core's hold request ``track``
 ``flocco_ready`` ``rtl/flocco_ready.sv``, routed by the     clock-ready counter and clock gate on ``vddl``
                  stock OpenROAD flow (``flow/``)
 ================ ========================================== ===============================================
@@ -69,6 +70,19 @@ PMOS switch could not conduct there. Behind the switch, a low-voltage cascode
 mirror of ``pfet_01v8`` devices sets ``vbp`` and ``vbc``. The input device
 and the three stage sources are 40/1, and the input cascode and the three
 stage cascodes are 20/0.5. The stage currents equal Ictl.
+
+The input device's diode connection runs through a transmission gate
+(2/0.15 nfet, 2/0.5 pfet) from the input cascode's drain, ``diode``, to the
+gates of the input device and its copies, ``vbp``. It is closed while the
+macro runs and while it sleeps. The pd shaper opens it while a pd request
+waits for the shaper's window (its output ``track`` is low), and then
+``vbp`` holds the current of that moment on about 1.5 pF of gates. Every
+stage runs on at that current until the next window takes the request,
+even if the control source is cut together with pd. Once the sleep is taken,
+or the request ends before a window, ``track`` rises and the gate closes
+again. A minimum inverter in the core makes the pfet's gate. The gate
+carries no DC current, and it is outside the path of Ictl, so the pin and the
+mirror run as before.
 
 The cascode gate ``vbc`` comes from a replica branch: a 4/1 diode-connected
 ``pfet_01v8`` pulled down by an NMOS mirror (4/1 diode, 16/1 sink) that
@@ -206,6 +220,9 @@ signal order:
   timer is done and pd is low.
 - A driver of a 4/0.15 pfet and a 2/0.15 nfet carries ``pds`` to the pd
   ports, about 0.4 pF with their wiring, most of it the ``vddl`` header.
+- A NAND of the filtered pd and ``accb`` makes ``track``, low from a request
+  until the latch sets, which holds the core's mirror (section Input mirror
+  and bias).
 
 Every pfet is a ``pfet_01v8_hvt``, because the shaper stays powered in pd
 and plain pfets that are off there leaked 0.85 uA at ``fast_hot`` (note
@@ -242,10 +259,18 @@ comes in the high phase and lasts into the next window is taken there.
 While ``ready`` is low, ``clk`` is low whatever the ring does, so pd is taken
 at once. That covers pd in sleep, at power-up (the reset generator holds the
 counter in reset while ``vddl`` comes up, so ``ready`` is low even if the
-ring runs) and during the masked cycles of a wake. A ring that has stalled
-with ``ready`` high, which only a control current lost with pd low could
-cause, takes pd at its next fall of ``ck``. With the bench source the ring
-keeps running at about 5 us a period in that case (note "Start without pd").
+ring runs) and during the masked cycles of a wake.
+
+Because the core holds its mirror from the request on, a control current
+that is cut together with pd cannot stall the ring before the window. The
+ring finishes its period at the current it had when pd rose, the shaper
+takes the sleep at the next fall of ``ck``, and the wake masks eight cycles
+as usual (rows ``cut_sleep`` and ``cut_sleep_long``, pd raised 12 ns after a
+fall of ``ck`` as a 16 uA source with no resistive path is cut). Only a
+current lost with pd low can stall the ring with ``ready`` high. The shaper
+then takes pd at the ring's next fall of ``ck``. With the bench source the
+ring keeps running at about 5 us a period in that case (note "Start without
+pd").
 
 The design deck ``design/pd_shaper_*.sp`` runs the shaper alone on the
 schematic, on an ideal ``ck`` of 36 ns with a 12 ns high phase and 0.4 pF on
@@ -288,6 +313,9 @@ The pins come with these rules.
   low, can run in its in-phase mode for a few cycles.
 - pd may rise and fall at any time. The pd shaper turns every pulse into a
   whole sleep or ignores it (section pd shaper).
+- The control current may be cut as pd rises. The core holds the current of
+  that moment until the shaper takes the sleep, at most one ring period
+  later, so ``clk`` finishes its period and the wake is masked.
 - The current source on ``ictl`` may have at most 10 pF. The pin is held at
   vss in pd, and at a wake-up the charge path fills that capacitance. With
   more than 5 pF the masked periods 3 to 8 can run short at ``fast_hot``,

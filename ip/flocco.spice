@@ -5,8 +5,8 @@
 .include ../build/flocco_ready.spice
 
 .subckt flocco vdd vss ictl pd clk ready
-Xpd vdd vss pd ck ready pds flocco_pd
-Xcore vdd vss ictl pds ck flocco_core
+Xpd vdd vss pd ck ready pds track flocco_pd
+Xcore vdd vss ictl pds track ck flocco_core
 Xready vddl vss ckbuf rst_n gck rdy flocco_ready
 Xout vdd vss pds ck gck rdy vddl rst_n ckbuf clk ready flocco_out
 .ends flocco

@@ -3,7 +3,7 @@
 .include flocco_stage.spice
 .include flocco_wake.spice
 
-.subckt flocco_core vdd vss ictl pd ck
+.subckt flocco_core vdd vss ictl pd track ck
 
 * pd inverter
 xpdn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -12,8 +12,8 @@ xpdn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 xpdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xwake vdd vss ictl pd join vbp flocco_wake
-xbias vdd vss ictl pd pd_b join vbp vbc flocco_bias
+xwake vdd vss ictl pd join diode flocco_wake
+xbias vdd vss ictl pd pd_b track join diode vbp vbc flocco_bias
 
 * ring, crossing order n1 n3 n2
 xstage1 vdd vss vbp vbc ck n1 b1 src1 flocco_stage

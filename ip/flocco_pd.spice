@@ -1,6 +1,6 @@
 * FLOCCO pd shaper: accepts a pd pulse only early in a low phase of ck and holds it for a whole sleep
 
-.subckt flocco_pd vdd vss pd ck ready pds
+.subckt flocco_pd vdd vss pd ck ready pds track
 
 * Every pfet is hvt, because the cell stays powered in pd.
 
@@ -129,5 +129,17 @@ xpdsn pds accb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdsp pds accb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* track = !(pdf & accb), low while a request waits for the window
+* The core holds its mirror's gates while track is low, so the ring runs on to the window
+* even where the control current is cut with pd.
+xtrackn1 track pdf trackm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrackn2 trackm accb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrackp1 track pdf vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrackp2 track accb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends flocco_pd

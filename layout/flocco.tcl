@@ -18,10 +18,10 @@ array set ready_net {ck ckbuf gck gck rst_n rst_n rdy rdy vddl vddl vss vss}
 # Leaf cells, as make builds them: origin offsets of their bounding boxes and port spines
 set core_box {0.4 -94.31 85.0 4.7}
 set out_box {0.2 0.5 77.0 86.57}
-array set core_port {ck 0.6 pd 2.0 ictl 4.0 vdd 9.0 vss 10.0}
+array set core_port {ck 0.6 pd 2.0 ictl 4.0 vdd 9.0 vss 10.0 track 11.0}
 array set out_port {vddl 0.6 vdd 1.7 pd 2.6 vss 3.4 ck 4.2 gck 5.0 rdy 5.8 rst_n 6.6 ckbuf 7.4 clk 8.2 ready 9.0}
-set pd_box {0.8 1.3 56.62 38.18}
-array set pd_port {vss 1.0 vdd 1.8 pd 2.6 ck 3.4 ready 4.2 pds 5.0}
+set pd_box {0.8 1.3 60.8 40.88}
+array set pd_port {vss 1.0 vdd 1.8 pd 2.6 ck 3.4 ready 4.2 pds 5.0 track 5.8}
 
 # drawing helpers, shared by every layout script
 source [file join [file dirname [info script]] draw.tcl]
@@ -103,7 +103,7 @@ rect obsm5 [expr {$core_x + $left}] [expr {$core_y + $bottom}] [expr {$core_x + 
 # the shaper's pds rises to its own track.
 set channel [expr {max($core_top, $ready_top, $pd_top) + 1.5}]
 set k 0
-foreach net {ck pds vddl ckbuf rst_n gck rdy ready pd} {
+foreach net {ck pds track vddl ckbuf rst_n gck rdy ready pd} {
     set track($net) [expr {$channel + 1.0 * $k}]
     incr k
 }
@@ -129,14 +129,16 @@ foreach {net offset} [list vdd $outer vss $inner] {
 }
 
 # Core, output stage and pd shaper nets
-# The pd ports of the core and the output stage take the shaper's pds.
+# The pd ports of the core and the output stage take the shaper's pds, and the core's track
+# comes from the shaper too.
 riser ck [expr {$core_x + $core_port(ck)}] $core_top
 riser pds [expr {$core_x + $core_port(pd)}] $core_top
+riser track [expr {$core_x + $core_port(track)}] $core_top
 riser pds [expr {$out_x + $out_port(pd)}] $out_top
 foreach net {ck vddl ckbuf rst_n gck rdy ready} {
     riser $net [expr {$out_x + $out_port($net)}] $out_top
 }
-foreach net {pd ck ready pds} {
+foreach net {pd ck ready pds track} {
     riser $net [expr {$pd_x + $pd_port($net)}] $pd_top
 }
 # pin's pd onto its track

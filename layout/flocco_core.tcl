@@ -6,10 +6,11 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Every net that leaves its block has a metal3 spine on the left of the core, and
 # its metal2 buses run from the spine to their last device.
-set spines {ck pd pd_b ictl vbp vbc repfeed repdiode vdd vss join helpgate timer hold charge charge_b}
+set spines {ck pd pd_b ictl diode vbc repfeed repdiode vdd vss join helpgate timer hold charge charge_b track}
 proc spine {net} {
-    if {$net eq "ck"} {
-        return $::ck_spine
+    switch -- $net {
+        ck { return $::ck_spine }
+        track { return $::track_spine }
     }
     return [expr {1.0 + [lsearch -exact $::spines $net]}]
 }
@@ -17,6 +18,10 @@ proc spine {net} {
 # ck sits 1.4 um from pd, so that a vss shield fits between them
 set ck_spine 0.6
 set shield_spine 1.3
+
+# track rises beside vss, clear of the top level's other risers. The join spine far below
+# shares its x.
+set track_spine 11.0
 
 # A tie of four via2 cuts has a pad wider than a spine, so two such ties on neighbouring
 # spines need 1.1 um between their buses.
@@ -245,7 +250,11 @@ foreach {cell kind sizes} [list \
     wake_pgate $pfet {w 2 l 0.5 nf 1} \
     wake_nlong $nfet {w 0.42 l 0.5 nf 1} \
     wake_nweak $nfet {w 0.42 l 0.15 nf 1} \
-    wake_ngate $nfet {w 2 l 0.15 nf 1}] {
+    wake_ngate $nfet {w 2 l 0.15 nf 1} \
+    track_ngate $nfet [dict merge $flipped {w 2 l 0.15 nf 1}] \
+    track_pgate $pfet [dict merge $flipped {w 2 l 0.5 nf 1}] \
+    track_ninv $nfet {w 1 l 0.15 nf 1} \
+    track_pinv $pfet {w 1 l 0.5 nf 1}] {
     device $cell $kind [dict merge $plain $sizes]
     select top cell
     set ::top($cell) [expr {[lindex [box values] 3] * 0.005}]
@@ -286,11 +295,66 @@ foreach x [list $x0 $mirror_end] {
     rect metal1 [expr {$x - 1.405}] 2.2 [expr {$x + 1.405}] 2.755
 }
 
-# gate strap to the vbp spine
+# gate strap
 rect metal1 [expr {$x0 + $pitch - 1.125}] 2.525 [expr {$x0 + $pitch * 17 + 1.125}] 2.755
 rect via1 [expr {$x0 + $pitch - 0.2}] 2.525 [expr {$x0 + $pitch + 0.2}] 2.925
-rect metal2 [expr {[spine vbp] - 0.2}] 2.525 [expr {$x0 + $pitch + 0.2}] 2.925
-tie vbp 2.725
+
+# Track and hold switch
+# vbp floats on the mirror's gates while track is low, so the switch sits by the strap,
+# drawn upside down: its strips rise to the vbp link and the diode bus, and its gates face
+# the track line and the track_b bus below, so that nothing switching comes near vbp but
+# its own gates. The inverter that makes track_b hangs from the track line.
+channel switch 2.725 {vbp diode} 0.8
+channel inverter [expr {$::busy(mid,vdd) + 1.5}] {track_b vss} 0.7
+set ytrack -0.5
+set xpgate [expr {$x0 - 2.8}]
+set xngate [expr {$xpgate - 1.45}]
+set xptap [expr {$xngate - 1.1}]
+set xninv [expr {$xptap - 1.1}]
+set xpinv [expr {$xninv - 1.45}]
+set xntap [expr {$xpinv - 1.2}]
+
+# switch, the nfet's gate on the track line
+set yswitch [expr {$ytrack - $::bottom(track_ngate) - 0.16}]
+foreach {cell x l} [list track_ngate $xngate 0.15 track_pgate $xpgate 0.5] {
+    place $cell $x $yswitch
+    set dx [expr {($l + 0.29) / 2}]
+    strip [expr {$x - $dx}] $yswitch diode switch
+    strip [expr {$x + $dx}] $yswitch vbp switch
+}
+land switch vbp [expr {$x0 + $pitch}]
+rect nwell [expr {$xpgate - 0.72}] [expr {$yswitch + $::bottom(track_pgate)}] [expr {$x0 - 1.8}] 4.3
+
+# track_b up to the pfet's gate
+set ybus [land inverter track_b $xpgate]
+rect metal1 [expr {$xpgate - 0.115}] [expr {$ybus - 0.2}] [expr {$xpgate + 0.115}] [expr {$yswitch + $::bottom(track_pgate) + 0.25}]
+via1 $xpgate $ybus
+
+# inverter, gates on the track line
+set yninv [expr {$ytrack - $::top(track_ninv) + 0.16}]
+transistor track_ninv $xninv $yninv 0.15 {track_b vss} track inverter ""
+set ypinv [expr {$ytrack - $::top(track_pinv) + 0.16}]
+set dx [expr {(0.5 + 0.29) / 2}]
+place track_pinv $xpinv $ypinv
+strip [expr {$xpinv - $dx}] $ypinv vdd mid
+strip [expr {$xpinv + $dx}] $ypinv track_b inverter
+gates [list $xpinv] [expr {$ypinv + $::top(track_pinv)}] track ""
+
+# track line from the spine
+hline metal1 $ytrack [spine track] $xngate 0.23
+via1 [spine track] $ytrack
+tie track $ytrack
+
+# taps, and the inverter pfet's own well
+set ytap [expr {$ytrack - 0.85}]
+foreach {kind x net chan} [list psc $xptap vss inverter nsc $xntap vdd mid] {
+    tap $kind [expr {$x - 0.25}] [expr {$ytap - 0.4}] [expr {$x + 0.25}] [expr {$ytap + 0.4}]
+    strip $x $ytap $net $chan
+}
+rect nwell [expr {$xntap - 0.55}] [expr {min($ypinv + $::bottom(track_pinv), $ytap - 0.6)}] \
+    [expr {$xpinv + 0.72}] [expr {max($ypinv + $::top(track_pinv), $ytap + 0.6)}]
+finish switch
+finish inverter
 
 # well tap to the vdd spine
 tap nsc [expr {$x0 - 0.8}] 3.4 [expr {$mirror_end - 1.2}] 3.9
@@ -307,9 +371,9 @@ tie vdd 3.65
 set yc -10.1
 set cascode_pattern {I 1 2 3 3 2 1 I - I 1 2 3 3 2 1 I}
 array set cascode_source {I inmid 1 src1 2 src2 3 src3}
-array set cascode_drain {I vbp 1 n1 2 n2 3 n3}
+array set cascode_drain {I diode 1 n1 2 n2 3 n3}
 set node_pitch 1.5
-channel node -12.6 {vdd vbp vdd2 n1 vdd3 n2 vdd4 n3 vdd5} $node_pitch metal3 {vbp}
+channel node -12.6 {vdd diode vdd2 n1 vdd3 n2 vdd4 n3 vdd5} $node_pitch metal3 {diode}
 set k 1
 foreach unit $cascode_pattern {
     set x [expr {$x0 + $pitch * $k}]
@@ -358,7 +422,7 @@ foreach x [list $x0 $mirror_end] {
 rect nwell [expr {$x0 - 1.8}] [expr {$yc - 2.0}] [expr {$mirror_end + 1.8}] 4.3
 
 # The node channel is on metal3 with vdd between every pair of buses, so that
-# each ring node has the same quiet neighbours and none runs beside vbp.
+# each ring node has the same quiet neighbours and none runs beside diode.
 foreach net {vdd vdd2 vdd3 vdd4 vdd5} {
     set y $::busy(node,$net)
     hline metal3 $y [expr {$x0 - 0.6}] [expr {$mirror_end + 0.2}]
@@ -512,12 +576,12 @@ tie vdd $yvdd 4
 set yshift [expr {$::busy(node,vdd5) + 20.6}]
 set yp [expr {-31.0 + $yshift}]
 set bias_end 43.0
-channel pgate [expr {-25.0 + $yshift}] {vbc pd_b vbp pd}
-channel pbias [expr {$yp - 3.0}] {vdd vbc parktop vbp pd_b} 0.9 metal2 {vdd vbc}
+channel pgate [expr {-25.0 + $yshift}] {vbc pd_b diode pd}
+channel pbias [expr {$yp - 3.0}] {vdd vbc parktop diode pd_b} 0.9 metal2 {vdd vbc}
 transistor core_replica 19.0 $yp 1 {vdd vbc vdd} vbc pbias pgate 4
 transistor core_pswitch 23.0 $yp 0.5 {vdd vbc} pd_b pbias pgate
 transistor core_pswitch 26.0 $yp 0.5 {vdd parktop} pd_b pbias pgate
-transistor core_park 29.0 $yp 1 {parktop vbp} vbp pbias pgate
+transistor core_park 29.0 $yp 1 {parktop diode} diode pbias pgate
 transistor core_pinv 32.0 $yp 0.5 {vdd pd_b} pd pbias pgate
 # taps at both ends, for the 15 um latch-up rule
 foreach x {16.0 35.0} {
@@ -531,9 +595,9 @@ finish pbias
 # Bias nfet row
 set yn [expr {-45.0 + $yshift}]
 channel ngate [expr {-39.6 + $yshift}] {join repdiode pd}
-# ictl and vbp carry Ictl and have neighbouring spines, so their buses are not neighbours.
-channel nbias [expr {$yn - 3.2}] {vss vbp repfeed ictl repdiode vbc pd_b} 0.9 metal2 {vss vbp repfeed ictl vbc}
-transistor core_series 19.0 $yn 0.5 {ictl vbp ictl} join nbias ngate 4
+# ictl and diode carry Ictl and have neighbouring spines, so their buses are not neighbours.
+channel nbias [expr {$yn - 3.2}] {vss diode repfeed ictl repdiode vbc pd_b} 0.9 metal2 {vss diode repfeed ictl vbc}
+transistor core_series 19.0 $yn 0.5 {ictl diode ictl} join nbias ngate 4
 transistor core_cut 22.5 $yn 0.5 {repdiode repfeed} join nbias ngate 4
 transistor core_sinkdiode 25.5 $yn 1 {vss repdiode} repdiode nbias ngate 4
 transistor core_sink 30.5 $yn 1 {vss vbc vss vbc vss} repdiode nbias ngate 4
@@ -580,7 +644,7 @@ foreach cell {wake_charge wake_cap wake_pweak wake_pgate core_pswitch core_pinv 
 channel wgate2 -80.2 {timer pd hold charge charge_b} 0.7
 set yw2 [expr {-83.6 - $top_w2}]
 channel wstrip2 [expr {$yw2 + $bottom_w2 - 0.7}] \
-    {vdd timer vss hold join chargemid charge charge_b helpgate ictl vbp} 0.7
+    {vdd timer vss hold join chargemid charge charge_b helpgate ictl diode} 0.7
 
 # hold timer, charge window and switches: pfets, then nfets, each group with a tap at both ends
 foreach {cell x l strips gate} {
@@ -593,7 +657,7 @@ foreach {cell x l strips gate} {
     core_pswitch 38.25 0.5 {vdd charge_b} charge
     wake_pgate 40.15 0.5 {helpgate ictl} charge_b
     core_pswitch 42.05 0.5 {vdd helpgate} charge
-    core_pswitch 43.95 0.5 {helpgate vbp} charge_b
+    core_pswitch 43.95 0.5 {helpgate diode} charge_b
     wake_nlong 49.5 0.5 {vss timer} pd
     wake_nweak 51.1 0.15 {vss hold} timer
     core_ninv 52.6 0.15 {vss join} hold
@@ -601,7 +665,7 @@ foreach {cell x l strips gate} {
     wake_nweak 55.6 0.15 {vss charge} pd
     wake_nweak 57.1 0.15 {vss charge_b} charge
     wake_ngate 58.6 0.15 {helpgate ictl} charge
-    core_ninv 60.1 0.15 {helpgate vbp} charge
+    core_ninv 60.1 0.15 {helpgate diode} charge
 } {
     transistor $cell $x $yw2 $l $strips $gate wstrip2 wgate2
 }
@@ -620,7 +684,7 @@ foreach net $spines {
     set x [spine $net]
     set ys [lsort -real $spine_ys($net)]
     set y2 [lindex $ys end]
-    if {$net in {vdd vss ictl pd ck}} {
+    if {$net in {vdd vss ictl pd track ck}} {
         set y2 $ytop
     }
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
@@ -635,7 +699,7 @@ set ys [lsort -real $shield_ys]
 vline metal3 $shield_spine [expr {[lindex $ys 0] - 0.2}] [expr {$yshield + 0.2}] 0.3
 
 # ports
-foreach net {vdd vss ictl pd ck} {
+foreach net {vdd vss ictl pd track ck} {
     set x [spine $net]
     box [expr {$x - 0.2}]um [expr {$ytop - 0.5}]um [expr {$x + 0.2}]um ${ytop}um
     label $net c metal3

@@ -59,6 +59,8 @@ set nrow {
     {pd_n42l15 tmr {done_b vss}}
     {pd_n42l50 done_b {done vss}}
     {pd_n200l15 accb {pds vss}}
+    {pd_n42l15 accb {vss trackm}}
+    {pd_n42l15 pdf {trackm track}}
     {tap psc vss}
 }
 set prow {
@@ -87,12 +89,14 @@ set prow {
     {pd_h84l15 done_b {vdd done}}
     {pd_h200l15 accb {pds vdd}}
     {pd_h200l15 accb {vdd pds}}
+    {pd_h42l15 pdf {vdd track}}
+    {pd_h42l15 accb {track vdd}}
     {tap nsc vdd}
 }
 
 # Ports on metal3 spines at the left edge, the other nets that meet two channels on metal3
 # jumpers beside their devices
-set ports {vss vdd pd ck ready pds}
+set ports {vss vdd pd ck ready pds track}
 proc spine {net} {
     return [expr {1.0 + 0.8 * [lsearch -exact $::ports $net]}]
 }

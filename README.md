@@ -20,8 +20,8 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 | Cell | Source | Contents |
 |---|---|---|
 | `flocco` | `ip/flocco.spice`, drawn by `layout/flocco.tcl` | top level, instances only, with the supply rings and pins |
-| `flocco_core` | `ip/flocco_core.spice`, `ip/flocco_bias.spice`, `ip/flocco_stage.spice`, `ip/flocco_wake.spice`, drawn by `layout/flocco_core.tcl` | pd switch, input mirror and replica bias, wake-up charge path of the pin, three ring stages, pd clamp |
-| `flocco_pd` | `ip/flocco_pd.spice`, drawn by `layout/flocco_pd.tcl` | pd shaper: input filter, sampling window on `ck`, sleep latch and shortest-sleep timer, whose output `pds` drives the pd ports of the core and the output stage |
+| `flocco_core` | `ip/flocco_core.spice`, `ip/flocco_bias.spice`, `ip/flocco_stage.spice`, `ip/flocco_wake.spice`, drawn by `layout/flocco_core.tcl` | pd switch, input mirror with the gate that holds its copies while a pd request waits, replica bias, wake-up charge path of the pin, three ring stages, pd clamp |
+| `flocco_pd` | `ip/flocco_pd.spice`, drawn by `layout/flocco_pd.tcl` | pd shaper: input filter, sampling window on `ck`, sleep latch and shortest-sleep timer, whose output `pds` drives the pd ports of the core and the output stage, and `track`, which holds the core's mirror while a request waits for the window |
 | `flocco_ready` | `rtl/flocco_ready.sv`, routed by the stock OpenROAD flow (`flow/`), which `make` runs into `build/flow` | clock-ready counter and clock gate on `vddl` |
 | `flocco_out` | `ip/flocco_out.spice`, drawn by `layout/flocco_out.tcl` | `vddl` header and MOS decoupling, reset generator with its comparator, clock buffer for the logic, pd pull-downs, `clk` and `ready` drivers |
 
@@ -29,7 +29,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 |---|---|---|
 | `vdd`, `vss` | supply | regulated rail of 1.71 to 1.89 V, and ground |
 | `ictl` | current sink | control current, 1 to 32 uA drawn out of the pin, from a source of at most 10 pF that settles within the eight masked ring periods and keeps its current down to the pin voltage (0.45 V at 32 uA and `slow_cold`). The pin is held at vss in pd, and at every wake a charge path beside the input device fills the source's capacitance, so the first `clk` periods are within 2% of settled. With more than 5 pF the masked periods can still run short at `fast_hot` |
-| `pd` | input | high stops the oscillator to leakage. It must be high while `vdd` ramps and whenever the control current is below 1 uA. It may rise and fall at any time: the pd shaper takes a pulse only if it is high in a window of about 10 ns after a fall of the ring's `ck`, and then holds a whole sleep, so every pulse is either ignored with `clk` untouched or gives a full masked restart (the datasheet gives the pulse sweep) |
+| `pd` | input | high stops the oscillator to leakage. It must be high while `vdd` ramps and whenever the control current is below 1 uA. It may rise and fall at any time: the pd shaper takes a pulse only if it is high in a window of about 10 ns after a fall of the ring's `ck`, and then holds a whole sleep, so every pulse is either ignored with `clk` untouched or gives a full masked restart (the datasheet gives the pulse sweep). The control current may be cut as pd rises, because the core holds the current of that moment until the sleep is taken |
 | `clk` | output | gated clock for 100 fF, low in pd and for eight ring cycles after pd falls, high for about a third of its period. The first edge comes several microseconds after pd falls at 1 uA and a few hundred nanoseconds at 16 and 32 uA (the datasheet gives each corner) |
 | `ready` | output | rises with the eighth ring edge, one ring period before the first `clk` edge |
 
