@@ -75,6 +75,8 @@ set prow {
     {pd_h84l15 ready {readyb vdd}}
     {pd_h42l15 pdf {vdd set2_b}}
     {pd_h42l15 readyb {set2_b vdd}}
+    {pd_h42l15 pdf {vdd track}}
+    {pd_h42l15 accb {track vdd}}
     {tap nsc vdd}
     {pd_h84l15 set1_b {vdd acc}}
     {pd_h84l15 set2_b {acc vdd}}
@@ -89,8 +91,6 @@ set prow {
     {pd_h84l15 done_b {vdd done}}
     {pd_h200l15 accb {pds vdd}}
     {pd_h200l15 accb {vdd pds}}
-    {pd_h42l15 pdf {vdd track}}
-    {pd_h42l15 accb {track vdd}}
     {tap nsc vdd}
 }
 
