@@ -10,7 +10,8 @@ vjoin join 0 {vdd}
 
 * bias under test
 iictl ictl 0 1u
-xbias vdd 0 ictl pd pd_b join vbp vbc flocco_bias
+* track high, the mirror's gate closed as while no pd request waits
+xbias vdd 0 ictl pd pd_b vdd join diode vbp vbc flocco_bias
 
 * one stage source into a node held at a typical trip point
 xmain src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1

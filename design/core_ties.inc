@@ -15,7 +15,8 @@ cictl ictl 0 1p
 vpdin pd_in 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 xpdbuf pd_in 0 0 vdd_pd vdd_pd pd sky130_fd_sc_hd__buf_2
 
-xcore vdd 0 ictl pd ck flocco_core
+* track high, the mirror's gate closed as while no pd request waits
+xcore vdd 0 ictl pd vdd ck flocco_core
 xload1 ck 0 0 vdd vdd ckb1 sky130_fd_sc_hd__inv_1
 xload2 ck 0 0 vdd vdd ckb2 sky130_fd_sc_hd__inv_1
 

@@ -4,7 +4,7 @@
 vsup vdd 0 {vdd}
 vck ck 0 pulse(0 {vdd} 10n 0.3n 0.3n 12n 36n)
 vready ready 0 {vdd}
-xdut vdd 0 pd ck ready pds flocco_pd
+xdut vdd 0 pd ck ready pds track flocco_pd
 cload pds 0 0.4p
 
 * pulses on pd
