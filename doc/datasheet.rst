@@ -282,12 +282,12 @@ each cell. The extracted core alone holds ``range_high`` (22.5 MHz at
 ``slow_cold``), and the bench ``out`` wakes the macro at 16 uA through the
 extracted output stage and masks eight cycles at every corner. The ready
 logic is the routed block of the OpenROAD flow, 17.48 by 19.72 um, which is
-extracted with the other leaf cells. The pd shaper, 56.7 by 38.2 um, is a row
+extracted with the other leaf cells. The pd shaper, 60.9 by 40.0 um, is a row
 of nfets over a row of hvt pfets, drawn the same way as the output stage.
 
 .. figure:: layout_macro.png
 
-   The whole macro, 189.7 by 148.95 um (28255.8 um2).
+   The whole macro, 193.88 by 151.75 um (29421.3 um2).
 
 The macro places the core and the output stage side by side and the routed
 block of the ready logic and the pd shaper over the output stage, with vdd and vss rings on

@@ -598,17 +598,19 @@ bias rows                      replica, switches and clamps, one row of pfets an
 wake-up rows                   the helper diode as two 60/1 halves under the bias rows, and the
                                hold timer, charge window and switches in a row under the ring
                                wiring
+hold gate                      the mirror's transmission gate and its inverter left of the mirror
+                               row, so that ``vbp`` is only the gate strap and a short link
 ============================== ==================================================================
 
 The wells are tied by tap strips along each row, and every diffusion lies
 within 15 um of a tap. The three ring nodes have no spines. Each node bus
 is on metal3, runs from its first cascode to its own column, and has a vdd
 bus on each side, so the three nodes see the same quiet neighbours and none
-runs beside ``vbp`` or ``vbc``. A metal4 strap takes each node from its bus
+runs beside ``diode`` or ``vbc``. A metal4 strap takes each node from its bus
 through the column's top plates to its stage cell. The array is not
 common-centroid, so a gradient across it shows up as a difference between
 the stage capacitors. The note on the core redraw gives the extracted
-capacitance before and after. The ports ``vdd vss ictl pd ck`` are
+capacitance before and after. The ports ``vdd vss ictl pd track ck`` are
 labelled on the spines at the top edge of the core, and a vss spine runs
 between the ``ck`` and ``pd`` spines.
 
@@ -646,7 +648,7 @@ Nets whose spans do not meet share a track (``pack_tracks`` in
 ``layout/draw.tcl``), so the four channels stay a few tracks high for 25
 nets. A net that meets two channels has a metal3 jumper beside its devices,
 and the ports have metal3 spines at the left edge, labelled at the top. The
-cell measures 56.7 by 38.2 um. It passes LVS (``signoff extract
+cell measures 60.9 by 40.0 um. It passes LVS (``signoff extract
 signoff/flocco.toml flocco_pd``) and Magic's antenna check (``make
 build/antenna/flocco_pd.txt``), and DRC as part of the macro.
 
@@ -687,7 +689,7 @@ Pin         Layer   Place
 ``ready``   metal3  top edge, above the output stage's ``ready`` spine
 =========== ======= =================================================
 
-The macro measures 189.7 um by 148.95 um (28255.8 um2). Its configuration
+The macro measures 193.88 um by 151.75 um (29421.3 um2). Its configuration
 ``signoff/flocco_macro.toml`` judges it as one drawn cell against a flat
 schematic of the top level with the flow's final netlist of the logic
 (clock tree, hold buffers, taps and fill), checks the LEF, and wakes the

@@ -279,3 +279,9 @@ schematic come from the design decks or make targets named beside them.
      - A vss line between the ``ck`` and ``pd`` spines in the core and the output stage.
      - The extraction's coupling capacitance
      - Met. ``ck`` to ``pd`` is 0.85 fF in the core and 0.088 fF in the output stage (extracted).
+   * - C1
+     - pd raised as a 16 uA source without resistive path is cut: the ring stalled before the shaper's window, unslept and unmasked.
+     - serious
+     - The core holds its mirror's gates until the sleep is taken.
+     - Rows ``cut_sleep``, ``cut_sleep_long``
+     - Met.

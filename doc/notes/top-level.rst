@@ -12,17 +12,17 @@ one channel of metal2 tracks above the cells. The logic block is flipped
 upside down, so that the signal pins on its bottom edge face the channel.
 Every net rises on metal3 from its port to its own track, where a via2 joins
 it, so no two wires on one layer ever cross. The macro pins sit on metal3 at
-the top edge, above the channel. The pd shaper (56.7 by 38.2 um) sits over
+the top edge, above the channel. The pd shaper (60.9 by 40.0 um) sits over
 the output stage to the right of the logic block, with its ports on metal3
-spines at its top-left corner like the other drawn cells. It raised the
-channel by 19 um and widened the macro by 10 um, to 189.7 by 148.95 um
-(28255.8 um2).
+spines at its top-left corner like the other drawn cells. The macro measures
+193.88 by 151.75 um (29421.3 um2).
 
 ======================================== ==================================================================
 Net                                      Route
 ======================================== ==================================================================
 ``ck``                                   core to output stage and pd shaper on its track
 ``pds``                                  pd shaper to the pd ports of the core and the output stage
+``track``                                pd shaper to the core's ``track`` port, on the track above ``pds``
 ``pd``                                   pin down to the top track, above the core's pd port, and along
                                          it to the pd shaper
 ``ckbuf``, ``rst_n``, ``gck``, ``rdy``   output stage to the logic block on their tracks

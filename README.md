@@ -47,7 +47,7 @@ The core measures 84.6 by 99.0 um (8376.2 um2). From the top, it holds the mirro
 
 ![Layout of the whole macro](doc/layout_macro.png)
 
-`layout/flocco.tcl` assembles the macro from the three drawn cells and the routed block of the ready logic, which sits over the output stage, flipped upside down so that its pins face the wiring channel above the cells. The pd shaper (56.7 by 38.2 um, a row of nfets and a row of hvt pfets with packed metal2 tracks between them) sits beside the logic block, also over the output stage. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`, and `make doc/layout_macro.png` draws the plot above. The macro measures 189.7 by 148.95 um (28255.8 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
+`layout/flocco.tcl` assembles the macro from the three drawn cells and the routed block of the ready logic, which sits over the output stage, flipped upside down so that its pins face the wiring channel above the cells. The pd shaper (60.9 by 40.0 um, a row of nfets and a row of hvt pfets with packed metal2 tracks between them) sits beside the logic block, also over the output stage. `make macro` writes `build/layout/flocco.gds` and its LEF abstract `build/layout/flocco.lef`, and `make doc/layout_macro.png` draws the plot above. The macro measures 193.88 by 151.75 um (29421.3 um2), with vdd and vss rings on metal4 and the pins `vdd vss ictl pd clk ready` on metal3 at its top edge. `signoff run signoff/flocco_macro.toml` passes DRC, LVS against the top level with the flow's final netlist of the logic, and the LEF check, and its bench `macro` wakes the whole extracted macro at 16 uA and masks eight cycles at every corner. `doc/notes/top-level.rst` gives the floorplan and layer plan.
 
 ## Results
 
@@ -113,7 +113,7 @@ FLOCCO is delivered as a hard macro with these views. Each is built from the sou
 
 | View | Path | What it is |
 |---|---|---|
-| Layout | `build/layout/flocco.gds` | the whole macro, cell `flocco`, 189.7 by 148.95 um with its origin at the lower left corner |
+| Layout | `build/layout/flocco.gds` | the whole macro, cell `flocco`, 193.88 by 151.75 um with its origin at the lower left corner |
 | Abstract | `build/layout/flocco.lef` | `CLASS BLOCK`, the six pins on metal3 at the top edge with their direction and use, obstructions on every layer that the macro uses, and a metal5 obstruction over the core |
 | Netlist | `build/macro/flocco.spice` | the flat schematic of the macro that LVS compares, with the routed logic's final netlist |
 | Behavioural model | `model/flocco_macro.spice`, `model/flocco_macro_corners.spice` and `model/flocco.va` | `flocco_behav`, the whole macro as one subcircuit with the pins of `flocco`, for chip-level simulation in ngspice |
