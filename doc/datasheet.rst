@@ -66,7 +66,9 @@ The control current may be cut at the moment pd rises, as a converter that
 switches its bias off with its sleep request does. While a request waits for
 the window the core holds its mirror's gates, so the ring runs on at the
 current of that moment, the sleep starts at the next fall of ``clk`` and
-the wake masks eight cycles as usual. The rows ``cut_sleep`` and
+the wake masks eight cycles as usual. The last ``clk`` pulse before that
+sleep can run up to 7% long, because the held current is the one of the
+moment the request reaches the core, a few nanoseconds after pd rises. The rows ``cut_sleep`` and
 ``cut_sleep_long`` raise pd 12 ns after a fall of ``ck``, just after the
 window, as a 16 uA source with 2 pF and no resistive path falls to zero in
 20 ns, and wake the macro 20 ns after the current has come back (sleeps of
@@ -116,10 +118,10 @@ every case, so that exactly eight ring cycles are masked again (rows
 
 The source on ``ictl`` may have up to 10 pF. The pin is held at vss in pd,
 and at every wake a charge path beside the input device fills that
-capacitance in a window of 12.8 to 23.1 ns after pd falls, in which the ring
+capacitance in a window of 14.0 to 24.8 ns after pd falls, in which the ring
 does not run, so the first ``clk`` periods stay within 2% of settled (row
 ``first_clk``, at 2 and 10 pF, 16 and 32 uA). With 10 pF the masked periods
-can still run short at ``fast_hot`` (the shortest 34.8 ns against 52.5 ns
+can still run short at ``fast_hot`` (the shortest 33.9 ns against 52.8 ns
 settled at 16 uA, extracted), which the mask hides. Every period from the
 third on settles within 2% up to 5 pF (row ``settle_csource``).
 
@@ -143,7 +145,7 @@ The source must keep its current down to the ``ictl`` pin voltage at
 Results gives the pin voltage from 1 to 32 uA at each corner.
 
 ``pd`` is a CMOS input that drives only the shaper's filter, a 2/0.15 pfet
-and a 0.42/4 nfet, about 25 fF in all. A ``pd`` below 0.58 V wakes the
+and a 0.42/4 nfet, 22 to 26 fF in all. A ``pd`` below 0.57 V wakes the
 macro and a ``pd`` above 1.33 V puts it to sleep at every corner (pin
 table, ``make pins`` with the shaper). Drive pd from a kit cell with edges
 of a few nanoseconds or less.
@@ -215,8 +217,8 @@ Results
 -------
 
 The tables and curves come from ``signoff run signoff/flocco.toml`` as
-``make check`` ran it in a clean clone of these sources (with the pd shaper
-and the layout repairs), in the way CI runs it, which ended ``SIGNOFF PASS``
+``make check`` ran it in a clean clone of these sources (with the mirror's
+hold gate), in the way CI runs it, which ended ``SIGNOFF PASS``
 on all four configurations, and were drawn from that run by ``make
 datasheet``. The ``pd`` figures of the pin table come from ``make pins`` on
 the same sources.
@@ -255,7 +257,7 @@ For chip-level simulation ``model/flocco_macro.spice`` holds
 and the two output drivers, and ``model/flocco_macro_corners.spice`` wraps
 its fit at each corner. The row ``macro_model`` holds its delay from pd
 falling to the first ``clk`` edge within 5% of the transistors' at 1, 16
-and 32 uA (1.92, 2.25 and 2.54% at worst at typical, ``slow_cold`` and
+and 32 uA (1.91, 2.29 and 2.50% at worst at typical, ``slow_cold`` and
 ``fast_hot``). The README shows how to compile and include it.
 
 Layout

@@ -142,24 +142,24 @@ known state, n1 first. So the window holds the ring for a short fixed time,
 though not by a park that the bias fights: no replica current flows against
 ``vbc`` and the pin's charge path does not pass the input cascode. The wake
 bench prints the window, from pd falling until ``join`` crosses half the
-rail, which is 17.1, 23.1 and 12.8 ns at 16 uA (typical, ``slow_cold``,
+rail, which is 18.4, 24.8 and 14.0 ns at 16 uA (typical, ``slow_cold``,
 ``fast_hot``, extracted), and the rows ``hold_edges`` and ``hold_edges_1u``
 count the ``ck`` edges inside it, none at any corner. The window costs
-start-up time: the first ring edge at 32 uA comes at 1.39, 1.33 and 1.52
+start-up time: the first ring edge at 32 uA comes at 1.45, 1.37 and 1.62
 periods, against the limit of 2. The drawn timer node carries about 20 fF of
 wiring, which doubled the window against the schematic until the timer pfet
 was made twice as strong, so on the schematic the window is about half as
 long as drawn (doc/notes/wake-window-extracted.rst).
 
-The first two ``clk`` periods, which the converter sees, come within 0.084%
+The first two ``clk`` periods, which the converter sees, come within 0.080%
 of settled with 2 and 10 pF on the source at 16 and 32 uA and every corner
 (wake bench, extracted), and within 0.23% at 1 uA with 5 and 10 pF (``make
 wake-1u-csource``, extracted; with the sink of kit transistors at
 ``slow_cold`` that bench's record is too short to judge). With 10 pF the masked periods can still run
-short (34.8 ns against 52.5 ns settled at 16 uA and ``fast_hot``, extracted).
+short (33.9 ns against 52.8 ns settled at 16 uA and ``fast_hot``, extracted).
 The shortest ``ck`` period of any wake-up run, 24.1 ns with an 8.7 ns high
 phase at 32 uA, 10 pF and ``fast_hot`` on the schematic with the first
-window (26.0 ns and 9.2 ns extracted now), sets the constraint of the ready
+window (25.9 ns and 9.2 ns extracted now), sets the constraint of the ready
 logic.
 
 Output stage and ready logic
@@ -266,7 +266,9 @@ that is cut together with pd cannot stall the ring before the window. The
 ring finishes its period at the current it had when pd rose, the shaper
 takes the sleep at the next fall of ``ck``, and the wake masks eight cycles
 as usual (rows ``cut_sleep`` and ``cut_sleep_long``, pd raised 12 ns after a
-fall of ``ck`` as a 16 uA source with no resistive path is cut). Only a
+fall of ``ck`` as a 16 uA source with no resistive path is cut). The source
+has begun to fall by the time the gate opens, so the last ``clk`` pulse
+before such a sleep runs a little long (6.8% at ``slow_cold``, extracted). Only a
 current lost with pd low can stall the ring with ``ready`` high. The shaper
 then takes pd at the ring's next fall of ``ck``. With the bench source the
 ring keeps running at about 5 us a period in that case (note "Start without
@@ -288,7 +290,7 @@ Lowest ``a`` under a 0.6 ns pulse (V)       1.13      1.05      1.31
 The shortest sleep stays above the 10 ns that the rewake bench proves at
 every corner, and a wake costs about a nanosecond more than before. The
 window costs power while the ring runs, because ``nck`` and the 9/2 gate on
-``ckd`` switch every cycle. The power row at 16 uA read 204.9 uW at typical
+``ckd`` switch every cycle. The power row at 16 uA read 205.0 uW at typical
 with the shaper (wake bench, every leaf extracted), against 195.7 uW in the
 last full run before it.
 

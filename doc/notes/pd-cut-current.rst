@@ -70,20 +70,31 @@ there. The gate closes again when the sleep is taken, so the park and the
 wake-up charge path act on both sides as before, and when an ignored pulse
 ends. No row needed a second attempt.
 
-The gate's own charge moves ``vbp`` by about 1 mV as it opens (schematic,
-typical, 16 uA), and the source has already begun to fall when the gate
-opens, so the last ``clk`` pulse before the sleep is slightly off its
-settled width: 1.4% short at typical on the schematic, 1.9% long at typical
-on the extracted leaves. After the repair every run of the bench took the
-sleep, at the next fall of ``ck``, and masked eight cycles. pd rose 58.7 ns
-before the shaper's ``pds`` at typical (extracted, 100 ns, 300 ns and 3 us
-sleeps), and 47.6 ns on the schematic at typical and 62.5 ns at
-``slow_cold``. The supply current in a 3 us sleep is 0.0025 uA at typical
-(extracted) and 0.0005 uA at ``slow_cold`` (schematic).
+After the repair every run of the bench takes the sleep at the next fall of
+``ck`` and masks eight cycles. The CI run of these sources (``make check``
+in a clean clone, every leaf extracted) gave:
+
+========== ============= =========================== ======================
+Corner     Sleeps        pd to ``pds`` (ns)          Last ``clk`` pulse
+                                                     before the sleep (ns)
+========== ============= =========================== ======================
+typical    100 ns        58.6                        23.68 (23.24 settled)
+slow_cold  100 ns, 300   77.7                        30.62 (28.67 settled)
+           ns, 3 us
+fast_hot   100 ns        43.3                        18.42 (18.14 settled)
+========== ============= =========================== ======================
+
+The last ``clk`` pulse before the sleep runs long, by 1.9%, 6.8% and 1.5%,
+because the source has begun to fall before the gate opens. The filter and
+the NAND take a few nanoseconds, most at ``slow_cold``, and the held
+current is the one of that moment. The gate's own charge moves ``vbp`` by
+about 1 mV as it opens (schematic, typical, 16 uA). The supply current in
+the 3 us sleep at ``slow_cold`` is 0.0020 uA.
 
 The schematic runs of the pulse, wake, rewake, controller, leak, 1 uA wake,
 tune and supply benches at every corner met every row after the repair
-(``signoff sim signoff/flocco.toml ... --schematic``). The drawn core keeps
+(``signoff sim signoff/flocco.toml ... --schematic``), and the CI run above
+met every row of every configuration. The drawn core keeps
 its outline. The gate sits left of the mirror row, so ``vbp`` is the gate
 strap, about 8 um of metal2 and the gate's strips, with 0.04 fF to
 ``track`` and 0.09 fF to ``track_b`` (extracted). The shaper grew from

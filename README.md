@@ -51,61 +51,64 @@ The core measures 84.6 by 99.0 um (8376.2 um2). From the top, it holds the mirro
 
 ## Results
 
-Every row of `signoff/flocco.toml` runs on the extracted netlists of the three leaf cells (the drawn core, the drawn output stage and the routed block of the ready logic), except the `model` row, whose bench takes the core extracted and the other two leaves from their netlists. The figures come from `signoff run signoff/flocco.toml` as `make check` ran it in CI's way on a clean clone of these sources, the same run that the datasheet's tables come from. signoff still labels the transistor rows "on the schematic", because the benches' own kit cells (the buffer that drives pd and the controller example's flops) have no layout. The macro's own cells are all extracted. Typical is tt, 1.8 V, 27 C; `slow_cold` is ss, 1.71 V, -40 C with high R and C; `fast_hot` is ff, 1.89 V, 125 C with low R and C. The limits are the specification's.
+Every row of `signoff/flocco.toml` runs on the extracted netlists of the four leaf cells (the drawn core, the drawn output stage, the drawn pd shaper and the routed block of the ready logic), except the `model` row, whose bench takes the core extracted and the other leaves from their netlists. The figures come from `signoff run signoff/flocco.toml` as `make check` ran it in CI's way on a clean clone of these sources, the same run that the datasheet's tables come from. signoff still labels the transistor rows "on the schematic", because the benches' own kit cells (the buffer that drives pd and the controller example's flops) have no layout. The macro's own cells are all extracted. Typical is tt, 1.8 V, 27 C; `slow_cold` is ss, 1.71 V, -40 C with high R and C; `fast_hot` is ff, 1.89 V, 125 C with low R and C. The limits are the specification's.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Frequency at 1 uA (`range_low`) | at most 4 MHz | 1.09 | 0.89 | 1.42 |
-| Frequency at 32 uA (`range_high`) | at least 20 MHz | 27.80 | 22.39 | 35.75 |
-| Smallest step from 1 to 32 uA (`monotonic`) | at least 0% | 12.51 | 12.38 | 12.62 |
-| Linearity over 4 to 32 uA (`linearity`) | at most 5% (stretch 2%) | 1.42 | 1.59 | 1.31 |
-| Start-up at 1 uA (`startup_1u`) | at most 2 periods | 0.72 | 0.795 | 0.664 |
-| Start-up at 32 uA (`startup_32u`) | at most 2 periods | 1.39 | 1.33 | 1.52 |
-| Settling from the third period at 16 uA (`settle`) | at most 2% | 0.018 | 0.014 | 0.006 |
+| Frequency at 32 uA (`range_high`) | at least 20 MHz | 27.67 | 22.28 | 35.54 |
+| Smallest step from 1 to 32 uA (`monotonic`) | at least 0% | 12.48 | 12.33 | 12.58 |
+| Linearity over 4 to 32 uA (`linearity`) | at most 5% (stretch 2%) | 1.44 | 1.63 | 1.35 |
+| Start-up at 1 uA (`startup_1u`) | at most 2 periods | 0.751 | 0.789 | 0.723 |
+| Start-up at 32 uA (`startup_32u`) | at most 2 periods | 1.45 | 1.37 | 1.62 |
+| Settling from the third period at 16 uA (`settle`) | at most 2% | 0.016 | 0.013 | 0.010 |
 | Masked ring cycles at 16 uA (`function`) | exactly 8 cycles | 8 | 8 | 8 |
-| Power at 16 uA (`power`) | at most 400 uW | 195.7 |  |  |
-| Supply shift at 16 uA, worst of -40, 27 and 125 C (`supply`) | at most 10% | 1.27 | 1.09 | 1.34 |
-| Frequency sigma over mean, 40 samples (`mismatch`) | at most 0.02 | 0.013 |  |  |
-| Supply current in pd after a burst at 32 uA (`leakage`) | at most 0.5 uA |  |  | 0.096 |
+| Power at 16 uA (`power`) | at most 400 uW | 205.0 |  |  |
+| Supply shift at 16 uA, worst of -40, 27 and 125 C (`supply`) | at most 10% | 1.23 | 1.05 | 1.29 |
+| Frequency sigma over mean, 40 samples (`mismatch`) | at most 0.02 | 0.012 |  |  |
+| Supply current in pd after a burst at 32 uA (`leakage`) | at most 0.5 uA |  |  | 0.101 |
 
-The specification asks for leakage and mismatch on the schematic. Both run on the extracted cells here, which is stricter. The mismatch sigma of 40 samples moves with every change of the extracted netlist, from 0.0149 on the first drawn core to 0.0145 on the redrawn one and 0.0126 once its wake-up timer changed, and a 200-sample run on the first drawn core gave 0.0136 on both the schematic and the extracted core (`make mismatch-long`). The leakage rose from 0.0215 uA on the first drawn core, because the trip pull-up of stage 2, off but not cut in pd, is shorter now (`doc/notes/leakage-share.rst`). The power rose from 187.9 to 195.7 uW with the routed block, whose clock tree, port buffers and decaps now sit on `vddl`. Start-up takes longer than before the wake-up charge path, whose window holds the ring for 12.8 to 23.1 ns after pd falls.
+The specification asks for leakage and mismatch on the schematic. Both run on the extracted cells here, which is stricter. The mismatch sigma of 40 samples moves with every change of the extracted netlist, from 0.0149 on the first drawn core to 0.0145 on the redrawn one, 0.0126 once its wake-up timer changed, 0.0194 with the pd shaper and the via arrays, and 0.0123 with the mirror's hold gate, and a 200-sample run on the first drawn core gave 0.0136 on both the schematic and the extracted core (`make mismatch-long`). The leakage rose from 0.0215 uA on the first drawn core, because the trip pull-up of stage 2, off but not cut in pd, is shorter now (`doc/notes/leakage-share.rst`). The power rose from 187.9 to 195.7 uW with the routed block, whose clock tree, port buffers and decaps now sit on `vddl`, and to 205.0 uW with the pd shaper, whose sampling window switches every cycle. Start-up takes longer than before the wake-up charge path, whose window holds the ring for 14.0 to 24.8 ns after pd falls at 16 uA.
 
-The project's own rows judge the first `clk` periods that the converter sees after a wake, with up to the 10 pF that the pin table allows on the source, count `ck` edges inside the wake-up window, keep the counter's reset right after any sleep with the ideal source and with a sink of kit transistors, bound the droop of the logic's rail, keep the logic's clock sharp at 1 uA, keep every `clk` pulse whole at sleep entry, run the controller example through its sequence, and hold the whole-macro model to the transistors. The row `pd_pulses` (pulse bench) sweeps pd pulses of 0.3 to 15 ns at four phases through the pd shaper and counts every disturbed `clk` period, partial `clk` pulse and wake that masks other than eight cycles. It is new since the run in the tables below, and its own runs at each corner are in the datasheet.
+The project's own rows judge the first `clk` periods that the converter sees after a wake, with up to the 10 pF that the pin table allows on the source, count `ck` edges inside the wake-up window, keep the counter's reset right after any sleep with the ideal source and with a sink of kit transistors, bound the droop of the logic's rail, keep the logic's clock sharp at 1 uA, keep every `clk` pulse whole at sleep entry, run the controller example through its sequence, and hold the whole-macro model to the transistors. The row `pd_pulses` (pulse bench) sweeps pd pulses of 0.3 to 15 ns at four phases through the pd shaper and counts every disturbed `clk` period, partial `clk` pulse and wake that masks other than eight cycles, and the rows `cut_sleep` and `cut_sleep_long` (cut bench) raise pd just after the shaper's window as a source with no resistive path is cut. The datasheet gives each pulse of the sweep.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| First two clk periods against settled, 16 and 32 uA, 2 and 10 pF (`first_clk`) | at most 2% | 0.019 | 0.020 | 0.089 |
-| Settling from the third period at 16 uA with 5 pF (`settle_csource`) | at most 2% | 0.015 | 0.014 | 0.151 |
+| pd pulses of 0.3 to 15 ns at four phases, 32 uA: disturbed periods, partial pulses and bad wakes (`pd_pulses`) | at most 0 events | 0 | 0 | 0 |
+| Wakes neither untouched nor masked after pd with the current cut, 16 uA, 100 ns sleep (`cut_sleep`) | at most 0 wakes | 0 | 0 | 0 |
+| The same with 300 ns and 3 us sleeps (`cut_sleep_long`) | at most 0 wakes |  | 0 |  |
+| First two clk periods against settled, 16 and 32 uA, 2 and 10 pF (`first_clk`) | at most 2% | 0.009 | 0.040 | 0.080 |
+| Settling from the third period at 16 uA with 5 pF (`settle_csource`) | at most 2% | 0.014 | 0.017 | 0.091 |
 | ck edges inside the wake-up window, 16 and 32 uA, 1, 2 and 10 pF (`hold_edges`) | at most 0 edges | 0 | 0 | 0 |
 | ck edges inside the wake-up window at 1 uA (`hold_edges_1u`) | at most 0 edges | 0 | 0 | 0 |
 | Masked cycles after a 10 ns sleep at 32 uA, both sources (`rewake_short`) | exactly 8 cycles | 8 | 8 | 8 |
 | Masked cycles after a 100 ns sleep at 32 uA, both sources (`rewake_mid`) | exactly 8 cycles | 8 | 8 | 8 |
 | Masked cycles after a 1 us sleep at 32 uA, both sources (`rewake_long`) | exactly 8 cycles | 8 | 8 | 8 |
-| Reset release before the first ring edge at 32 uA (`reset_release`) | at least 0 ns | 38.76 | 45.42 | 32.44 |
+| Reset release before the first ring edge at 32 uA (`reset_release`) | at least 0 ns | 39.04 | 45.68 | 31.89 |
 | vddl at the reset release (`reset_rail`) | at least 1.5 V | 1.79 | 1.70 | 1.87 |
-| vddl droop at the clk edges at 1 uA (`droop_1u`) | at most 50 mV | 36.13 | 30.14 | 43.26 |
-| vddl droop at the clk edges at 32 uA, both sources (`droop_32u`) | at most 50 mV | 36.15 | 30.22 | 42.06 |
+| vddl droop at the clk edges at 1 uA (`droop_1u`) | at most 50 mV | 35.84 | 29.99 | 43.04 |
+| vddl droop at the clk edges at 32 uA, both sources (`droop_32u`) | at most 50 mV | 35.97 | 30.14 | 41.85 |
 | Masked ring cycles at 1 uA (`function_1u`) | exactly 8 cycles | 8 | 8 | 8 |
-| Logic clock rise at 1 uA (`clock_rise_1u`) | at most 1.5 ns | 0.502 | 0.510 | 0.533 |
-| Logic clock fall at 1 uA (`clock_fall_1u`) | at most 1.5 ns | 0.303 | 0.354 | 0.273 |
+| Logic clock rise at 1 uA (`clock_rise_1u`) | at most 1.5 ns | 0.515 | 0.520 | 0.538 |
+| Logic clock fall at 1 uA (`clock_fall_1u`) | at most 1.5 ns | 0.306 | 0.363 | 0.274 |
 | Partial or short clk pulses in three wakes, both sources (`clean_sleep`) | at most 0 pulses | 0 | 0 | 0 |
 | Wakes of the controller example that do not mask eight cycles, 16 and 32 uA (`controller_wakes`) | at most 0 wakes | 0 | 0 | 0 |
 | Partial or short clk pulses through the controller example, 16 and 32 uA (`controller_pulses`) | at most 0 pulses | 0 | 0 | 0 |
-| Whole-macro model against the transistors, delay from pd to the first clk edge at 1, 16 and 32 uA (`macro_model`) | at most 5% | 1.92 | 2.25 | 2.54 |
+| Whole-macro model against the transistors, delay from pd to the first clk edge at 1, 16 and 32 uA (`macro_model`) | at most 5% | 1.91 | 2.29 | 2.50 |
 
-The droop rose by 3 to 6 mV once the routed block's clock tree, hold buffer and decaps replaced the synthesised netlist (`doc/notes/flow.rst`). The tune bench also prints the `ictl` pin voltage at every current (0.64, 0.45 and 0.87 V at 32 uA, against a budget of 0.4 V at `slow_cold`) and the margin over vdsat of a stage's main device and cascode through the timed ramp at 32 uA (154, 124 and 190 mV, and 665, 580 and 758 mV). The wake benches print the wake-up window, the delays from pd falling to `ready` and to the first `clk` edge at 1, 16 and 32 uA, the `clk` edges and duty cycle, and the shortest `ck` period of any wake (26.0 ns with a 9.2 ns high phase, at 32 uA, 10 pF and `fast_hot`). The controller example's sleeps lasted 43 to 82 ns at the short end and 1.01 to 1.09 us at the long end. The datasheet's pin table gives these at each corner.
+The droop rose by 3 to 6 mV once the routed block's clock tree, hold buffer and decaps replaced the synthesised netlist (`doc/notes/flow.rst`). The tune bench also prints the `ictl` pin voltage at every current (0.64, 0.45 and 0.87 V at 32 uA, against a budget of 0.4 V at `slow_cold`) and the margin over vdsat of a stage's main device and cascode through the timed ramp at 32 uA (154, 124 and 190 mV, and 666, 580 and 765 mV). The wake benches print the wake-up window, the delays from pd falling to `ready` and to the first `clk` edge at 1, 16 and 32 uA, the `clk` edges and duty cycle, and the shortest `ck` period of any wake (25.9 ns with a 9.2 ns high phase, at 32 uA, 10 pF and `fast_hot`). The controller example's sleeps lasted 38 to 75 ns at the short end and 1.02 to 1.09 us at the long end. The datasheet's pin table gives these at each corner.
 
 The Verilog-A model, the logic and its routed block have rows of their own. The model row compares the model, fitted to the macro with its extracted core at 2, 8 and 24 uA at each corner, with the transistors at 4, 16 and 32 uA. The logic row counts the failures of the RTL around the model and of the Icarus reset test. The routing and slack rows come from the stock OpenROAD flow of `flocco_ready`, which the build runs once, timed at the slow and fast Liberty corners with a 5% derate and a 16 ns clock with a 5.6 ns high phase, so they have one figure each.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Worst model error at 4, 16 and 32 uA (`model`) | at most 3% | 0.366 | 0.69 | 0.254 |
+| Worst model error at 4, 16 and 32 uA (`model`) | at most 3% | 0.376 | 0.687 | 0.253 |
 | Failures of the logic bench and reset test, RTL (`logic`) | at most 0 failures | 0 |  |  |
 | Routing and DRC violations, routed block (`route`) | at most 0 violations | 0 |  |  |
 | Worst setup slack, slow and fast, routed block (`setup_slack`) | at least 0 ns | 4.40 |  |  |
 | Worst hold slack, slow and fast, routed block (`hold_slack`) | at least 0 ns | 0.248 |  |  |
 
-The whole macro's own configuration, `signoff/flocco_macro.toml`, wakes the whole extracted macro at 16 uA and masks 8, 8 and 8 cycles (`function`), with DRC, LVS and the LEF check clean. The model's fitted parameters at each corner, the tuning curves and a wake-up are in the datasheet, `doc/datasheet.rst`. `signoff run` ends `SIGNOFF PASS` on `signoff/flocco.toml`, `signoff/flocco_core.toml`, `signoff/flocco_out.toml` and `signoff/flocco_macro.toml`. `signoff/pending` holds only the spread-spectrum ladder, whose locked limits are in the project but which is not built yet.
+The whole macro's own configuration, `signoff/flocco_macro.toml`, wakes the whole extracted macro at 16 uA and masks 8, 8 and 8 cycles (`function`), with DRC, LVS and the LEF check clean. The model's fitted parameters at each corner, the tuning curves and a wake-up are in the datasheet, `doc/datasheet.rst`. `signoff run` ends `SIGNOFF PASS` on `signoff/flocco.toml`, `signoff/flocco_core.toml`, `signoff/flocco_out.toml` and `signoff/flocco_macro.toml`. `signoff/pending` holds the spread-spectrum ladder, whose locked limits are in the project but which is not built yet, and the antenna check that signoff does not make on drawn cells, with Magic's check in the build standing in.
 
 ## Integrating FLOCCO
 
