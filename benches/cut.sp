@@ -35,7 +35,7 @@ cage age vss 1p
 rage age vss 1e12
 bage vss age i = 1u * v(firelevel)
 
-* The second source returns the DAC's current to the pin's sink.
+* the DAC switching off, as a source that cancels the sink's current
 bcut vss sink i = control * min(max(v(age) / 0.02, 0), 1) * min(max(({sleep * 1e6} - v(age)) / 0.02 + 1, 0), 1)
 bpdin pdin vss v = rail * (u(50n - time) + v(firelevel) * sharp({sleep * 1e6 + 0.04} - v(age), 0.0003))
 
