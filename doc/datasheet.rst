@@ -120,10 +120,11 @@ The source on ``ictl`` may have up to 10 pF. The pin is held at vss in pd,
 and at every wake a charge path beside the input device fills that
 capacitance in a window of 14.0 to 24.8 ns after pd falls, in which the ring
 does not run, so the first ``clk`` periods stay within 2% of settled (row
-``first_clk``, at 2 and 10 pF, 16 and 32 uA). With 10 pF the masked periods
-can still run short at ``fast_hot`` (the shortest 33.9 ns against 52.8 ns
-settled at 16 uA, extracted), which the mask hides. Every period from the
-third on settles within 2% up to 5 pF (row ``settle_csource``).
+``first_clk``, at 2 and 10 pF, 16 and 32 uA), and every period from the
+third on at 16 uA settles within 2% with 5 and 10 pF (row
+``settle_csource``). At 32 uA with 10 pF the masked periods 3 to 5 still
+run up to 4.7% long at ``fast_hot`` and at ff, 1.71 V, 125 C (wake bench,
+extracted), which the mask hides.
 
 The source must settle to within 2% of its current before the eight masked
 periods are over. A cascoded NMOS sink of kit transistors, which loses its

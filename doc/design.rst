@@ -127,11 +127,16 @@ were 60% and 12% short before this path was added.
 rather than through it. A small timer keeps the series switch open for a
 short window after pd falls (a weak 0.42/6 pfet ramps a 2/2 gate capacitor
 until an inverter trips). During that window three helper pfets of the input
-device's size (40/1 each) are diode-connected onto the pin through full
-transmission gates, and ``vbp`` is tied to their gate, so the charge parked
-on the copies' gates goes into the pin as well. The helpers come to rest
-only a little below the pin's running voltage, which leaves too little to
-overcharge a small source. When the timer trips, ``join`` rises, the
+device's width at a shorter length (40/0.65 each) are diode-connected onto
+the pin through full transmission gates, and ``vbp`` is tied to their gate,
+so the charge parked on the copies' gates goes into the pin as well. Each
+helper is about 1.5 times as strong as the input device, so the pin passes
+its running voltage within the window even with 10 pF at ``fast_hot``, and
+the helpers come to rest only a little above that voltage, which a small
+source drains in its first periods. Helpers of the input device's own
+length left a 10 pF pin short when the window closed at ``fast_hot``, and
+the third period ran 10.8% short (note "Helper strength for a 10 pF
+source"). When the timer trips, ``join`` rises, the
 helpers' gate is pulled to vdd, the series switch closes and the replica
 feed is reconnected. In pd the window is closed and nothing conducts.
 
@@ -319,8 +324,10 @@ The pins come with these rules.
   that moment until the shaper takes the sleep, at most one ring period
   later, so ``clk`` finishes its period and the wake is masked.
 - The current source on ``ictl`` may have at most 10 pF. The pin is held at
-  vss in pd, and at a wake-up the charge path fills that capacitance. With
-  more than 5 pF the masked periods 3 to 8 can run short at ``fast_hot``,
+  vss in pd, and at a wake-up the charge path fills that capacitance, so
+  every period from the third on at 16 uA is within 2% of settled with up
+  to 10 pF at every corner. At 32 uA with 10 pF the masked periods 3 to 5
+  still run up to 4.7% long at ``fast_hot`` and at ff, 1.71 V, 125 C,
   which the mask hides.
 - The source must settle to within 2% of its current within the eight masked
   periods. The bench's sink of kit transistors, which loses its bias in a
@@ -597,7 +604,7 @@ MIM array                      twelve units in three columns of four, one column
 stage cells                    one identical cell a stage (reset device, trip inverter, output
                                inverter), each at the foot of its own column
 bias rows                      replica, switches and clamps, one row of pfets and one of nfets
-wake-up rows                   the helper diode as two 60/1 halves under the bias rows, and the
+wake-up rows                   the helper diode as two 60/0.65 halves under the bias rows, and the
                                hold timer, charge window and switches in a row under the ring
                                wiring
 hold gate                      the mirror's transmission gate and its inverter left of the mirror

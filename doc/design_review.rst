@@ -285,3 +285,9 @@ schematic come from the design decks or make targets named beside them.
      - The core holds its mirror's gates until the sleep is taken.
      - Rows ``cut_sleep``, ``cut_sleep_long``
      - Met.
+   * - C2
+     - With 10 pF at ``fast_hot`` and 16 uA the third ring period after a wake ran 10.8% short: the window closed before the pin was charged.
+     - serious
+     - Stronger helpers (40/0.65).
+     - Row ``settle_csource`` at 5 and 10 pF
+     - Met.

@@ -243,7 +243,7 @@ foreach {cell kind sizes} [list \
     core_sink $nfet {w 4 l 1 nf 4} \
     core_nswitch $nfet {w 1 l 0.5 nf 1} \
     core_ninv $nfet {w 1 l 0.15 nf 1} \
-    wake_helper $pfet {w 7.5 l 1 nf 8} \
+    wake_helper $pfet {w 7.5 l 0.65 nf 8} \
     wake_charge $pfet {w 0.42 l 3 nf 1} \
     wake_cap $pfet {w 2 l 2 nf 1} \
     wake_pweak $pfet {w 0.42 l 0.5 nf 1} \
@@ -622,8 +622,8 @@ set yw1 [expr {-59.6 - $::top(wake_helper)}]
 channel wgate1 -58.6 {helpgate}
 channel wstrip1 [expr {$yw1 + $::bottom(wake_helper) - 0.7}] {vdd ictl} 0.8
 set helper_strips {vdd ictl vdd ictl vdd ictl vdd ictl vdd}
-transistor wake_helper 22.65 $yw1 1 $helper_strips helpgate wstrip1 wgate1
-transistor wake_helper 35.0 $yw1 1 $helper_strips helpgate wstrip1 wgate1
+transistor wake_helper 22.65 $yw1 0.65 $helper_strips helpgate wstrip1 wgate1
+transistor wake_helper 35.0 $yw1 0.65 $helper_strips helpgate wstrip1 wgate1
 foreach x {15.8 28.825 42.0} {
     tap nsc [expr {$x - 0.25}] [expr {$yw1 - 2.0}] [expr {$x + 0.25}] [expr {$yw1 + 2.0}]
     strip $x $yw1 vdd wstrip1
