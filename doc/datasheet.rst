@@ -118,7 +118,7 @@ every case, so that exactly eight ring cycles are masked again (rows
 
 The source on ``ictl`` may have up to 10 pF. The pin is held at vss in pd,
 and at every wake a charge path beside the input device fills that
-capacitance in a window of 14.0 to 24.8 ns after pd falls, in which the ring
+capacitance in a window of 13.9 to 24.8 ns after pd falls, in which the ring
 does not run, so the first ``clk`` periods stay within 2% of settled (row
 ``first_clk``, at 2 and 10 pF, 16 and 32 uA), and every period from the
 third on at 16 uA settles within 2% with 5 and 10 pF (row
@@ -258,7 +258,7 @@ For chip-level simulation ``model/flocco_macro.spice`` holds
 and the two output drivers, and ``model/flocco_macro_corners.spice`` wraps
 its fit at each corner. The row ``macro_model`` holds its delay from pd
 falling to the first ``clk`` edge within 5% of the transistors' at 1, 16
-and 32 uA (1.91, 2.29 and 2.50% at worst at typical, ``slow_cold`` and
+and 32 uA (1.88, 2.28 and 2.39% at worst at typical, ``slow_cold`` and
 ``fast_hot``). The README shows how to compile and include it.
 
 Layout

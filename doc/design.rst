@@ -147,25 +147,26 @@ known state, n1 first. So the window holds the ring for a short fixed time,
 though not by a park that the bias fights: no replica current flows against
 ``vbc`` and the pin's charge path does not pass the input cascode. The wake
 bench prints the window, from pd falling until ``join`` crosses half the
-rail, which is 18.4, 24.8 and 14.0 ns at 16 uA (typical, ``slow_cold``,
+rail, which is 18.4, 24.8 and 13.9 ns at 16 uA (typical, ``slow_cold``,
 ``fast_hot``, extracted), and the rows ``hold_edges`` and ``hold_edges_1u``
 count the ``ck`` edges inside it, none at any corner. The window costs
-start-up time: the first ring edge at 32 uA comes at 1.45, 1.37 and 1.62
+start-up time: the first ring edge at 32 uA comes at 1.55, 1.42 and 1.71
 periods, against the limit of 2. The drawn timer node carries about 20 fF of
 wiring, which doubled the window against the schematic until the timer pfet
 was made twice as strong, so on the schematic the window is about half as
 long as drawn (doc/notes/wake-window-extracted.rst).
 
-The first two ``clk`` periods, which the converter sees, come within 0.080%
-of settled with 2 and 10 pF on the source at 16 and 32 uA and every corner
-(wake bench, extracted), and within 0.23% at 1 uA with 5 and 10 pF (``make
-wake-1u-csource``, extracted; with the sink of kit transistors at
-``slow_cold`` that bench's record is too short to judge). With 10 pF the masked periods can still run
-short (33.9 ns against 52.8 ns settled at 16 uA and ``fast_hot``, extracted).
-The shortest ``ck`` period of any wake-up run, 24.1 ns with an 8.7 ns high
-phase at 32 uA, 10 pF and ``fast_hot`` on the schematic with the first
-window (25.9 ns and 9.2 ns extracted now), sets the constraint of the ready
-logic.
+The first two ``clk`` periods, which the converter sees, come within 0.070%
+of settled with 2 and 10 pF on the source at 16 and 32 uA and every corner,
+and every period from the third on at 16 uA within 0.82% with 5 and 10 pF
+(wake bench, extracted). At 1 uA with 10 pF the first ``clk`` periods are
+within 0.061% with the ideal source (``wake_1u`` bench, extracted). With
+10 pF at 32 uA the first masked periods run long (33.4 ns against 28.1 ns
+settled at ``fast_hot``, extracted), because the helpers bring the pin a
+little above its running voltage. The shortest ``ck`` period of any wake-up
+run, 24.1 ns with an 8.7 ns high phase at 32 uA, 10 pF and ``fast_hot`` on
+the schematic with the first window (27.8 ns and 9.8 ns extracted now), sets
+the constraint of the ready logic.
 
 Output stage and ready logic
 ----------------------------

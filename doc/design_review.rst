@@ -122,7 +122,7 @@ schematic come from the design decks or make targets named beside them.
      - serious
      - The source capacitance is a bench parameter (``csource``), swept at 1, 2, 5 and 10 pF at each corner, and the pin table allowed at most 2 pF, 10 pF since the charge path of W1.
      - Rows ``settle_csource`` (wake bench at 5 pF, every corner) and ``first_clk`` (2 and 10 pF), and ``make csource-sweep`` recorded in the note on the source capacitance
-     - Met. Periods from the third on settle within 0.091% with 5 pF and the first two ``clk`` periods within 0.080% with 2 and 10 pF, at ``fast_hot``, extracted. With 10 pF the masked periods still run short (33.9 ns against 52.8 ns settled at 16 uA and ``fast_hot``, extracted), which the mask hides.
+     - Met. Periods from the third on at 16 uA settle within 0.82% with 5 and 10 pF and the first two ``clk`` periods within 0.070% with 2 and 10 pF, at ``fast_hot``, extracted. With 10 pF at 32 uA the masked periods run long (33.4 ns against 28.1 ns settled at ``fast_hot``, extracted), which the mask hides.
    * - V2
      - Raising pd while ``clk`` is high cuts the ``clk`` pulse short, so a converter that sleeps on a rising ``clk`` edge sees a runt at every sleep.
      - serious
@@ -158,7 +158,7 @@ schematic come from the design decks or make targets named beside them.
      - serious
      - A wake-up charge path (``ip/flocco_wake.spice``): a timer keeps the series switch open for a short window after pd falls, while three diode-connected helpers of the input device's size charge the pin from vdd through transmission gates and ``vbp`` is tied to their gate. Rows on the first two ``clk`` periods against settled at 16 and 32 uA with 2 and 10 pF, the wake latency printed at 1, 16 and 32 uA, and the flow timed at a 16 ns ``ck`` period with a 5.6 ns high phase, under the shortest that any wake run shows.
      - Rows ``first_clk``, ``settle_csource`` (5 pF), ``startup_32u`` and ``hold_edges``, the flow's ``setup_slack`` and ``hold_slack``, ``make wake-1u-csource``
-     - Met. The first two ``clk`` periods are within 0.080% of settled at every corner, current and source, the worst at ``fast_hot``, and periods from the third on within 0.091% with 5 pF. The window holds the ring, and the first ring edge at 32 uA comes at 1.45, 1.37 and 1.62 periods (typical, ``slow_cold``, ``fast_hot``). The drawn timer first doubled the window and left 1.98 periods at ``fast_hot``, until its pfet was made stronger (the note on the wake-up window). At 1 uA with 5 and 10 pF the first ``clk`` periods are within 0.23% at every corner with the ideal source and at typical and ``fast_hot`` with the sink (``make wake-1u-csource``); with the sink at ``slow_cold`` the bench records 20 us, and the first periods are within 0.0025% (5 pF) and 0.0043% (10 pF). The shortest ``ck`` period of any wake run is 25.9 ns with a 9.2 ns high phase, and the flow meets timing at 16 ns with 4.40 ns of setup and 0.25 ns of hold slack. All figures extracted unless marked.
+     - Met. The first two ``clk`` periods are within 0.070% of settled at every corner, current and source, the worst at ``fast_hot``, and periods from the third on at 16 uA within 0.82% with 5 and 10 pF. The window holds the ring, and the first ring edge at 32 uA comes at 1.55, 1.42 and 1.71 periods (typical, ``slow_cold``, ``fast_hot``). The drawn timer first doubled the window and left 1.98 periods at ``fast_hot``, until its pfet was made stronger (the note on the wake-up window). At 1 uA with 5 and 10 pF the first ``clk`` periods are within 0.23% at every corner with the ideal source and at typical and ``fast_hot`` with the sink (``make wake-1u-csource``); with the sink at ``slow_cold`` the bench records 20 us, and the first periods are within 0.0025% (5 pF) and 0.0043% (10 pF). The shortest ``ck`` period of any wake run is 27.8 ns with a 9.8 ns high phase, and the flow meets timing at 16 ns with 4.40 ns of setup and 0.25 ns of hold slack. All figures extracted unless marked.
    * - W2
      - The bench source was ideal behind 10 Mohm and 1 pF, so it recovered at once after a sleep. A real cascoded NMOS sink loses its own bias in a sleep, and its recovery would add to W1 unseen.
      - serious
@@ -206,13 +206,13 @@ schematic come from the design decks or make targets named beside them.
      - serious
      - ``flocco_behav`` in ``model/flocco_macro.spice``, the ring model with the ready logic in XSPICE and the output drivers, fitted at each corner. A pin table per corner in the datasheet from named runs (the pin bench for pd, the wake and tune benches for the rest). A controller example of kit cells (a flop on each edge of ``clk`` and asynchronous wake) with the sink of kit transistors.
      - Rows ``macro_model``, ``controller_wakes`` and ``controller_pulses`` (16 and 32 uA), at every corner, ``make pins`` and ``make controller-1u``
-     - Met. The model's delay from pd to the first ``clk`` edge is within 1.91, 2.29 and 2.50% of the transistors' at 1, 16 and 32 uA (typical, ``slow_cold``, ``fast_hot``). Every wake of the controller's sequence masks eight cycles, with no partial or short ``clk`` pulse, at 16 and 32 uA at every corner, extracted, and at 1 uA outside CI. The pin table gives pd levels of 0.32 to 0.85 V and about 0.3 pF.
+     - Met. The model's delay from pd to the first ``clk`` edge is within 1.88, 2.28 and 2.39% of the transistors' at 1, 16 and 32 uA (typical, ``slow_cold``, ``fast_hot``). Every wake of the controller's sequence masks eight cycles, with no partial or short ``clk`` pulse, at 16 and 32 uA at every corner, extracted, and at 1 uA outside CI. The pin table gives pd levels of 0.32 to 0.85 V and about 0.3 pF.
    * - P1
      - Holding the ring after pd falls by a park on ``vbc`` does not hold: the replica sink overpowers the park and the park throttles the pin's own charge path, which passes the input cascode. An n1 clamp sized for pd lets a ``ck`` pulse through inside the hold.
      - serious
      - No long hold for the bias to settle. The ring still cannot run during the short wake-up window: the series switch and the replica feed are open, so ``vbc`` stays where pd parked it, at vdd, and the stage cascodes are off. No sink current flows against that park, and the pin's charge path passes the helpers and not the input cascode, so neither fault of the review applies. It departs from the review's rule that a hold be made by n1 alone. A row counts ``ck`` edges inside the window.
      - Rows ``hold_edges`` (16 and 32 uA, 1, 2 and 10 pF) and ``hold_edges_1u``, at every corner
-     - Met. No ``ck`` edge comes inside the window at any corner, current or source, extracted. The window lasts 18.4, 24.8 and 14.0 ns at 16 uA (typical, ``slow_cold``, ``fast_hot``).
+     - Met. No ``ck`` edge comes inside the window at any corner, current or source, extracted. The window lasts 18.4, 24.8 and 13.9 ns at 16 uA (typical, ``slow_cold``, ``fast_hot``).
    * - P2
      - No fixed hold and no bias-level sense both keeps ``startup_32u`` within 2 periods at ``fast_hot`` and brings periods 1 and 2 within 2% at 1 uA with 10 pF.
      - serious
@@ -272,7 +272,7 @@ schematic come from the design decks or make targets named beside them.
      - minor
      - Whole two-finger dummies at the unit gap at both ends of the mirror row and a whole cascode pair in the hole, all tied to vdd.
      - Row ``mismatch`` and the layout
-     - Drawn. The mismatch row is met. Its sigma over mean of 40 samples at typical went from 0.0126 to 0.0194 with this redraw and the pd shaper, and to 0.0123 with the mirror's hold gate, against a limit of 0.02. No single change was run alone against the mismatch bench, so these moves are not explained.
+     - Drawn. The mismatch row is met. Its sigma over mean of 40 samples at typical went from 0.0126 to 0.0194 with this redraw and the pd shaper, to 0.0123 with the mirror's hold gate and to 0.0143 with the stronger wake-up helpers, against a limit of 0.02. No single change was run alone against the mismatch bench, so these moves are not explained.
    * - Y5
      - The ``ck`` spine ran beside ``pd`` for about 80 um in the core (10.3 fF) and in the output stage (4.0 fF).
      - minor

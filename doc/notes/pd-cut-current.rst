@@ -71,8 +71,9 @@ wake-up charge path act on both sides as before, and when an ignored pulse
 ends. No row needed a second attempt.
 
 After the repair every run of the bench takes the sleep at the next fall of
-``ck`` and masks eight cycles. The CI run of these sources (``make check``
-in a clean clone, every leaf extracted) gave:
+``ck`` and masks eight cycles. The two clean-clone CI runs (``make check``,
+every leaf extracted), before and after the change of the note "Helper
+strength for a 10 pF source", gave the same figures to the digits shown:
 
 ========== ============= =========================== ======================
 Corner     Sleeps        pd to ``pds`` (ns)          Last ``clk`` pulse
