@@ -146,8 +146,8 @@ The source must keep its current down to the ``ictl`` pin voltage at
 Results gives the pin voltage from 1 to 32 uA at each corner.
 
 ``pd`` is a CMOS input that drives only the shaper's filter, a 2/0.15 pfet
-and a 0.42/4 nfet, 22 to 26 fF in all. A ``pd`` below 0.57 V wakes the
-macro and a ``pd`` above 1.33 V puts it to sleep at every corner (pin
+and a 0.42/4 nfet, 23 to 25 fF in all. A ``pd`` below 0.57 V wakes the
+macro and a ``pd`` above 1.34 V puts it to sleep at every corner (pin
 table, ``make pins`` with the shaper). Drive pd from a kit cell with edges
 of a few nanoseconds or less.
 
