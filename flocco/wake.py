@@ -1,4 +1,4 @@
-"""Figures of the wake bench: settling, first clk periods, masked cycles, power and the ready sequence."""
+"""Figures of the wake bench: start-up, settling, first clk periods, masked cycles, power and the ready sequence."""
 
 import os
 
@@ -30,6 +30,7 @@ def measure(folder):
     return [
         ("f_16u_mhz", tone.frequency / 1e6),
         ("settle_err_pct", periods.settling_error_pct(tone)),
+        ("start_periods", periods.start_periods(tone, release)),
         ("first_clk_err_pct", first_clk),
         ("masked_cycles", masked),
         ("power_uw", 1e6 * power),

@@ -190,6 +190,8 @@ def test_wake_figures(tmp_path):
     assert code == 0, error
     assert figures["masked_cycles"] == 8
     assert figures["settle_err_pct"] == pytest.approx(1.0, rel=1e-3)
+    # the first ck edge comes 50 ns after pd falls
+    assert figures["start_periods"] == pytest.approx(50e-9 / PERIOD, rel=1e-4)
     assert figures["power_uw"] == pytest.approx(180.0, rel=1e-6)
     assert figures["reset_margin_ns"] == pytest.approx(30.0, abs=0.1)
     assert figures["ready_to_clk_ns"] == pytest.approx(1e9 * PERIOD + 1.0, abs=0.1)
