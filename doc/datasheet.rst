@@ -122,9 +122,10 @@ capacitance in a window of 13.9 to 24.8 ns after pd falls, in which the ring
 does not run, so the first ``clk`` periods stay within 2% of settled (row
 ``first_clk``, at 2 and 10 pF, 16 and 32 uA), and every period from the
 third on at 16 uA settles within 2% with 5 and 10 pF (row
-``settle_csource``). At 32 uA with 10 pF the masked periods 3 to 5 still
-run up to 4.7% long at ``fast_hot`` and at ff, 1.71 V, 125 C (wake bench,
-extracted), which the mask hides.
+``settle_csource``). The first ring edge at 32 uA comes within 2 settled
+periods with 2 to 7 pF (row ``startup_csource``). At 32 uA with 10 pF the
+masked periods 3 to 5 still run up to 5.1% long at ``fast_hot`` and 4.7%
+long at ff, 1.71 V, 125 C (wake bench, extracted), which the mask hides.
 
 The source must settle to within 2% of its current before the eight masked
 periods are over. A cascoded NMOS sink of kit transistors, which loses its
@@ -266,7 +267,7 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn core, 84.6 by 99.0 um (8376.2 um2).
+   The drawn core, 84.6 by 109.8 um (9290.8 um2).
 
 .. figure:: layout_out.png
 

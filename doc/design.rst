@@ -126,17 +126,20 @@ were 60% and 12% short before this path was added.
 ``flocco_wake`` charges the pin from vdd instead, beside the input device
 rather than through it. A small timer keeps the series switch open for a
 short window after pd falls (a weak 0.42/6 pfet ramps a 2/2 gate capacitor
-until an inverter trips). During that window three helper pfets of the input
-device's width at a shorter length (40/0.65 each) are diode-connected onto
-the pin through full transmission gates, and ``vbp`` is tied to their gate,
-so the charge parked on the copies' gates goes into the pin as well. Each
-helper is about 1.5 times as strong as the input device, so the pin passes
-its running voltage within the window even with 10 pF at ``fast_hot``, and
-the helpers come to rest only a little above that voltage, which a small
-source drains in its first periods. Helpers of the input device's own
-length left a 10 pF pin short when the window closed at ``fast_hot``, and
-the third period ran 10.8% short (note "Helper strength for a 10 pF
-source"). When the timer trips, ``join`` rises, the
+until an inverter trips). During that window four high-threshold helper pfets
+(60/1 each, 240/1 in all against the input device's 40/1) are diode-connected
+onto the pin through full transmission gates, and ``vbp`` is tied to their
+gate, so the charge parked on the copies' gates goes into the pin as well.
+Far below the pin's running voltage the helpers charge it hard, so the pin
+passes that voltage within the window even with 10 pF at ``fast_hot``. Near
+it they fall off fast and come to rest about 0.1 V above it (0.800 V against
+0.712 V for a diode of the input device's size, at 32 uA, ff, 1.71 V, 125 C),
+so a source of a few pF has little charge to drain before the copies carry
+Ictl. Standard helpers of the input device's length left a 10 pF pin short
+when the window closed, and shorter standard ones rested higher and held the
+first ring edge back to 2.12 periods with 4 pF at 32 uA, ff, 1.71 V, 125 C
+(notes "Helper strength for a 10 pF source" and "Start-up with a few pF on
+the source"). When the timer trips, ``join`` rises, the
 helpers' gate is pulled to vdd, the series switch closes and the replica
 feed is reconnected. In pd the window is closed and nothing conducts.
 
@@ -150,18 +153,20 @@ bench prints the window, from pd falling until ``join`` crosses half the
 rail, which is 18.4, 24.8 and 13.9 ns at 16 uA (typical, ``slow_cold``,
 ``fast_hot``, extracted), and the rows ``hold_edges`` and ``hold_edges_1u``
 count the ``ck`` edges inside it, none at any corner. The window costs
-start-up time: the first ring edge at 32 uA comes at 1.55, 1.42 and 1.71
-periods, against the limit of 2. The drawn timer node carries about 20 fF of
+start-up time: the first ring edge at 32 uA comes at 1.46, 1.37 and 1.73
+periods with the tune bench's 1 pF, and at most 1.52, 1.43 and 1.83 periods
+with 2 to 7 pF on the source (row ``startup_csource``), against the limit
+of 2. The drawn timer node carries about 20 fF of
 wiring, which doubled the window against the schematic until the timer pfet
 was made twice as strong, so on the schematic the window is about half as
 long as drawn (doc/notes/wake-window-extracted.rst).
 
 The first two ``clk`` periods, which the converter sees, come within 0.070%
 of settled with 2 and 10 pF on the source at 16 and 32 uA and every corner,
-and every period from the third on at 16 uA within 0.82% with 5 and 10 pF
+and every period from the third on at 16 uA within 0.80% with 5 and 10 pF
 (wake bench, extracted). At 1 uA with 10 pF the first ``clk`` periods are
-within 0.061% with the ideal source (``wake_1u`` bench, extracted). With
-10 pF at 32 uA the first masked periods run long (33.4 ns against 28.1 ns
+within 0.047% with the ideal source (``wake_1u`` bench, extracted). With
+10 pF at 32 uA the first masked periods run long (36.1 ns against 28.1 ns
 settled at ``fast_hot``, extracted), because the helpers bring the pin a
 little above its running voltage. The shortest ``ck`` period of any wake-up
 run, 24.1 ns with an 8.7 ns high phase at 32 uA, 10 pF and ``fast_hot`` on
@@ -328,8 +333,8 @@ The pins come with these rules.
   vss in pd, and at a wake-up the charge path fills that capacitance, so
   every period from the third on at 16 uA is within 2% of settled with up
   to 10 pF at every corner. At 32 uA with 10 pF the masked periods 3 to 5
-  still run up to 4.7% long at ``fast_hot`` and at ff, 1.71 V, 125 C,
-  which the mask hides.
+  still run up to 5.1% long at ``fast_hot`` and 4.7% long at ff, 1.71 V,
+  125 C, which the mask hides.
 - The source must settle to within 2% of its current within the eight masked
   periods. The bench's sink of kit transistors, which loses its bias in a
   sleep, takes under 75 ns at 16 and 32 uA, and at 1 uA its mean current
@@ -584,7 +589,7 @@ Layout of the core
 
 The core is drawn by one Magic script from the kit's device generators. Each
 device is a generator cell placed by its centre, and the wires are painted at
-written coordinates. The core measures 84.6 um by 99.0 um (8376 um2). The
+written coordinates. The core measures 84.6 um by 109.8 um (9291 um2). The
 devices sit in rows. Every row has metal2 buses below it for its sources and drains and, where the gates differ, above it for
 its gates. Every net that leaves its row has a metal3 spine on the left side
 of the core, and each bus runs from its spine to the end of its row.
@@ -605,9 +610,9 @@ MIM array                      twelve units in three columns of four, one column
 stage cells                    one identical cell a stage (reset device, trip inverter, output
                                inverter), each at the foot of its own column
 bias rows                      replica, switches and clamps, one row of pfets and one of nfets
-wake-up rows                   the helper diode as two 60/0.65 halves under the bias rows, and the
-                               hold timer, charge window and switches in a row under the ring
-                               wiring
+wake-up rows                   the helper diode as four hvt 60/1 quarters, two under the bias rows
+                               and two under the timer row, and the hold timer, charge window and
+                               switches in a row under the ring wiring
 hold gate                      the mirror's transmission gate and its inverter left of the mirror
                                row, so that ``vbp`` is only the gate strap and a short link
 ============================== ==================================================================

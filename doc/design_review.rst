@@ -288,6 +288,12 @@ schematic come from the design decks or make targets named beside them.
    * - C2
      - With 10 pF at ``fast_hot`` and 16 uA the third ring period after a wake ran 10.8% short: the window closed before the pin was charged.
      - serious
-     - Stronger helpers (40/0.65).
+     - Stronger helpers.
      - Row ``settle_csource`` at 5 and 10 pF
+     - Met.
+   * - C3
+     - Start-up at 32 uA took up to 2.12 periods at ff, 1.71 V, 125 C with 2 to 7 pF: the helpers rested far above the pin's running voltage.
+     - minor
+     - High-threshold helpers, 240/1.
+     - Row ``startup_csource``
      - Met.

@@ -41,18 +41,19 @@ xchargebp charge_b charge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * helper diode
-* Three units of the input device's type and width beside it, each about 1.5 times as strong
-* at L 0.65, so that the pin passes its running voltage within the hold even with 10 pF at
-* fast_hot. The helpers come to rest a little above that voltage, which a small source drains
-* in its first periods. L 1 left 10 pF short at fast_hot, and L 0.6 overcharged it at ff and
-* 1.71 V. The gate, and not a series enable, is switched, so nothing short or wide sits across
-* the supply in pd.
-xhelper1 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.65 nf=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-xhelper2 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.65 nf=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-xhelper3 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.65 nf=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
+* High-threshold units, 240/1 in all against the input device's 40/1. Far below the
+* pin's running voltage they charge it hard, and near it they fall off fast, so they come
+* to rest only a little above it and a source of a few pF is not left overcharged when the
+* window closes. The gate, and not a series enable, is switched, so nothing short or wide
+* sits across the supply in pd.
+xhelper1 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=60 l=1 nf=1
++ ad=17.4 as=17.4 pd=120.58 ps=120.58
+xhelper2 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=60 l=1 nf=1
++ ad=17.4 as=17.4 pd=120.58 ps=120.58
+xhelper3 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=60 l=1 nf=1
++ ad=17.4 as=17.4 pd=120.58 ps=120.58
+xhelper4 ictl helpgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=60 l=1 nf=1
++ ad=17.4 as=17.4 pd=120.58 ps=120.58
 * gate to the pin in the window
 xhelpn ictl charge helpgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

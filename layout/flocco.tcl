@@ -16,7 +16,7 @@ set ready_supplies {
 array set ready_net {ck ckbuf gck gck rst_n rst_n rdy rdy vddl vddl vss vss}
 
 # Leaf cells, as make builds them: origin offsets of their bounding boxes and port spines
-set core_box {0.4 -94.31 85.0 4.7}
+set core_box {0.4 -105.12 85.0 4.7}
 set out_box {0.2 0.5 77.0 86.57}
 array set core_port {ck 0.6 pd 2.0 ictl 4.0 vdd 9.0 vss 10.0 track 11.0}
 array set out_port {vddl 0.6 vdd 1.7 pd 2.6 vss 3.4 ck 4.2 gck 5.0 rdy 5.8 rst_n 6.6 ckbuf 7.4 clk 8.2 ready 9.0}

@@ -243,7 +243,7 @@ foreach {cell kind sizes} [list \
     core_sink $nfet {w 4 l 1 nf 4} \
     core_nswitch $nfet {w 1 l 0.5 nf 1} \
     core_ninv $nfet {w 1 l 0.15 nf 1} \
-    wake_helper $pfet {w 7.5 l 0.65 nf 8} \
+    wake_helper ${pfet}_hvt {w 7.5 l 1 nf 8} \
     wake_charge $pfet {w 0.42 l 3 nf 1} \
     wake_cap $pfet {w 2 l 2 nf 1} \
     wake_pweak $pfet {w 0.42 l 0.5 nf 1} \
@@ -615,16 +615,20 @@ via2 $shield_spine $::busy(nbias,vss)
 lappend shield_ys $::busy(nbias,vss)
 
 # Wake-up charge path
-# The helper diode is drawn as two 60/1 halves under the bias rows, with well
-# taps at both ends and between them. The hold timer, the charge window and
-# the switches take a row of their own under the ring wiring.
+# The helper diode is drawn as four 60/1 quarters, two under the bias rows and two
+# under the timer row, each pair with well taps at both ends and between them. The
+# hold timer, the charge window and the switches take a row of their own under the
+# ring wiring.
+set helper_x {22.65 35.0}
+set helper_taps {15.8 28.825 42.0}
+set helper_strips {vdd ictl vdd ictl vdd ictl vdd ictl vdd}
 set yw1 [expr {-59.6 - $::top(wake_helper)}]
 channel wgate1 -58.6 {helpgate}
 channel wstrip1 [expr {$yw1 + $::bottom(wake_helper) - 0.7}] {vdd ictl} 0.8
-set helper_strips {vdd ictl vdd ictl vdd ictl vdd ictl vdd}
-transistor wake_helper 22.65 $yw1 0.65 $helper_strips helpgate wstrip1 wgate1
-transistor wake_helper 35.0 $yw1 0.65 $helper_strips helpgate wstrip1 wgate1
-foreach x {15.8 28.825 42.0} {
+foreach x $helper_x {
+    transistor wake_helper $x $yw1 1 $helper_strips helpgate wstrip1 wgate1
+}
+foreach x $helper_taps {
     tap nsc [expr {$x - 0.25}] [expr {$yw1 - 2.0}] [expr {$x + 0.25}] [expr {$yw1 + 2.0}]
     strip $x $yw1 vdd wstrip1
 }
@@ -674,8 +678,21 @@ foreach {kind net x} {nsc vdd 17.8 nsc vdd 45.8 psc vss 48.0 psc vss 61.8} {
     strip $x $yw2 $net wstrip2
 }
 rect nwell 17.0 [expr {$yw2 + $bottom_w2 - 0.3}] 46.6 [expr {$yw2 + $top_w2 + 0.3}]
+
+# lower helper pair, gates up to the timer row's helpgate bus
+set yw3 [expr {$::busy(wstrip2,diode) - 1.0 - $::top(wake_helper)}]
+channel wstrip3 [expr {$yw3 + $::bottom(wake_helper) - 0.7}] {vdd ictl} 0.8
+foreach x $helper_x {
+    transistor wake_helper $x $yw3 1 $helper_strips helpgate wstrip3 wstrip2
+}
+foreach x $helper_taps {
+    tap nsc [expr {$x - 0.25}] [expr {$yw3 - 2.0}] [expr {$x + 0.25}] [expr {$yw3 + 2.0}]
+    strip $x $yw3 vdd wstrip3
+}
+rect nwell 15.0 [expr {$yw3 + $::bottom(wake_helper) - 0.3}] 42.8 [expr {$yw3 + $::top(wake_helper) + 0.3}]
 finish wgate2
 finish wstrip2
+finish wstrip3
 
 # spines
 # Each spine runs between its outermost ties, and a port's spine on to the top edge.

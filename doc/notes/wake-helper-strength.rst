@@ -76,3 +76,8 @@ the first ring edge. ``startup_32u`` with the bench's 1 pF went from 1.45,
 The first ``clk`` periods at 1 uA with 10 pF stay within 0.061%
 (``wake_1u`` bench, extracted), and the leakage at ``fast_hot`` is
 unchanged at 0.101 uA.
+
+These standard 40/0.65 helpers rested far enough above the pin's running
+voltage to delay start-up at 32 uA with a few pF on the source, and were
+replaced by high-threshold units (note "Start-up with a few pF on the
+source").

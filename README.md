@@ -28,7 +28,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | regulated rail of 1.71 to 1.89 V, and ground |
-| `ictl` | current sink | control current, 1 to 32 uA drawn out of the pin, from a source of at most 10 pF that settles within the eight masked ring periods and keeps its current down to the pin voltage (0.45 V at 32 uA and `slow_cold`). The pin is held at vss in pd, and at every wake a charge path beside the input device fills the source's capacitance, so every period from the third on at 16 uA is within 2% of settled with up to 10 pF. At 32 uA with 10 pF the masked periods 3 to 5 still run up to 4.7% long at fast corners |
+| `ictl` | current sink | control current, 1 to 32 uA drawn out of the pin, from a source of at most 10 pF that settles within the eight masked ring periods and keeps its current down to the pin voltage (0.45 V at 32 uA and `slow_cold`). The pin is held at vss in pd, and at every wake a charge path beside the input device fills the source's capacitance, so every period from the third on at 16 uA is within 2% of settled with up to 10 pF. At 32 uA with 10 pF the masked periods 3 to 5 still run up to 5.1% long at fast corners |
 | `pd` | input | high stops the oscillator to leakage. It must be high while `vdd` ramps and whenever the control current is below 1 uA. It may rise and fall at any time: the pd shaper takes a pulse only if it is high in a window of about 10 ns after a fall of the ring's `ck`, and then holds a whole sleep, so every pulse is either ignored with `clk` untouched or gives a full masked restart (the datasheet gives the pulse sweep). The control current may be cut as pd rises, because the core holds the current of that moment until the sleep is taken |
 | `clk` | output | gated clock for 100 fF, low in pd and for eight ring cycles after pd falls, high for about a third of its period. The first edge comes several microseconds after pd falls at 1 uA and a few hundred nanoseconds at 16 and 32 uA (the datasheet gives each corner) |
 | `ready` | output | rises with the eighth ring edge, one ring period before the first `clk` edge |
