@@ -8,8 +8,7 @@ crossings below. The configuration is ``design/crossings.toml``, which has
 corners of its own and copies of the specification's rows and the
 project's own rows with the same limits. ``make crossings`` runs it with
 ``signoff run design/crossings.toml --only spec -j 4``. It is not part of CI.
-It was run twice, first on the core's schematic and then on the extracted
-core once it was drawn.
+It was run on the core's schematic and on the extracted core.
 
 ============== ======= ====== ====== ====== ====== =====================================
 Crossing       Process Supply Temp.  R      C      Case
@@ -27,37 +26,42 @@ Results on the drawn core
 -------------------------
 
 Every row is met at every crossing on the extracted core, with the output
-stage and the logic on their schematics (one run of ``make crossings``,
-628 s on four cores). The only misses are the stretch goal for linearity
-(2%), at ``slow_low_rc`` (2.19%) and ``fast_hot_low`` (2.001%). The lowest
-f(32 uA) is still the sign-off corner ``slow_cold``.
+stage, the pd shaper and the logic on their netlists (one run of
+``signoff run design/crossings.toml --only spec -j 5``, 1457 s, on the core
+with the high-threshold wake-up helpers). The stretch goal for linearity
+(2%) is met too. The lowest f(32 uA) is still the sign-off corner
+``slow_cold``, and the latest start-up at 32 uA is ``fast_hot_low``.
 
 ================================== ============= ========= ============ =========== ============
-Row (figure)                       Limit         slow_cold fast_hot_low slow_low_rc fast_high_rc
+Row (figure, worst of its runs)    Limit         slow_cold fast_hot_low slow_low_rc fast_high_rc
 ================================== ============= ========= ============ =========== ============
-``range_low`` (MHz)                at most 4     0.871     1.454        1.178       1.015
-``range_high`` (MHz)               at least 20   20.99     34.80        27.44       25.97
-``monotonic`` (%)                  at least 0    11.99     11.87        11.67       12.58
-``linearity`` (%)                  at most 5     1.95      2.00         2.19        1.38
-``startup_1u`` (periods)           at most 2     0.38      0.04         0.11        0.12
-``startup_32u`` (periods)          at most 2     0.68      0.50         0.55        0.51
-``settle`` (%)                     at most 2     0.019     0.014        0.013       0.007
+``range_low`` (MHz)                at most 4     0.889     1.437        1.201       1.017
+``range_high`` (MHz)               at least 20   22.47     36.04        29.34       26.82
+``monotonic`` (%)                  at least 0    12.44     12.39        12.15       12.92
+``linearity`` (%)                  at most 5     1.55      1.52         1.77        1.08
+``startup_1u`` (periods)           at most 2     0.91      0.83         0.80        0.74
+``startup_32u`` (periods)          at most 2     1.36      1.82         1.57        1.37
+``settle`` (%)                     at most 2     0.011     0.009        0.017       0.013
+``settle_csource`` (%, 5, 10 pF)   at most 2     0.17      0.39         1.02        0.37
+``startup_csource`` (periods)      at most 2     1.42      1.91         1.61        1.44
 ``function`` (cycles)              exactly 8     8         8            8           8
-``power`` (uW, printed)            at most 400   154.7     176.3        169.7       176.7
-``leakage`` (uA)                   at most 0.5   0.0008    0.0197       0.0009      0.0011
+``power`` (uW, printed)            at most 400   161.8     200.0        183.3       196.8
+``leakage`` (uA)                   at most 0.5   0.0011    0.0933       0.0014      0.0037
 ``rewake_short`` (cycles)          exactly 8     8         8            8           8
 ``rewake_long`` (cycles)           exactly 8     8         8            8           8
-``reset_release`` (ns)             at least 0    21.0      8.7          11.9        11.2
-``reset_rail`` (V)                 at least 1.5  1.711     1.711        1.801       1.801
+``reset_release`` (ns)             at least 0    49.8      40.3         43.8        42.8
+``reset_rail`` (V)                 at least 1.5  1.662     1.618        1.724       1.712
 ``function_1u`` (cycles)           exactly 8     8         8            8           8
-``clock_rise_1u`` (ns)             at most 1.5   0.23      0.26         0.21        0.22
-``clock_fall_1u`` (ns)             at most 1.5   0.080     0.083        0.084       0.068
-``ictl`` pin at 32 uA (V, printed) none          0.449     0.693        0.627       0.656
-core ``ck`` rise at 1 uA (ns)      none          4.07      4.79         3.06        4.22
+``clock_rise_1u`` (ns)             at most 1.5   0.24      0.26         0.20        0.25
+``clock_fall_1u`` (ns)             at most 1.5   0.045     0.052        0.048       0.039
 ================================== ============= ========= ============ =========== ============
 
-No block stopped working or missed a row at a crossing, so no crossing was
-added to ``signoff/flocco.toml`` as a row of its own.
+``startup_csource`` (2 to 7 pF at 32 uA) and ``settle_csource`` (5 and
+10 pF at 16 uA) are rows of the sign-off configuration too. With the
+earlier standard helpers at 40/0.65, ``startup_csource`` missed at
+``fast_hot_low`` with 2.12 periods (note "Start-up with a few pF on the
+source"), which is why the row was added. No other block stopped working or
+missed a row at a crossing.
 
 Results on the schematic
 ------------------------
