@@ -27,11 +27,11 @@ ictl    current sink control current, drawn out of the pin     1 to 32 uA, from 
 pd      input        high stops the oscillator to leakage      high while vdd ramps and while the control
                                                                current is below 1 uA
 clk     output       gated clock, high for about a third of    100 fF load, low in pd and for eight ring
-                     its period                                cycles after pd falls; first edge 6.1 to
-                                                               9.9 us after pd falls at 1 uA, 269 to
-                                                               759 ns at 16 and 32 uA with 2 pF
-ready   output       high from the eighth ring edge after a    low in pd; rises 5.4 to 8.8 us after pd
-                     wake-up                                   falls at 1 uA, 241 to 677 ns at 16 and
+                     its period                                cycles after pd falls; first edge 6.2 to
+                                                               10.0 us after pd falls at 1 uA, 278 to
+                                                               760 ns at 16 and 32 uA with 2 pF
+ready   output       high from the eighth ring edge after a    low in pd; rises 5.5 to 8.9 us after pd
+                     wake-up                                   falls at 1 uA, 250 to 678 ns at 16 and
                                                                32 uA with 2 pF, one period before clk
 ======= ============ ========================================= ===============================================
 
@@ -118,7 +118,7 @@ every case, so that exactly eight ring cycles are masked again (rows
 
 The source on ``ictl`` may have up to 10 pF. The pin is held at vss in pd,
 and at every wake a charge path beside the input device fills that
-capacitance in a window of 13.9 to 24.8 ns after pd falls, in which the ring
+capacitance in a window of 14.0 to 24.8 ns after pd falls, in which the ring
 does not run, so the first ``clk`` periods stay within 2% of settled (row
 ``first_clk``, at 2 and 10 pF, 16 and 32 uA), and every period from the
 third on at 16 uA settles within 2% with 5 and 10 pF (row
@@ -147,7 +147,7 @@ The source must keep its current down to the ``ictl`` pin voltage at
 Results gives the pin voltage from 1 to 32 uA at each corner.
 
 ``pd`` is a CMOS input that drives only the shaper's filter, a 2/0.15 pfet
-and a 0.42/4 nfet, 23 to 25 fF in all. A ``pd`` below 0.57 V wakes the
+and a 0.42/4 nfet, 22 to 24 fF in all. A ``pd`` below 0.57 V wakes the
 macro and a ``pd`` above 1.34 V puts it to sleep at every corner (pin
 table, ``make pins`` with the shaper). Drive pd from a kit cell with edges
 of a few nanoseconds or less.
@@ -165,7 +165,7 @@ sleeps at 16 and 32 uA at every corner, with the sink of kit transistors as
 the control source. The rows ``controller_wakes`` and
 ``controller_pulses`` count the wakes that do not mask exactly eight cycles
 and the partial or short ``clk`` pulses, and both are 0 at every corner
-(under Results). The sleeps lasted 43 to 1090 ns. ``make controller-1u``
+(under Results). The sleeps lasted 37 to 1093 ns. ``make controller-1u``
 runs the same sequence at 1 uA outside CI, on the same extracted leaves. In
 its run on these sources every one of the four wakes masked eight cycles
 with no partial or short ``clk`` pulse at every corner, with sleeps of
@@ -219,8 +219,8 @@ Results
 -------
 
 The tables and curves come from ``signoff run signoff/flocco.toml`` as
-``make check`` ran it in a clean clone of these sources (with the mirror's
-hold gate), in the way CI runs it, which ended ``SIGNOFF PASS``
+``make check`` ran it in a clean clone of these sources (with the high-threshold
+wake-up helpers), in the way CI runs it, which ended ``SIGNOFF PASS``
 on all four configurations, and were drawn from that run by ``make
 datasheet``. The ``pd`` figures of the pin table come from ``make pins`` on
 the same sources.
@@ -259,7 +259,7 @@ For chip-level simulation ``model/flocco_macro.spice`` holds
 and the two output drivers, and ``model/flocco_macro_corners.spice`` wraps
 its fit at each corner. The row ``macro_model`` holds its delay from pd
 falling to the first ``clk`` edge within 5% of the transistors' at 1, 16
-and 32 uA (1.88, 2.28 and 2.39% at worst at typical, ``slow_cold`` and
+and 32 uA (1.87, 2.20 and 2.59% at worst at typical, ``slow_cold`` and
 ``fast_hot``). The README shows how to compile and include it.
 
 Layout

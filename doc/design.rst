@@ -150,7 +150,7 @@ known state, n1 first. So the window holds the ring for a short fixed time,
 though not by a park that the bias fights: no replica current flows against
 ``vbc`` and the pin's charge path does not pass the input cascode. The wake
 bench prints the window, from pd falling until ``join`` crosses half the
-rail, which is 18.4, 24.8 and 13.9 ns at 16 uA (typical, ``slow_cold``,
+rail, which is 18.4, 24.8 and 14.0 ns at 16 uA (typical, ``slow_cold``,
 ``fast_hot``, extracted), and the rows ``hold_edges`` and ``hold_edges_1u``
 count the ``ck`` edges inside it, none at any corner. The window costs
 start-up time: the first ring edge at 32 uA comes at 1.46, 1.37 and 1.73
@@ -170,7 +170,7 @@ within 0.047% with the ideal source (``wake_1u`` bench, extracted). With
 settled at ``fast_hot``, extracted), because the helpers bring the pin a
 little above its running voltage. The shortest ``ck`` period of any wake-up
 run, 24.1 ns with an 8.7 ns high phase at 32 uA, 10 pF and ``fast_hot`` on
-the schematic with the first window (27.8 ns and 9.8 ns extracted now), sets
+the schematic with the first window (27.8 ns and 9.9 ns extracted now), sets
 the constraint of the ready logic.
 
 Output stage and ready logic
@@ -480,19 +480,19 @@ an edge to the step.
 ================================ =========== =========== ===========
 Delay from pd to the first clk   typical     slow_cold   fast_hot
 ================================ =========== =========== ===========
-1 uA, transistors (ns)           7970        9889        6113
-1 uA, model (ns)                 8106        10112       6200
-16 uA, transistors (ns)          618.0       758.8       487.2
-16 uA, model (ns)                617.9       757.2       487.9
-32 uA, transistors (ns)          339.7       419.9       267.8
-32 uA, model (ns)                346.2       425.9       274.6
-Worst error (%)                  1.92        2.25        2.54
+1 uA, transistors (ns)           8029        10036       6237
+1 uA, model (ns)                 8173        10257       6334
+16 uA, transistors (ns)          624.7       767.1       499.4
+16 uA, model (ns)                624.4       765.7       500.1
+32 uA, transistors (ns)          344.3       424.1       275.2
+32 uA, model (ns)                350.7       429.4       282.4
+Worst error (%)                  1.87        2.20        2.59
 ================================ =========== =========== ===========
 
-The model is late at 32 uA by 6 to 7 ns at every corner, because the start
+The model is late at 32 uA by 5 to 7 ns at every corner, because the start
 time and start periods are a two-term fit of a lag that is not quite a fixed
 time plus a share of a period (doc/notes/model-start-time.rst). At 1 uA it
-is late by 1.4 to 2.3%, where the tuning curve runs below its fit currents.
+is late by 1.6 to 2.2%, where the tuning curve runs below its fit currents.
 
 The fitted parameters below are the defaults of ``flocco_behav`` at
 typical, and ``model/flocco_macro_corners.spice`` wraps them as
@@ -503,21 +503,21 @@ run).
 ================================= =========== =========== ===========
 Parameter                         typical     slow_cold   fast_hot
 ================================= =========== =========== ===========
-``cycle_charge`` (pC)             0.999       1.211       0.788
-``cycle_delay`` (ns)              4.93        7.18        3.48
-``start_time`` (ns)               27.3        26.0        27.2
-``start_periods``                 0.762       0.809       0.747
+``cycle_charge`` (pC)             1.002       1.213       0.790
+``cycle_delay`` (ns)              5.04        7.34        3.59
+``start_time`` (ns)               28.5        22.1        29.1
+``start_periods``                 0.811       0.929       0.905
 ``beta`` (uA/V2)                  420         648         287
 ``vdrop`` (V)                     0.896       1.048       0.701
 ``duty``                          0.343       0.345       0.343
-``clk_delay`` (ns)                2.16        3.13        1.71
-``clk_rise_ohms`` (kohm)          3.04        3.77        2.76
-``clk_fall_ohms`` (kohm)          2.16        2.48        2.05
-``ready_ohms`` (kohm)             17.2        21.0        15.9
+``clk_delay`` (ns)                2.18        3.16        1.72
+``clk_rise_ohms`` (kohm)          3.04        3.79        2.78
+``clk_fall_ohms`` (kohm)          2.17        2.50        2.07
+``ready_ohms`` (kohm)             21.4        26.4        19.4
 ================================= =========== =========== ===========
 
 The ``clk`` resistances give the drivers' 10 to 90% edges on 100 fF (0.67
-and 0.48 ns at typical). The ``ready`` resistance of 16 to 21 kohm was
+and 0.48 ns at typical). The ``ready`` resistance of 19 to 26 kohm was
 fitted on 10 fF only. It is well above the on-resistance of the last
 stage's 2/1 pfet, so the edge there likely comes mostly from the minimum
 first stage, and on a larger load the model's ``ready`` edge will slow more

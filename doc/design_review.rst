@@ -230,7 +230,7 @@ schematic come from the design decks or make targets named beside them.
      - serious
      - The 1 uA runs hold about 12 periods after the wake, the 1 uA variants with 10 pF and the transistor sink are make targets outside CI, and ``make signoff`` runs the three configurations side by side.
      - The CI time
-     - Recorded in the closing note of each landing, not here, since a commit cannot name the time of its own CI run. With the routed block extracted every transistor bench ran about twice as long, so the benches use ngspice's KLU solver (about a quarter faster), the wake record scales with the current, the model bench keeps the core alone extracted, and the three drawn cells' configurations run one after another on one core beside the main one. In the clean-clone run of these sources the main configuration took 1171 s for its rows and 375 s for its faults on 7 cores, and the controller example at 1 uA is a make target.
+     - Recorded in the closing note of each landing, not here, since a commit cannot name the time of its own CI run. With the routed block extracted every transistor bench ran about twice as long, so the benches use ngspice's KLU solver (about a quarter faster), the wake record scales with the current, the model bench keeps the core alone extracted, and the three drawn cells' configurations run one after another on one core beside the main one. In the clean-clone run of these sources the main configuration took 1916 s for its rows and 689 s for its faults on 8 cores. The controller example at 1 uA is a make target.
    * - P5
      - The stock platform's power grid put the logic block's supply pins on metal5 and its straps on metal4 and metal5, and routed up to metal5, so the top level could not reach the block's supply under its layer plan, and its ``VDD`` net would merge with ``vdd`` in ngspice, which reads names without case.
      - serious
@@ -272,7 +272,7 @@ schematic come from the design decks or make targets named beside them.
      - minor
      - Whole two-finger dummies at the unit gap at both ends of the mirror row and a whole cascode pair in the hole, all tied to vdd.
      - Row ``mismatch`` and the layout
-     - Drawn. The mismatch row is met. Its sigma over mean of 40 samples at typical went from 0.0126 to 0.0194 with this redraw and the pd shaper, to 0.0123 with the mirror's hold gate and to 0.0143 with the stronger wake-up helpers, against a limit of 0.02. No single change was run alone against the mismatch bench, so these moves are not explained.
+     - Drawn. The mismatch row is met. Its sigma over mean of 40 samples at typical went from 0.0126 to 0.0194 with this redraw and the pd shaper, to 0.0123 with the mirror's hold gate, to 0.0143 with the stronger wake-up helpers and to 0.0128 with the high-threshold helpers, against a limit of 0.02. No single change was run alone against the mismatch bench, so these moves are not explained.
    * - Y5
      - The ``ck`` spine ran beside ``pd`` for about 80 um in the core (10.3 fF) and in the output stage (4.0 fF).
      - minor

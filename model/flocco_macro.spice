@@ -2,9 +2,9 @@
 
 * The defaults are the fit to the extracted macro at the typical corner.
 .subckt flocco_behav vdd vss ictl pd clk ready
-+ cycle_charge=0.9995e-12 cycle_delay=4.933e-9 start_time=27.26e-9 start_periods=0.7619
-+ beta=420.2e-6 vdrop=0.8957 duty=0.3433 clk_delay=2.163e-9
-+ clk_rise_ohms=3039 clk_fall_ohms=2159 ready_ohms=17170
++ cycle_charge=1.0016e-12 cycle_delay=5.040e-9 start_time=28.51e-9 start_periods=0.8114
++ beta=420.2e-6 vdrop=0.8957 duty=0.3433 clk_delay=2.178e-9
++ clk_rise_ohms=3044 clk_fall_ohms=2172 ready_ohms=21437
 
 * ring
 .model ring flocco_model cycle_charge={cycle_charge} cycle_delay={cycle_delay}

@@ -55,48 +55,49 @@ Every row of `signoff/flocco.toml` runs on the extracted netlists of the four le
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Frequency at 1 uA (`range_low`) | at most 4 MHz | 1.09 | 0.89 | 1.42 |
+| Frequency at 1 uA (`range_low`) | at most 4 MHz | 1.09 | 0.89 | 1.41 |
 | Frequency at 32 uA (`range_high`) | at least 20 MHz | 27.67 | 22.28 | 35.54 |
 | Smallest step from 1 to 32 uA (`monotonic`) | at least 0% | 12.48 | 12.34 | 12.58 |
-| Linearity over 4 to 32 uA (`linearity`) | at most 5% (stretch 2%) | 1.45 | 1.63 | 1.35 |
-| Start-up at 1 uA (`startup_1u`) | at most 2 periods | 0.857 | 0.837 | 0.864 |
-| Start-up at 32 uA (`startup_32u`) | at most 2 periods | 1.55 | 1.42 | 1.71 |
-| Settling from the third period at 16 uA (`settle`) | at most 2% | 0.012 | 0.012 | 0.007 |
+| Linearity over 4 to 32 uA (`linearity`) | at most 5% (stretch 2%) | 1.44 | 1.63 | 1.35 |
+| Start-up at 1 uA (`startup_1u`) | at most 2 periods | 0.769 | 0.910 | 0.821 |
+| Start-up at 32 uA (`startup_32u`) | at most 2 periods | 1.46 | 1.37 | 1.73 |
+| Settling from the third period at 16 uA (`settle`) | at most 2% | 0.013 | 0.018 | 0.008 |
 | Masked ring cycles at 16 uA (`function`) | exactly 8 cycles | 8 | 8 | 8 |
 | Power at 16 uA (`power`) | at most 400 uW | 205.0 |  |  |
 | Supply shift at 16 uA, worst of -40, 27 and 125 C (`supply`) | at most 10% | 1.23 | 1.05 | 1.29 |
-| Frequency sigma over mean, 40 samples (`mismatch`) | at most 0.02 | 0.014 |  |  |
+| Frequency sigma over mean, 40 samples (`mismatch`) | at most 0.02 | 0.013 |  |  |
 | Supply current in pd after a burst at 32 uA (`leakage`) | at most 0.5 uA |  |  | 0.101 |
 
-The specification asks for leakage and mismatch on the schematic. Both run on the extracted cells here, which is stricter. The mismatch sigma of 40 samples moves with every change of the extracted netlist, from 0.0149 on the first drawn core to 0.0145 on the redrawn one, 0.0126 once its wake-up timer changed, 0.0194 with the pd shaper and the via arrays, 0.0123 with the mirror's hold gate and 0.0143 with the stronger wake-up helpers, and a 200-sample run on the first drawn core gave 0.0136 on both the schematic and the extracted core (`make mismatch-long`). The leakage rose from 0.0215 uA on the first drawn core, because the trip pull-up of stage 2, off but not cut in pd, is shorter now (`doc/notes/leakage-share.rst`). The power rose from 187.9 to 195.7 uW with the routed block, whose clock tree, port buffers and decaps now sit on `vddl`, and to 205.0 uW with the pd shaper, whose sampling window switches every cycle. Start-up takes longer than before the wake-up charge path, whose window holds the ring for 13.9 to 24.8 ns after pd falls at 16 uA.
+The specification asks for leakage and mismatch on the schematic. Both run on the extracted cells here, which is stricter. The mismatch sigma of 40 samples moves with every change of the extracted netlist, from 0.0149 on the first drawn core to 0.0145 on the redrawn one, 0.0126 once its wake-up timer changed, 0.0194 with the pd shaper and the via arrays, 0.0123 with the mirror's hold gate, 0.0143 with the stronger wake-up helpers and 0.0128 with the high-threshold helpers, and a 200-sample run on the first drawn core gave 0.0136 on both the schematic and the extracted core (`make mismatch-long`). The leakage rose from 0.0215 uA on the first drawn core, because the trip pull-up of stage 2, off but not cut in pd, is shorter now (`doc/notes/leakage-share.rst`). The power rose from 187.9 to 195.7 uW with the routed block, whose clock tree, port buffers and decaps now sit on `vddl`, and to 205.0 uW with the pd shaper, whose sampling window switches every cycle. Start-up takes longer than before the wake-up charge path, whose window holds the ring for 14.0 to 24.8 ns after pd falls at 16 uA.
 
-The project's own rows judge the first `clk` periods that the converter sees after a wake, with up to the 10 pF that the pin table allows on the source, count `ck` edges inside the wake-up window, keep the counter's reset right after any sleep with the ideal source and with a sink of kit transistors, bound the droop of the logic's rail, keep the logic's clock sharp at 1 uA, keep every `clk` pulse whole at sleep entry, run the controller example through its sequence, and hold the whole-macro model to the transistors. The row `pd_pulses` (pulse bench) sweeps pd pulses of 0.3 to 15 ns at four phases through the pd shaper and counts every disturbed `clk` period, partial `clk` pulse and wake that masks other than eight cycles, and the rows `cut_sleep` and `cut_sleep_long` (cut bench) raise pd just after the shaper's window as a source with no resistive path is cut. The datasheet gives each pulse of the sweep.
+The project's own rows judge the first `clk` periods that the converter sees after a wake, with up to the 10 pF that the pin table allows on the source, judge start-up at 32 uA with 2 to 7 pF there, count `ck` edges inside the wake-up window, keep the counter's reset right after any sleep with the ideal source and with a sink of kit transistors, bound the droop of the logic's rail, keep the logic's clock sharp at 1 uA, keep every `clk` pulse whole at sleep entry, run the controller example through its sequence, and hold the whole-macro model to the transistors. The row `pd_pulses` (pulse bench) sweeps pd pulses of 0.3 to 15 ns at four phases through the pd shaper and counts every disturbed `clk` period, partial `clk` pulse and wake that masks other than eight cycles, and the rows `cut_sleep` and `cut_sleep_long` (cut bench) raise pd just after the shaper's window as a source with no resistive path is cut. The datasheet gives each pulse of the sweep.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | pd pulses of 0.3 to 15 ns at four phases, 32 uA: disturbed periods, partial pulses and bad wakes (`pd_pulses`) | at most 0 events | 0 | 0 | 0 |
 | Wakes neither untouched nor masked after pd with the current cut, 16 uA, 100 ns sleep (`cut_sleep`) | at most 0 wakes | 0 | 0 | 0 |
 | The same with 300 ns and 3 us sleeps (`cut_sleep_long`) | at most 0 wakes |  | 0 |  |
-| First two clk periods against settled, 16 and 32 uA, 2 and 10 pF (`first_clk`) | at most 2% | 0.012 | 0.031 | 0.070 |
-| Settling from the third period at 16 uA with 5 and 10 pF (`settle_csource`) | at most 2% | 0.040 | 0.014 | 0.819 |
+| First two clk periods against settled, 16 and 32 uA, 2 and 10 pF (`first_clk`) | at most 2% | 0.007 | 0.021 | 0.070 |
+| Settling from the third period at 16 uA with 5 and 10 pF (`settle_csource`) | at most 2% | 0.639 | 0.172 | 0.796 |
+| Start-up at 32 uA with 2 to 7 pF (`startup_csource`) | at most 2 periods | 1.52 | 1.43 | 1.83 |
 | ck edges inside the wake-up window, 16 and 32 uA, 1, 2 and 10 pF (`hold_edges`) | at most 0 edges | 0 | 0 | 0 |
 | ck edges inside the wake-up window at 1 uA (`hold_edges_1u`) | at most 0 edges | 0 | 0 | 0 |
 | Masked cycles after a 10 ns sleep at 32 uA, both sources (`rewake_short`) | exactly 8 cycles | 8 | 8 | 8 |
 | Masked cycles after a 100 ns sleep at 32 uA, both sources (`rewake_mid`) | exactly 8 cycles | 8 | 8 | 8 |
 | Masked cycles after a 1 us sleep at 32 uA, both sources (`rewake_long`) | exactly 8 cycles | 8 | 8 | 8 |
-| Reset release before the first ring edge at 32 uA (`reset_release`) | at least 0 ns | 41.45 | 47.30 | 35.17 |
+| Reset release before the first ring edge at 32 uA (`reset_release`) | at least 0 ns | 39.73 | 45.11 | 34.94 |
 | vddl at the reset release (`reset_rail`) | at least 1.5 V | 1.79 | 1.70 | 1.87 |
-| vddl droop at the clk edges at 1 uA (`droop_1u`) | at most 50 mV | 35.86 | 30.04 | 43.05 |
-| vddl droop at the clk edges at 32 uA, both sources (`droop_32u`) | at most 50 mV | 35.94 | 30.14 | 41.87 |
+| vddl droop at the clk edges at 1 uA (`droop_1u`) | at most 50 mV | 35.85 | 30.02 | 43.05 |
+| vddl droop at the clk edges at 32 uA, both sources (`droop_32u`) | at most 50 mV | 35.94 | 30.15 | 41.87 |
 | Masked ring cycles at 1 uA (`function_1u`) | exactly 8 cycles | 8 | 8 | 8 |
-| Logic clock rise at 1 uA (`clock_rise_1u`) | at most 1.5 ns | 0.515 | 0.520 | 0.538 |
-| Logic clock fall at 1 uA (`clock_fall_1u`) | at most 1.5 ns | 0.306 | 0.363 | 0.275 |
+| Logic clock rise at 1 uA (`clock_rise_1u`) | at most 1.5 ns | 0.513 | 0.520 | 0.538 |
+| Logic clock fall at 1 uA (`clock_fall_1u`) | at most 1.5 ns | 0.306 | 0.361 | 0.274 |
 | Partial or short clk pulses in three wakes, both sources (`clean_sleep`) | at most 0 pulses | 0 | 0 | 0 |
 | Wakes of the controller example that do not mask eight cycles, 16 and 32 uA (`controller_wakes`) | at most 0 wakes | 0 | 0 | 0 |
 | Partial or short clk pulses through the controller example, 16 and 32 uA (`controller_pulses`) | at most 0 pulses | 0 | 0 | 0 |
-| Whole-macro model against the transistors, delay from pd to the first clk edge at 1, 16 and 32 uA (`macro_model`) | at most 5% | 1.88 | 2.28 | 2.39 |
+| Whole-macro model against the transistors, delay from pd to the first clk edge at 1, 16 and 32 uA (`macro_model`) | at most 5% | 1.87 | 2.20 | 2.59 |
 
-The droop rose by 3 to 6 mV once the routed block's clock tree, hold buffer and decaps replaced the synthesised netlist (`doc/notes/flow.rst`). The tune bench also prints the `ictl` pin voltage at every current (0.64, 0.45 and 0.87 V at 32 uA, against a budget of 0.4 V at `slow_cold`) and the margin over vdsat of a stage's main device and cascode through the timed ramp at 32 uA (154, 124 and 190 mV, and 666, 581 and 765 mV). The wake benches print the wake-up window, the delays from pd falling to `ready` and to the first `clk` edge at 1, 16 and 32 uA, the `clk` edges and duty cycle, and the shortest `ck` period of any wake (27.8 ns with a 9.8 ns high phase, at 32 uA and `fast_hot`). The controller example's sleeps lasted 44 to 111 ns at the short end and 1.02 to 1.09 us at the long end. The datasheet's pin table gives these at each corner.
+The droop rose by 3 to 6 mV once the routed block's clock tree, hold buffer and decaps replaced the synthesised netlist (`doc/notes/flow.rst`). The tune bench also prints the `ictl` pin voltage at every current (0.64, 0.45 and 0.87 V at 32 uA, against a budget of 0.4 V at `slow_cold`) and the margin over vdsat of a stage's main device and cascode through the timed ramp at 32 uA (154, 124 and 190 mV, and 666, 581 and 765 mV). The wake benches print the wake-up window, the delays from pd falling to `ready` and to the first `clk` edge at 1, 16 and 32 uA, the `clk` edges and duty cycle, and the shortest `ck` period of any wake (27.8 ns with a 9.9 ns high phase, at 32 uA and `fast_hot`). The controller example's sleeps lasted 37 to 112 ns at the short end and 1.02 to 1.09 us at the long end. The datasheet's pin table gives these at each corner.
 
 The Verilog-A model, the logic and its routed block have rows of their own. The model row compares the model, fitted to the macro with its extracted core at 2, 8 and 24 uA at each corner, with the transistors at 4, 16 and 32 uA. The logic row counts the failures of the RTL around the model and of the Icarus reset test. The routing and slack rows come from the stock OpenROAD flow of `flocco_ready`, which the build runs once, timed at the slow and fast Liberty corners with a 5% derate and a 16 ns clock with a 5.6 ns high phase, so they have one figure each.
 
