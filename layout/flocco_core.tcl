@@ -619,20 +619,21 @@ lappend shield_ys $::busy(nbias,vss)
 # under the timer row, each pair with well taps at both ends and between them. The
 # hold timer, the charge window and the switches take a row of their own under the
 # ring wiring.
-set helper_x {22.65 35.0}
-set helper_taps {15.8 28.825 42.0}
-set helper_strips {vdd ictl vdd ictl vdd ictl vdd ictl vdd}
+proc helper_pair {y strips gates} {
+    foreach x {22.65 35.0} {
+        transistor wake_helper $x $y 1 {vdd ictl vdd ictl vdd ictl vdd ictl vdd} helpgate $strips $gates
+    }
+    foreach x {15.8 28.825 42.0} {
+        tap nsc [expr {$x - 0.25}] [expr {$y - 2.0}] [expr {$x + 0.25}] [expr {$y + 2.0}]
+        strip $x $y vdd $strips
+    }
+    rect nwell 15.0 [expr {$y + $::bottom(wake_helper) - 0.3}] 42.8 [expr {$y + $::top(wake_helper) + 0.3}]
+}
+
 set yw1 [expr {-59.6 - $::top(wake_helper)}]
 channel wgate1 -58.6 {helpgate}
 channel wstrip1 [expr {$yw1 + $::bottom(wake_helper) - 0.7}] {vdd ictl} 0.8
-foreach x $helper_x {
-    transistor wake_helper $x $yw1 1 $helper_strips helpgate wstrip1 wgate1
-}
-foreach x $helper_taps {
-    tap nsc [expr {$x - 0.25}] [expr {$yw1 - 2.0}] [expr {$x + 0.25}] [expr {$yw1 + 2.0}]
-    strip $x $yw1 vdd wstrip1
-}
-rect nwell 15.0 [expr {$yw1 + $::bottom(wake_helper) - 0.3}] 42.8 [expr {$yw1 + $::top(wake_helper) + 0.3}]
+helper_pair $yw1 wstrip1 wgate1
 finish wgate1
 finish wstrip1
 
@@ -682,14 +683,7 @@ rect nwell 17.0 [expr {$yw2 + $bottom_w2 - 0.3}] 46.6 [expr {$yw2 + $top_w2 + 0.
 # lower helper pair, gates up to the timer row's helpgate bus
 set yw3 [expr {$::busy(wstrip2,diode) - 1.0 - $::top(wake_helper)}]
 channel wstrip3 [expr {$yw3 + $::bottom(wake_helper) - 0.7}] {vdd ictl} 0.8
-foreach x $helper_x {
-    transistor wake_helper $x $yw3 1 $helper_strips helpgate wstrip3 wstrip2
-}
-foreach x $helper_taps {
-    tap nsc [expr {$x - 0.25}] [expr {$yw3 - 2.0}] [expr {$x + 0.25}] [expr {$yw3 + 2.0}]
-    strip $x $yw3 vdd wstrip3
-}
-rect nwell 15.0 [expr {$yw3 + $::bottom(wake_helper) - 0.3}] 42.8 [expr {$yw3 + $::top(wake_helper) + 0.3}]
+helper_pair $yw3 wstrip3 wstrip2
 finish wgate2
 finish wstrip2
 finish wstrip3
