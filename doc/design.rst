@@ -133,7 +133,8 @@ gate, so the charge parked on the copies' gates goes into the pin as well.
 Far below the pin's running voltage the helpers charge it hard, so the pin
 passes that voltage within the window even with 10 pF at ``fast_hot``. Near
 it they fall off fast and come to rest about 0.1 V above it (0.800 V against
-0.712 V for a diode of the input device's size, at 32 uA, ff, 1.71 V, 125 C),
+0.712 V for a diode of the input device's size, at 32 uA, ff, 1.71 V, 125 C,
+from the DC operating point of the devices alone),
 so a source of a few pF has little charge to drain before the copies carry
 Ictl. Standard helpers of the input device's length left a 10 pF pin short
 when the window closed, and shorter standard ones rested higher and held the
