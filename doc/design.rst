@@ -136,11 +136,11 @@ it they fall off fast and come to rest about 0.1 V above it (0.800 V against
 0.712 V for a diode of the input device's size, at 32 uA, ff, 1.71 V, 125 C,
 from the DC operating point of the devices alone),
 so a source of a few pF has little charge to drain before the copies carry
-Ictl. Standard helpers of the input device's length left a 10 pF pin short
-when the window closed, and shorter standard ones rested higher and held the
-first ring edge back to 2.12 periods with 4 pF at 32 uA, ff, 1.71 V, 125 C
-(notes "Helper strength for a 10 pF source" and "Start-up with a few pF on
-the source"). When the timer trips, ``join`` rises, the
+Ictl. Standard helpers of the input device's length leave a 10 pF pin short
+when the window closes, and shorter standard ones rest higher and hold the
+first ring edge back with a few pF on the source (notes "Helper strength
+for a 10 pF source" and "Start-up with a few pF on the source"). When the
+timer trips, ``join`` rises, the
 helpers' gate is pulled to vdd, the series switch closes and the replica
 feed is reconnected. In pd the window is closed and nothing conducts.
 

@@ -41,7 +41,7 @@ The ring is a buffered current-load ring. Each of its three stages charges a MIM
 
 The analog cells are drawn by Magic scripts that place the kit's device generators and paint the wires at written coordinates, with no router: `layout/flocco_core.tcl`, `layout/flocco_out.tcl` and `layout/flocco_pd.tcl`. `make layout` writes `build/layout/flocco_core.gds`, `build/layout/flocco_out.gds` and `build/layout/flocco_pd.gds`, and `make doc/layout.png doc/layout_out.png` draws the plots above from them.
 
-The core measures 84.6 by 99.0 um (8376.2 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6610.2 um2: the `vddl` decoupling at the bottom under a wide `vddl` strap, then a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`) and a row of nfets, with metal2 buses between the rows and metal3 spines at the left.
+The core measures 84.6 by 109.8 um (9290.8 um2). From the top, it holds the mirror row (input device, stage sources and replica feed as interdigitated 10/1 pairs), the cascode row under it at the same pitch, the node buses with vdd buses between them, the bias pfets and nfets, and the wake-up charge path, whose second pair of hvt helpers is the bottom row, with the MIM units at the right in one column a stage and each stage cell at the foot of its column. The metal3 spines at the left carry the nets that leave their rows. The output stage measures 6610.2 um2: the `vddl` decoupling at the bottom under a wide `vddl` strap, then a row of pfets (the header and reset generator in a well on vdd, the clock buffer and drivers in a well on `vddl`) and a row of nfets, with metal2 buses between the rows and metal3 spines at the left.
 
 `signoff run signoff/flocco_core.toml` and `signoff run signoff/flocco_out.toml` pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction on each cell. The extracted core alone holds `range_high` (22.5 MHz at `slow_cold`), and the bench `out` wakes the macro at 16 uA through the extracted output stage and masks eight cycles at every corner. The ready logic is the routed block of the stock OpenROAD flow, 17.48 by 19.72 um, with a power grid of our own: signals on metal1 to metal3, one metal4 strap of `vddl` and one of `vss` as its supply pins, and its signal pins at fixed points on metal2 at the bottom edge (`doc/notes/flow.rst`). `signoff extract signoff/flocco.toml flocco_ready` matches its layout against the flow's final netlist.
 
