@@ -167,9 +167,11 @@ the control source. The rows ``controller_wakes`` and
 and the partial or short ``clk`` pulses, and both are 0 at every corner
 (under Results). The sleeps lasted 37 to 1093 ns. ``make controller-1u``
 runs the same sequence at 1 uA outside CI, on the same extracted leaves. In
-its run on these sources every one of the four wakes masked eight cycles
-with no partial or short ``clk`` pulse at every corner, with sleeps of
-266 ns to 2.24 us.
+its last complete run, on the sources before the high-threshold wake-up
+helpers, every one of the four wakes masked eight cycles with no partial or
+short ``clk`` pulse at every corner, with sleeps of 266 ns to 2.24 us. Its
+run on these sources, made beside a CI run, reached its 30-minute time-out
+at every corner and gave no figure.
 
 Operating conditions
 --------------------
