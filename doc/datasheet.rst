@@ -169,9 +169,11 @@ and the partial or short ``clk`` pulses, and both are 0 at every corner
 runs the same sequence at 1 uA outside CI, on the same extracted leaves. In
 its last complete run, on the sources before the high-threshold wake-up
 helpers, every one of the four wakes masked eight cycles with no partial or
-short ``clk`` pulse at every corner, with sleeps of 266 ns to 2.24 us. Its
-run on these sources, made beside a CI run, reached its 30-minute time-out
-at every corner and gave no figure.
+short ``clk`` pulse at every corner, with sleeps of 266 ns to 2.24 us. On
+these sources it finished at ``slow_cold`` only, where the four wakes again
+masked eight cycles with no partial or short ``clk`` pulse (sleeps of
+409 ns to 2.16 us). At typical and ``fast_hot`` ngspice reached the run's
+30-minute time-out, so those corners have no figure.
 
 Operating conditions
 --------------------
